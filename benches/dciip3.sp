@@ -1,0 +1,79 @@
+* dciip3: DC-derived PIIP3 of the core, mixer held in phase 0, every trim code
+.include $ROOT/cells/tarpon_lnta.spice
+.include $ROOT/benches/lo_park.inc
+
+vdd VDD 0 {vdd}
+iref VDD IREF 50u
+
+* linear mode, all slices on, trim code from parameters
+.param t2=0 t1=0 t0=0
+rlin LIN VDD 1k
+rw1 W1 VDD 1k
+rw0 W0 VDD 1k
+vt2 T2S 0 {vdd*t2}
+vt1 T1S 0 {vdd*t1}
+vt0 T0S 0 {vdd*t0}
+rt2 T2S T2 1k
+rt1 T1S T1 1k
+rt0 T0S T0 1k
+rsp RFP 0 50
+rsn RFN 0 50
+
+* At DC the next stage's capacitors are open, and its 200 ohm would add an output
+* compression that the RF signal never sees. Each baseband node returns to VCM
+* through 20 ohm instead, the next stage's impedance at 20 MHz.
+ecm VCM 0 VDD 0 0.5
+vsip BBIP BBIPL 0
+vsin BBIN BBINL 0
+xldip BBIPL VCM 0 dc_load
+xldin BBINL VCM 0 dc_load
+xldqp BBQP VCM 0 dc_load
+xldqn BBQN VCM 0 dc_load
+
+.subckt dc_load BB VCM VSS
+xr1 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr2 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr3 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr4 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr5 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr6 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr7 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr8 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr9 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr10 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xr11 BB VCM VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+.ends dc_load
+
+* Differential gate input: both gates of a half move together, +vd/2 on half A and
+* -vd/2 on half B, around the bias that the replica gives.
+vsweep VD 0 0
+ebna VBNA VBN VD 0 0.5
+ebpa VBPA VBP VD 0 0.5
+ebnb VBNB VBN VD 0 -0.5
+ebpb VBPB VBP VD 0 -0.5
+
+xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0
++ EAOUT MPGATE NDRV VBN PDRV VBP VBNA VBPA VBNB VBPB SPA SNA tarpon_lnta_loops
+xwmp EAOUT MPGATE 0 tarpon_wire
+xwvbn NDRV VBN 0 tarpon_wire
+xwvbp PDRV VBP 0 tarpon_wire
+
+* The sweep is +-100 mV in 10 mV steps. The post script fits a fifth-order polynomial.
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7
+  let b2 = floor($code/4)
+  let b1 = floor($code/2) - 2*b2
+  let b0 = $code - 2*floor($code/2)
+  alterparam t2 = $&b2
+  alterparam t1 = $&b1
+  alterparam t0 = $&b0
+  reset
+  dc vsweep -0.1 0.1 0.01
+  let vd = v(vd)
+  let id = i(vsip) - i(vsin)
+  wrdata dciip3_code{$code}.dat vd id
+end
+.endc
+.end

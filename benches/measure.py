@@ -1,0 +1,569 @@
+#!/usr/bin/env python3
+"""Measurements on bench data written by ngspice wrdata (wr_singlescale, wr_vecnames)."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Linear interpolation onto 64 points per ns gives about 70 points per RF period, and the
+# Nyquist rate of 32 GHz is far above the LO harmonics that the 30 ps edges carry.
+RESAMPLE_RATE = 64e9
+
+# The interpolated record loses (pi f h)^2 / 3 of amplitude for a step h, 0.07 dB at 20 points a period.
+POINTS_PER_PERIOD = 20
+
+# A product closer to the spectrum floor than this is numerical noise, not distortion.
+FLOOR_MARGIN_DB = 20
+
+DCIIP3_ORDER = 5
+DCIIP3_MIN_POINTS = 21
+DCIIP3_SYMMETRY = 0.01
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata records
+
+@dataclass
+class Record:
+    path: Path
+    columns: dict
+
+    def __getitem__(self, name):
+        key = name.lower()
+        if key not in self.columns:
+            have = ", ".join(self.columns)
+            raise MeasureError(f"{self.path}: no column '{name}' (columns: {have})")
+        return self.columns[key]
+
+    def real(self, name):
+        values = self[name]
+        if np.iscomplexobj(values):
+            raise MeasureError(f"{self.path}: column '{name}' is complex, a real vector is needed")
+        return values
+
+    def complex(self, name):
+        values = self[name]
+        if not np.iscomplexobj(values):
+            raise MeasureError(f"{self.path}: column '{name}' is real, an AC (complex) vector is needed")
+        return values
+
+    def __len__(self):
+        return len(next(iter(self.columns.values())))
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+    header = rows[0][1]
+    if all(is_number(word) for word in header):
+        raise MeasureError(f"{path}: no header of vector names (the deck must set wr_vecnames)")
+    body = rows[1:]
+    if not body:
+        raise MeasureError(f"{path}: no data rows")
+
+    table = np.empty((len(body), len(header)))
+    for row, (number, words) in enumerate(body):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
+        try:
+            table[row] = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsable line '{lines[number - 1].strip()}'") from None
+        if not np.all(np.isfinite(table[row])):
+            raise MeasureError(f"{path}:{number}: value is not finite '{lines[number - 1].strip()}'")
+
+    return Record(path, group_columns(path, header, table))
+
+
+def group_columns(path, header, table):
+    # wrdata writes a complex vector as two columns of the same name, real then imaginary
+    names = [name.lower() for name in header]
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in columns:
+            raise MeasureError(f"{path}: column '{name}' appears twice (the deck must set wr_singlescale)")
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return columns
+
+
+# units
+
+def db20(ratio):
+    return 20 * math.log10(ratio)
+
+
+def dbm(peak_volts, rin):
+    return 10 * math.log10(peak_volts**2 / (2 * rin) / 1e-3)
+
+
+# spectra of a transient record
+
+def whole_bins(frequencies, window):
+    bins = {}
+    for frequency in frequencies:
+        cycles = frequency * window
+        if abs(cycles - round(cycles)) > 1e-6:
+            raise MeasureError(f"window {window:g} s is not a whole number of periods of {frequency / 1e6:g} MHz")
+        bins[frequency] = round(cycles)
+    return bins
+
+
+def uniform_window(record, names, window, highest_frequency):
+    time = record.real("time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{record.path}: time is not monotonic")
+    start = time[-1] - window
+    if time[0] > start + 1e-6 * window:
+        raise MeasureError(f"{record.path}: record spans {time[-1] - time[0]:g} s, shorter than the window {window:g} s")
+
+    inside = np.flatnonzero(time > start)
+    first = max(inside[0] - 1, 0)
+    longest_step = np.max(np.diff(time[first:]))
+    if longest_step > 1 / (POINTS_PER_PERIOD * highest_frequency):
+        raise MeasureError(
+            f"{record.path}: time step {longest_step * 1e12:.1f} ps in the window is too coarse for "
+            f"{highest_frequency / 1e6:g} MHz (at most {1e12 / (POINTS_PER_PERIOD * highest_frequency):.1f} ps)"
+        )
+
+    count = round(window * RESAMPLE_RATE)
+    grid = start + np.arange(count) / RESAMPLE_RATE
+    return {name: np.interp(grid, time, record.real(name)) for name in names}
+
+
+def spectrum(samples):
+    return np.fft.fft(samples) / len(samples)
+
+
+def tone_peak(real_spectrum, bin_index):
+    return 2 * abs(real_spectrum[bin_index])
+
+
+def phasor(complex_spectrum, bin_index):
+    return abs(complex_spectrum[bin_index % len(complex_spectrum)])
+
+
+def spectrum_floor(complex_spectrum, highest_bin):
+    bins = np.fft.fftfreq(len(complex_spectrum), 1 / len(complex_spectrum))
+    near = (bins != 0) & (np.abs(bins) <= highest_bin)
+    return np.median(np.abs(complex_spectrum[near]))
+
+
+def nonzero(value, what):
+    if not value > 0:
+        raise MeasureError(f"{what} is zero, the measurement cannot be made")
+    return value
+
+
+# twotone
+
+def twotone(record, f1, f2, flo, window, rin):
+    if abs(f1 + f2 - 2 * flo) > 1e-6 * flo:
+        raise MeasureError("the two tones must be symmetric about the LO")
+    bins = whole_bins([f1, f2, flo], window)
+    data = uniform_window(record, ["vrf", "ii", "iq"], window, max(f1, f2))
+    rf = spectrum(data["vrf"])
+    baseband = spectrum(data["ii"] + 1j * data["iq"])
+
+    tone1 = nonzero(tone_peak(rf, bins[f1]), f"vrf at {f1 / 1e6:g} MHz")
+    tone2 = nonzero(tone_peak(rf, bins[f2]), f"vrf at {f2 / 1e6:g} MHz")
+    pin = (dbm(tone1, rin) + dbm(tone2, rin)) / 2
+
+    # Each side pairs the fundamental at d with the product at 3d. For a cubic the IM3 ratio
+    # scales with the product of both tone amplitudes, so Pin is the dB mean of the two tones
+    # and neither needs to be assigned to a side.
+    offset = bins[f2] - bins[flo]
+    floor = spectrum_floor(baseband, 15 * offset)
+    sides = {}
+    for sign in (-1, 1):
+        where = f"{3 * sign * offset / window / 1e6:g} MHz"
+        fundamental = nonzero(phasor(baseband, sign * offset), f"baseband fundamental at {sign * offset / window / 1e6:g} MHz")
+        product = phasor(baseband, 3 * sign * offset)
+        if not product > floor * 10 ** (FLOOR_MARGIN_DB / 20):
+            raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor")
+        if product >= fundamental:
+            raise MeasureError(f"third-order product at {where} is not below its fundamental")
+        sides[sign] = (fundamental, product)
+
+    im3 = max(db20(product / fundamental) for fundamental, product in sides.values())
+    fundamentals = sum(fundamental for fundamental, _ in sides.values())
+    return {
+        "piip3_dbm": pin - im3 / 2,
+        "pin_dbm": pin,
+        "gc_ms": 1e3 * fundamentals / (tone1 + tone2),
+        "im3_dbc": im3,
+    }
+
+
+# conv
+
+def conv(record, frf, flo, window, rin):
+    bins = whole_bins([frf, flo], window)
+    data = uniform_window(record, ["vrf", "ii", "iq"], window, frf)
+    rf = spectrum(data["vrf"])
+    baseband = spectrum(data["ii"] + 1j * data["iq"])
+
+    tone = nonzero(tone_peak(rf, bins[frf]), f"vrf at {frf / 1e6:g} MHz")
+    offset = bins[frf] - bins[flo]
+    wanted, image = sorted((phasor(baseband, offset), phasor(baseband, -offset)), reverse=True)
+    nonzero(image, "baseband image at the difference frequency")
+    return {
+        "gc_ms": 1e3 * wanted / tone,
+        "image_dbc": db20(image / wanted),
+        "pin_dbm": dbm(tone, rin),
+    }
+
+
+# dciip3
+
+def trim_code(path):
+    codes = re.findall(r"code(\d+)", Path(path).name)
+    if len(codes) != 1 or not 0 <= int(codes[0]) <= 7:
+        raise MeasureError(f"{path}: file name must hold exactly one trim code as codeN, N = 0..7")
+    return int(codes[0])
+
+
+def symmetric_span(record):
+    vd = record.real("vd")
+    if len(vd) < DCIIP3_MIN_POINTS:
+        raise MeasureError(f"{record.path}: {len(vd)} points in the sweep, at least {DCIIP3_MIN_POINTS} are needed")
+    low, high = vd.min(), vd.max()
+    half_span = (high - low) / 2
+    if not half_span > 0 or abs(high + low) > DCIIP3_SYMMETRY * half_span:
+        raise MeasureError(f"{record.path}: sweep from {low:g} to {high:g} V is not symmetric about zero")
+    return vd, record.real("id"), half_span
+
+
+def polynomial_fit(vd, current, half_span):
+    # fit in vd / half_span for conditioning, then scale back to per-volt coefficients
+    scaled = np.polynomial.polynomial.polyfit(vd / half_span, current, DCIIP3_ORDER)
+    return scaled / half_span ** np.arange(DCIIP3_ORDER + 1)
+
+
+def dc_piip3(record, rin):
+    a = polynomial_fit(*symmetric_span(record))
+    if a[1] == 0 or a[3] == 0:
+        raise MeasureError(f"{record.path}: linear or cubic coefficient is zero, IIP3 cannot be made")
+    viip3 = math.sqrt(4 / 3 * abs(a[1] / a[3]))
+    return dbm(viip3, rin)
+
+
+def dciip3(paths, rin):
+    figures = {}
+    for path in paths:
+        code = trim_code(path)
+        if code in figures:
+            raise MeasureError(f"{path}: trim code {code} given twice")
+        figures[code] = dc_piip3(read_wrdata(path), rin)
+
+    best = max(sorted(figures), key=lambda code: figures[code])
+    results = {"piip3_dbm": figures[best], "trim_code": best}
+    results.update({f"piip3_code_{code}": figures[code] for code in sorted(figures)})
+    return results
+
+
+# pm
+
+def tian_loop_gain(record):
+    """Loop gain T(f) from Tian's double injection, positive at DC in negative feedback.
+
+    The loop is broken between the driving node A and the driven node B, with the sources
+    at the deck's top level (give alter the full name otherwise):
+
+        vprobe B A dc 0 ac 0
+        iprobe 0 B dc 0 ac 0
+
+    and two AC runs, each written as V(B) and i(vprobe) into one file. Note that i(vprobe)
+    is the current from B through the source to A.
+
+        alter vprobe acmag = 1
+        ac dec 50 1 10g
+        set vinj = $curplot
+        alter vprobe acmag = 0
+        alter iprobe acmag = 1
+        ac dec 50 1 10g
+        let v_vinj = {$vinj}.v(B)
+        let i_vinj = {$vinj}.i(vprobe)
+        let v_iinj = v(B)
+        let i_iinj = i(vprobe)
+        wrdata loop_NAME.dat v_vinj i_vinj v_iinj i_iinj
+        alter iprobe acmag = 0
+    """
+    v_vinj = record.complex("v_vinj")
+    i_vinj = record.complex("i_vinj")
+    v_iinj = record.complex("v_iinj")
+    i_iinj = record.complex("i_iinj")
+    tian = 2 * (i_vinj * v_iinj - v_vinj * i_iinj) + v_vinj + i_iinj
+    return tian / (1 - tian)
+
+
+def unwrapped_phase(record, gain):
+    # Unwrapping needs each step below 90 deg, so a coarse sweep across a fast phase change fails here.
+    steps = np.angle(gain[1:] / gain[:-1])
+    if np.any(np.abs(steps) > np.pi / 2):
+        raise MeasureError(f"{record.path}: phase of T moves by more than 90 deg between two points, sweep more finely")
+    return np.degrees(np.angle(gain[0]) + np.concatenate(([0.0], np.cumsum(steps))))
+
+
+def crossover(record, frequency, gain):
+    above = np.abs(gain) >= 1
+    if not above[0]:
+        raise MeasureError(f"{record.path}: DC loop gain |T| = {abs(gain[0]):.3g} is below 1")
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if len(crossings) == 0:
+        raise MeasureError(f"{record.path}: |T| never crosses 1 up to {frequency[-1]:g} Hz")
+    if len(crossings) > 1:
+        edges = ", ".join(f"{frequency[k]:.3g}" for k in crossings)
+        raise MeasureError(f"{record.path}: |T| crosses 1 {len(crossings)} times (near {edges} Hz), the margin is ambiguous")
+    return crossings[0]
+
+
+def phase_margin(record):
+    frequency = record.real("frequency")
+    if len(frequency) < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{record.path}: frequency must be positive and increasing over at least 2 points")
+    gain = tian_loop_gain(record)
+    if gain.real[0] <= 0:
+        raise MeasureError(
+            f"{record.path}: T has phase {np.degrees(np.angle(gain[0])):.0f} deg at {frequency[0]:g} Hz, "
+            "not a negative-feedback loop there (start the sweep below the first pole)"
+        )
+    phase = unwrapped_phase(record, gain)
+    k = crossover(record, frequency, gain)
+
+    log_frequency = np.log(frequency[k : k + 2])
+    log_gain = np.log(np.abs(gain[k : k + 2]))
+    fraction = log_gain[0] / (log_gain[0] - log_gain[1])
+    ugf = math.exp(log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0]))
+    phase_at_ugf = phase[k] + fraction * (phase[k + 1] - phase[k])
+    return 180 + phase_at_ugf, ugf
+
+
+def loop_name(path):
+    return re.sub(r"\W", "_", Path(path).stem)
+
+
+def pm(paths):
+    margins = {}
+    for path in paths:
+        name = loop_name(path)
+        if name in margins:
+            raise MeasureError(f"{path}: loop name {name} given twice")
+        margins[name] = phase_margin(read_wrdata(path))
+
+    worst = min(margins, key=lambda name: margins[name][0])
+    results = {"pm_deg": margins[worst][0], "ugf_mhz": margins[worst][1] / 1e6}
+    results.update({f"pm_deg_{name}": margin for name, (margin, _) in margins.items()})
+    return results
+
+
+# settle
+
+def settle_time(time, signal, target, tolerance):
+    error = np.abs(signal - target)
+    outside = np.flatnonzero(error > tolerance)
+    if len(outside) == 0:
+        return time[0]
+    last = outside[-1]
+    if last == len(time) - 1:
+        return math.inf
+    fraction = (error[last] - tolerance) / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last])
+
+
+def settle(record, targets, bands, ramp_end, hold, least=None):
+    time = record.real("time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{record.path}: time is not monotonic")
+    if len(targets) != 1:
+        raise MeasureError(f"{targets.path}: {len(targets)} rows, an operating point has exactly one")
+
+    # A dead operating point would let a dead start-up pass as settled.
+    for name, floor in (least or {}).items():
+        value = targets.real(name)[0]
+        if not value >= floor:
+            raise MeasureError(f"{targets.path}: {name} = {value:g} is below {floor:g}, the operating point is not the working state")
+
+    results = {}
+    for name, tolerance in bands.items():
+        target = targets.real(name)[0]
+        settled_at = settle_time(time, record.real(name), target, tolerance)
+        if math.isinf(settled_at):
+            raise MeasureError(f"{record.path}: never settled, {name} ends outside {target:g} +- {tolerance:g}")
+        results[name] = max(settled_at - ramp_end, 0.0)
+
+    slowest = max(results, key=lambda name: results[name])
+    if time[-1] - (ramp_end + results[slowest]) < hold:
+        raise MeasureError(
+            f"{record.path}: never settled, {slowest} enters its band {(time[-1] - ramp_end - results[slowest]) * 1e6:.3g} us "
+            f"before the record ends, at least {hold * 1e6:g} us are needed"
+        )
+    summary = {"settle_us": results[slowest] * 1e6}
+    summary.update({f"settle_us_{name}": value * 1e6 for name, value in results.items()})
+    return summary
+
+
+# noise
+
+def device_totals(record, part):
+    # ngspice lists each device's total and then its pieces under longer names
+    # (rbody_thermal, .id, .1overf), so a total is a name that extends no other name.
+    names = [name for name in record.columns if name.startswith("onoise") and name != "onoise_spectrum"]
+
+    def is_piece(name):
+        return any(other != name and name.startswith(other) and name[len(other)] in "._" for other in names)
+
+    return [name for name in names if part in name and not is_piece(name)]
+
+
+def noise(noise_record, gain_record, part, label):
+    if len(noise_record) != 1 or len(gain_record) != 1:
+        raise MeasureError(f"{noise_record.path}: noise and gain must each be one frequency point")
+    input_noise = noise_record.real("inoise_spectrum")[0]
+    output_noise = noise_record.real("onoise_spectrum")[0]
+    pin_gain = gain_record.real("hpin")[0]
+    nonzero(output_noise, "output noise")
+    nonzero(pin_gain, "gain to the pins")
+
+    totals = device_totals(noise_record, part)
+    if not totals:
+        raise MeasureError(f"{noise_record.path}: no noise source matches '{part}'")
+    share = math.sqrt(sum(noise_record.real(name)[0] ** 2 for name in totals)) / output_noise
+    if share > 1:
+        raise MeasureError(f"{noise_record.path}: '{part}' gives more noise than the whole circuit")
+
+    return {"vn_nv": input_noise * pin_gain * 1e9, f"vn_{label}_nv": input_noise * pin_gain * share * 1e9}
+
+
+# command line
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' must be positive")
+    return value
+
+
+def band(text):
+    name, _, tolerance = text.partition("=")
+    try:
+        value = float(tolerance)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"band '{text}' must be NAME=TOL") from None
+    if not name or not value > 0 or not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"band '{text}' needs a name and a positive tolerance")
+    return name.lower(), value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="measure.py", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("twotone", help="PIIP3 from a two-tone transient")
+    command.add_argument("file")
+    command.add_argument("--f1", type=positive, default=880e6)
+    command.add_argument("--f2", type=positive, default=920e6)
+    command.add_argument("--flo", type=positive, default=900e6)
+    command.add_argument("--window", type=positive, default=100e-9)
+    command.add_argument("--rin", type=positive, default=100.0)
+
+    command = commands.add_parser("conv", help="conversion transconductance from a one-tone transient")
+    command.add_argument("file")
+    command.add_argument("--frf", type=positive, default=920e6)
+    command.add_argument("--flo", type=positive, default=900e6)
+    command.add_argument("--window", type=positive, default=100e-9)
+    command.add_argument("--rin", type=positive, default=100.0)
+
+    command = commands.add_parser("dciip3", help="PIIP3 from DC sweeps, one file per trim code")
+    command.add_argument("files", nargs="+")
+    command.add_argument("--rin", type=positive, default=100.0)
+
+    command = commands.add_parser("pm", help="phase margin from Tian's probe, one file per loop")
+    command.add_argument("files", nargs="+")
+
+    command = commands.add_parser("noise", help="input-referred noise at the pins, and one part's share")
+    command.add_argument("file")
+    command.add_argument("--gain", required=True)
+    command.add_argument("--part", required=True)
+    command.add_argument("--label", default="part")
+
+    command = commands.add_parser("settle", help="start-up settling time")
+    command.add_argument("file")
+    command.add_argument("--ramp-end", type=positive, default=1e-6)
+    command.add_argument("--targets", required=True)
+    command.add_argument("--band", type=band, action="append", required=True)
+    command.add_argument("--hold", type=positive, default=2e-6)
+    command.add_argument("--least", type=band, action="append", default=[])
+    return top
+
+
+def run(arguments):
+    if arguments.command == "twotone":
+        record = read_wrdata(arguments.file)
+        return twotone(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin)
+    if arguments.command == "conv":
+        record = read_wrdata(arguments.file)
+        return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin)
+    if arguments.command == "dciip3":
+        return dciip3(arguments.files, arguments.rin)
+    if arguments.command == "pm":
+        return pm(arguments.files)
+    if arguments.command == "noise":
+        return noise(read_wrdata(arguments.file), read_wrdata(arguments.gain), arguments.part.lower(), arguments.label)
+    bands = dict(arguments.band)
+    if len(bands) != len(arguments.band):
+        raise MeasureError("a band name is given twice")
+    record = read_wrdata(arguments.file)
+    targets = read_wrdata(arguments.targets)
+    return settle(record, targets, bands, arguments.ramp_end, arguments.hold, dict(arguments.least))
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        results = run(arguments)
+    except MeasureError as error:
+        print(f"measure.py {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+* startup: supply ramp from zero in 1 us, LO parked in phase 0, settling of the bias and battery
+.include $ROOT/cells/tarpon_lnta.spice
+.include $ROOT/benches/next_stage.inc
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/lo_park.inc
+
+* The reference current ramps with the supply, as a bandgap's would.
+vdd VDD 0 dc {vdd} pwl(0 0 1u {vdd})
+iref VDD IREF dc 50u pwl(0 0 1u 50u)
+rsp RFP 0 50
+rsn RFN 0 50
+
+xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 tarpon_lnta
+
+.control
+save v(xdut.vbn) v(xdut.vbp) v(xdut.spa) v(xdut.sna) v(xdut.xloops.spb) v(xdut.xloops.snb)
++ @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
+set wr_singlescale
+set wr_vecnames
+
+* working point at full supply
+op
+let vbn = v(xdut.vbn)
+let vbp = v(xdut.vbp)
+let batta = v(xdut.spa) - v(xdut.sna)
+let battb = v(xdut.xloops.spb) - v(xdut.xloops.snb)
+let mpa = @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
+let mpb = @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata startup_op.dat vbn vbp batta battb mpa mpb
+
+* ramp
+tran 1n 16u 0 1n
+let vbn = v(xdut.vbn)
+let vbp = v(xdut.vbp)
+let batta = v(xdut.spa) - v(xdut.sna)
+let battb = v(xdut.xloops.spb) - v(xdut.xloops.snb)
+let mpa = @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
+let mpb = @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata startup.dat vbn vbp batta battb mpa mpb
+.endc
+.end

@@ -1,0 +1,455 @@
+import importlib.util
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+measure = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(measure)
+
+F1, F2, FLO = 880e6, 920e6, 900e6
+RIN = 100.0
+
+
+# data files and runs
+
+def write_wrdata(path, columns):
+    names, values = [], []
+    for name, column in columns.items():
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            names += [name, name]
+            values += [column.real, column.imag]
+        else:
+            names.append(name)
+            values.append(column)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in np.column_stack(values):
+        lines.append("".join(f"{value: .8e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(capsys, *argv):
+    code = measure.main([str(word) for word in argv])
+    captured = capsys.readouterr()
+    assert code == 0, captured.err
+    results = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        results[name] = float(value)
+    return results
+
+
+def fails(capsys, message, *argv):
+    code = measure.main([str(word) for word in argv])
+    captured = capsys.readouterr()
+    assert code != 0
+    assert captured.out == ""
+    assert re.search(message, captured.err), captured.err
+
+
+def dbm(peak, rin=RIN):
+    return 10 * math.log10(peak**2 / (2 * rin) / 1e-3)
+
+
+def peak_for(power_dbm, rin=RIN):
+    return math.sqrt(2 * rin * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def uneven_time(stop, mean_step, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.4, 1.6, int(1.2 * stop / mean_step)) * mean_step
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+# wrdata reader
+
+def test_reader_pairs_complex_columns(tmp_path):
+    frequency = np.array([1e3, 1e4])
+    path = write_wrdata(tmp_path / "ac.dat", {"frequency": frequency, "v(b)": [1 + 2j, 3 - 4j], "mag": [5.0, 6.0]})
+    record = measure.read_wrdata(path)
+    assert np.allclose(record.complex("V(B)"), [1 + 2j, 3 - 4j])
+    assert np.allclose(record.real("mag"), [5, 6])
+
+
+def test_reader_needs_vecnames_and_singlescale(tmp_path):
+    bare = tmp_path / "bare.dat"
+    bare.write_text(" 0.0 1.0\n 1.0 2.0\n")
+    with pytest.raises(measure.MeasureError, match="wr_vecnames"):
+        measure.read_wrdata(bare)
+    split = tmp_path / "split.dat"
+    split.write_text(" time v(a) time v(b)\n 0 1 0 2\n")
+    with pytest.raises(measure.MeasureError, match="wr_singlescale"):
+        measure.read_wrdata(split)
+
+
+# twotone and conv
+
+def two_tone_file(path, a1, a3, amp1, amp2):
+    time = uneven_time(150e-9, 8e-12)
+    vrf = amp1 * np.cos(2 * np.pi * F1 * time + 0.3) + amp2 * np.cos(2 * np.pi * F2 * time - 1.1)
+    current = a1 * vrf + a3 * vrf**3
+    baseband = 2 * current * np.exp(-2j * np.pi * FLO * time)
+    return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+
+
+def phasor_file(path, rf_tones, baseband_tones, stop=150e-9, mean_step=8e-12):
+    time = uneven_time(stop, mean_step)
+    vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
+    baseband = sum(amp * np.exp(2j * np.pi * freq * time + 0.2j) for freq, amp in baseband_tones.items())
+    return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+
+
+@pytest.mark.parametrize("ratio", [1.0, 2.0])
+def test_twotone_cubic(tmp_path, capsys, ratio):
+    a1 = 0.02
+    a3 = -4 / 3 * a1 / peak_for(10.0) ** 2
+    amp = peak_for(-20.0)
+    path = two_tone_file(tmp_path / "twotone.dat", a1, a3, amp * ratio, amp / ratio)
+    results = run(capsys, "twotone", path)
+    assert results["piip3_dbm"] == pytest.approx(10.0, abs=0.2)
+    assert results["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
+    assert results["gc_ms"] == pytest.approx(20.0, rel=0.01)
+    assert results["im3_dbc"] == pytest.approx(-60.0, abs=0.4)
+
+
+@pytest.mark.parametrize("worse", [-1, 1])
+def test_twotone_takes_worst_side(tmp_path, capsys, worse):
+    amp = peak_for(-20.0)
+    fundamental = 0.02 * amp
+    products = {-1: fundamental * 1e-4, 1: fundamental * 1e-4}
+    products[worse] = fundamental * 1e-3
+    baseband = {-20e6: fundamental, 20e6: fundamental, -60e6: products[-1], 60e6: products[1]}
+    path = phasor_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, baseband)
+    results = run(capsys, "twotone", path)
+    assert results["im3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert results["piip3_dbm"] == pytest.approx(-20.0 + 30.0, abs=0.05)
+
+
+@pytest.mark.parametrize("wanted", [-20e6, 20e6])
+def test_conv_gain_and_image(tmp_path, capsys, wanted):
+    amp = peak_for(-30.0)
+    baseband = {wanted: 0.013 * amp, -wanted: 0.013 * amp * 10 ** (-25 / 20)}
+    path = phasor_file(tmp_path / "conv.dat", {920e6: amp}, baseband)
+    results = run(capsys, "conv", path, "--frf", 920e6, "--flo", FLO)
+    assert results["gc_ms"] == pytest.approx(13.0, rel=0.002)
+    assert results["image_dbc"] == pytest.approx(-25.0, abs=0.05)
+    assert results["pin_dbm"] == pytest.approx(-30.0, abs=0.05)
+
+
+@pytest.fixture
+def good_twotone(tmp_path):
+    return two_tone_file(tmp_path / "twotone.dat", 0.02, -0.0133, peak_for(-20), peak_for(-20))
+
+
+def test_twotone_fails_on_missing_or_garbled_input(tmp_path, capsys, good_twotone):
+    fails(capsys, "cannot read", "twotone", tmp_path / "absent.dat")
+
+    lines = good_twotone.read_text().splitlines()
+    no_iq = tmp_path / "no_iq.dat"
+    no_iq.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    fails(capsys, "no column 'iq'", "twotone", no_iq)
+
+    with_nan = tmp_path / "nan.dat"
+    with_nan.write_text("\n".join(lines[:500] + [lines[500].replace(lines[500].split()[2], "nan")] + lines[501:]))
+    fails(capsys, "not finite", "twotone", with_nan)
+
+    cut = tmp_path / "cut.dat"
+    cut.write_text("\n".join(lines[:-1] + [lines[-1][:30]]))
+    fails(capsys, "fields", "twotone", cut)
+
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:800] + ["Warning: timestep too small"] + lines[801:]))
+    fails(capsys, "unparsable", "twotone", garbled)
+
+
+def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twotone):
+    lines = good_twotone.read_text().splitlines()
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    fails(capsys, "shorter than the window", "twotone", short, "--window", 100e-9)
+    fails(capsys, "whole number of periods", "twotone", good_twotone, "--window", 95e-9)
+
+    coarse = phasor_file(tmp_path / "coarse.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3, -60e6: 1e-6, 60e6: 1e-6}, mean_step=100e-12)
+    fails(capsys, "too coarse", "twotone", coarse)
+
+    linear = phasor_file(tmp_path / "linear.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3})
+    lines = linear.read_text().splitlines()
+    noise = np.random.default_rng(3).normal(0, 1e-8, (len(lines) - 1, 2))
+    rows = [np.array(line.split(), dtype=float) + [0, 0, *extra] for line, extra in zip(lines[1:], noise)]
+    linear.write_text("\n".join([lines[0]] + ["".join(f"{value: .8e} " for value in row) for row in rows]) + "\n")
+    fails(capsys, "spectrum floor", "twotone", linear)
+
+
+# dciip3
+
+def cubic_sweep(path, a1, a3, span=0.4, points=41, low=None):
+    vd = np.linspace(-span if low is None else low, span, points)
+    current = 1e-4 + a1 * vd + 0.002 * vd**2 + a3 * vd**3 - 0.004 * vd**4 + 0.01 * vd**5
+    return write_wrdata(path, {"v-sweep": vd, "vd": vd, "id": current})
+
+
+def analytic_piip3(a1, a3):
+    return dbm(math.sqrt(4 / 3 * abs(a1 / a3)))
+
+
+def test_dciip3_known_cubic(tmp_path, capsys):
+    path = cubic_sweep(tmp_path / "dciip3_code4.dat", 0.034, -0.08)
+    results = run(capsys, "dciip3", path)
+    assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, -0.08), abs=0.1)
+    assert results["trim_code"] == 4
+
+
+@pytest.mark.parametrize("best", [2, 6])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_dciip3_picks_best_code(tmp_path, capsys, best, reverse):
+    cubics = {code: -0.08 for code in (1, 2, 6)}
+    cubics[best] = -0.02
+    paths = [cubic_sweep(tmp_path / f"dciip3_code{code}.dat", 0.034, a3) for code, a3 in cubics.items()]
+    results = run(capsys, "dciip3", *(reversed(paths) if reverse else paths))
+    assert results["trim_code"] == best
+    assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, -0.02), abs=0.1)
+    assert results["piip3_code_1"] == pytest.approx(analytic_piip3(0.034, -0.08), abs=0.1)
+
+
+def test_dciip3_fails_on_bad_sweeps(tmp_path, capsys):
+    fails(capsys, "not symmetric", "dciip3", cubic_sweep(tmp_path / "a_code0.dat", 0.034, -0.08, low=-0.3))
+    fails(capsys, "at least 21", "dciip3", cubic_sweep(tmp_path / "b_code0.dat", 0.034, -0.08, points=11))
+    fails(capsys, "trim code", "dciip3", cubic_sweep(tmp_path / "nocode.dat", 0.034, -0.08))
+    fails(capsys, "trim code", "dciip3", cubic_sweep(tmp_path / "c_code8.dat", 0.034, -0.08))
+    first = cubic_sweep(tmp_path / "d_code3.dat", 0.034, -0.08)
+    second = cubic_sweep(tmp_path / "e_code3.dat", 0.034, -0.05)
+    fails(capsys, "given twice", "dciip3", first, second)
+    fails(capsys, "cannot read", "dciip3", tmp_path / "f_code1.dat")
+
+
+# pm
+
+def probe_runs(admittances):
+    # Solve the probe network at each frequency: vprobe from A (-) to B (+), iprobe into B,
+    # network currents into B and A are y11 vB + y12 vA and y21 vB + y22 vA.
+    y11, y12, y21, y22 = admittances
+    runs = []
+    for source_v, source_i in ((1, 0), (0, 1)):
+        v_b, i_probe = [], []
+        for k in range(len(y11)):
+            matrix = np.array([[-1, 1, 0], [-y22[k], -y21[k], 1], [y12[k], y11[k], 1]], dtype=complex)
+            v_a, vb, ip = np.linalg.solve(matrix, [source_v, 0, source_i])
+            v_b.append(vb)
+            i_probe.append(ip)
+        runs.append((np.array(v_b), np.array(i_probe)))
+    return runs
+
+
+def tian_file(path, frequency, loop_gain, z_in=2e3, z_out=500.0):
+    y11 = np.full(len(frequency), 1 / z_in, dtype=complex)
+    y22 = np.full(len(frequency), 1 / z_out, dtype=complex)
+    y21 = loop_gain * (y11 + y22)
+    (v_vinj, i_vinj), (v_iinj, i_iinj) = probe_runs((y11, np.zeros_like(y11), y21, y22))
+    columns = {"frequency": frequency, "v_vinj": v_vinj, "i_vinj": i_vinj, "v_iinj": v_iinj, "i_iinj": i_iinj}
+    return write_wrdata(path, columns)
+
+
+def two_pole(frequency, gain, pole1, pole2):
+    return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def two_pole_margin(gain, pole1, pole2):
+    # |T| = 1 is a quadratic in f^2
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1**2 + 1 / pole2**2, 1 - gain**2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / pole1) + math.atan(crossover / pole2))
+    return margin, crossover
+
+
+def sweep(start=10.0, stop=1e9, per_decade=50):
+    return np.logspace(math.log10(start), math.log10(stop), int(per_decade * math.log10(stop / start)) + 1)
+
+
+def test_pm_two_pole_loop(tmp_path, capsys):
+    frequency = sweep()
+    path = tian_file(tmp_path / "loop_core.dat", frequency, two_pole(frequency, 300.0, 1e3, 400e3))
+    margin, crossover = two_pole_margin(300.0, 1e3, 400e3)
+    results = run(capsys, "pm", path)
+    assert results["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert results["pm_deg_loop_core"] == results["pm_deg"]
+    assert results["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pm_takes_worst_loop(tmp_path, capsys, reverse):
+    frequency = sweep()
+    steady = tian_file(tmp_path / "loop_vbn.dat", frequency, two_pole(frequency, 100.0, 1e3, 1e6))
+    shaky = tian_file(tmp_path / "loop_vbp.dat", frequency, two_pole(frequency, 1000.0, 1e3, 300e3))
+    results = run(capsys, "pm", *([shaky, steady] if reverse else [steady, shaky]))
+    worst, crossover = two_pole_margin(1000.0, 1e3, 300e3)
+    assert results["pm_deg"] == pytest.approx(worst, abs=0.5)
+    assert results["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert results["pm_deg_loop_vbn"] == pytest.approx(two_pole_margin(100.0, 1e3, 1e6)[0], abs=0.5)
+
+
+def test_pm_fails_on_bad_loops(tmp_path, capsys):
+    frequency = sweep()
+    fails(capsys, "below 1", "pm", tian_file(tmp_path / "weak.dat", frequency, two_pole(frequency, 0.5, 1e3, 1e6)))
+    fails(capsys, "never crosses", "pm", tian_file(tmp_path / "high.dat", frequency, two_pole(frequency, 1e9, 1e3, 1e9)))
+    fails(capsys, "negative-feedback", "pm", tian_file(tmp_path / "positive.dat", frequency, -two_pole(frequency, 100.0, 1e3, 1e6)))
+
+    fine = sweep(per_decade=400)
+    resonance = 1 / (1 - (fine / 500e3) ** 2 + 1j * fine / (10 * 500e3))
+    peaked = tian_file(tmp_path / "peaked.dat", fine, 100 / (1 + 1j * fine / 1e3) * resonance)
+    fails(capsys, "crosses 1 3 times", "pm", peaked)
+
+    path = tian_file(tmp_path / "loop_a.dat", frequency, two_pole(frequency, 100.0, 1e3, 1e6))
+    lines = path.read_text().splitlines()
+    no_probe = tmp_path / "loop_b.dat"
+    no_probe.write_text("\n".join(" ".join(line.split()[:7]) for line in lines) + "\n")
+    fails(capsys, "no column 'i_iinj'", "pm", no_probe)
+    fails(capsys, "cannot read", "pm", path, tmp_path / "loop_c.dat")
+
+
+def test_pm_through_ngspice_probe(tmp_path, capsys):
+    deck = CASES / "tian_loop.sp"
+    values = {name: float(value) for name, value in re.findall(r"(\w+)=([\d.e+-]+)", deck.read_text().split(".param")[1].splitlines()[0])}
+    completed = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+
+    def loop_gain(frequency):
+        s = 2j * np.pi * frequency
+        z_in = values["rin"] / (1 + s * values["rin"] * values["cin"])
+        forward = values["gm"] * values["r1"] / ((1 + s * values["r1"] * values["c1"]) * (1 + s * values["r2"] * values["c2"]))
+        return forward * z_in / (z_in + values["rout"])
+
+    low, high = 1e3, 10e6
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(loop_gain(middle)) > 1 else (low, middle)
+    margin = 180 + math.degrees(np.angle(loop_gain(low)))
+
+    results = run(capsys, "pm", tmp_path / "loop_ideal.dat")
+    assert 30 < margin < 70
+    assert results["pm_deg"] == pytest.approx(margin, abs=1.0)
+    assert results["ugf_mhz"] == pytest.approx(low / 1e6, rel=0.01)
+
+
+# settle
+
+RAMP_END = 1e-6
+
+
+def first_order(time, final, tau, start=RAMP_END):
+    after = np.clip(time - start, 0, None)
+    return final * (1 - np.exp(-after / tau))
+
+
+def startup_files(tmp_path, signals, stop=20e-6, targets=None):
+    time = np.linspace(0, stop, int(stop / 5e-9) + 1)
+    transient = write_wrdata(tmp_path / "startup.dat", {"time": time, **{name: make(time) for name, make in signals.items()}})
+    finals = targets or {"vbat": [1.5], "imp": [6e-4]}
+    operating = write_wrdata(tmp_path / "startup_op.dat", {"vdd": [1.8] * len(finals["vbat"]), **finals})
+    return transient, operating
+
+
+def settle(capsys, transient, operating, *extra):
+    return run(capsys, "settle", transient, "--ramp-end", RAMP_END, "--targets", operating,
+               "--band", "vbat=1.5e-3", "--band", "imp=6e-6", *extra)
+
+
+@pytest.mark.parametrize("slower", ["vbat", "imp"])
+def test_settle_first_order(tmp_path, capsys, slower):
+    taus = {"vbat": 0.5e-6, "imp": 0.5e-6}
+    taus[slower] = 1e-6
+    signals = {
+        "vbat": lambda time: first_order(time, 1.5, taus["vbat"]),
+        "imp": lambda time: first_order(time, 6e-4, taus["imp"]),
+    }
+    results = settle(capsys, *startup_files(tmp_path, signals))
+    expected = {name: tau * math.log(1000) * 1e6 if name == "vbat" else tau * math.log(100) * 1e6 for name, tau in taus.items()}
+    assert results["settle_us_vbat"] == pytest.approx(expected["vbat"], abs=0.01)
+    assert results["settle_us_imp"] == pytest.approx(expected["imp"], abs=0.01)
+    assert results["settle_us"] == pytest.approx(max(expected.values()), abs=0.01)
+
+
+def test_settle_counts_last_exit(tmp_path, capsys):
+    def glitch(time):
+        return first_order(time, 1.5, 0.2e-6) + 0.01 * ((time > 8e-6) & (time < 8.1e-6))
+
+    signals = {"vbat": glitch, "imp": lambda time: first_order(time, 6e-4, 0.2e-6)}
+    results = settle(capsys, *startup_files(tmp_path, signals))
+    assert results["settle_us"] == pytest.approx(7.1, abs=0.01)
+
+
+def test_settle_fails_when_never_settled(tmp_path, capsys):
+    dead = {"vbat": lambda time: 0 * time, "imp": lambda time: 0 * time}
+    transient, operating = startup_files(tmp_path, dead)
+    fails(capsys, "never settled", "settle", transient, "--targets", operating, "--band", "vbat=1.5e-3")
+
+    late = {"vbat": lambda time: first_order(time, 1.5, 2.6e-6), "imp": lambda time: first_order(time, 6e-4, 0.2e-6)}
+    transient, operating = startup_files(tmp_path, late)
+    code = measure.main(["settle", str(transient), "--targets", str(operating), "--band", "vbat=1.5e-3"])
+    assert code != 0
+    assert "never settled" in capsys.readouterr().err
+
+
+def test_settle_needs_a_working_point(tmp_path, capsys):
+    signals = {"vbat": lambda time: first_order(time, 1.5, 0.2e-6), "imp": lambda time: first_order(time, 6e-4, 0.2e-6)}
+    transient, operating = startup_files(tmp_path, signals)
+    results = settle(capsys, transient, operating, "--least", "imp=3e-4")
+    assert results["settle_us"] == pytest.approx(0.2 * math.log(1000), abs=0.01)
+
+    dead = {"vbat": lambda time: 0 * time, "imp": lambda time: 0 * time}
+    transient, operating = startup_files(tmp_path, dead, targets={"vbat": [0.0], "imp": [0.0]})
+    fails(capsys, "not the working state", "settle", transient, "--ramp-end", RAMP_END, "--targets", operating,
+          "--band", "vbat=1.5e-3", "--least", "imp=3e-4")
+    fails(capsys, "no column", "settle", transient, "--targets", operating, "--band", "vbat=1.5e-3", "--least", "mp=3e-4")
+
+
+def test_settle_fails_on_bad_targets(tmp_path, capsys):
+    signals = {"vbat": lambda time: first_order(time, 1.5, 0.2e-6), "imp": lambda time: first_order(time, 6e-4, 0.2e-6)}
+    transient, operating = startup_files(tmp_path, signals)
+    fails(capsys, "no column 'vsp'", "settle", transient, "--targets", operating, "--band", "vsp=1e-3")
+    fails(capsys, "cannot read", "settle", transient, "--targets", tmp_path / "absent.dat", "--band", "vbat=1e-3")
+    transient, operating = startup_files(tmp_path, signals, targets={"vbat": [1.5, 1.4], "imp": [6e-4, 6e-4]})
+    fails(capsys, "exactly one", "settle", transient, "--targets", operating, "--band", "vbat=1e-3")
+    with pytest.raises(SystemExit):
+        measure.main(["settle", str(transient), "--targets", str(operating), "--band", "vbat"])
+
+
+# noise
+
+def noise_files(tmp_path, parts, inoise=1.5e-9, hpin=0.9):
+    output = math.sqrt(sum(value**2 for value in parts.values()))
+    columns = {"frequency": [900e6], "inoise_spectrum": [inoise], "onoise_spectrum": [output]}
+    for name, value in parts.items():
+        columns[name] = [value]
+        columns[name + "_thermal"] = [value]
+        columns[name + "_1overf"] = [0.0]
+    # names longer than the helper's 16-character columns, as ngspice writes them
+    noise_file = tmp_path / "noise_parts.dat"
+    noise_file.write_text(" ".join(columns) + "\n" + " ".join(f"{value[0]:.8e}" for value in columns.values()) + "\n")
+    gain_file = write_wrdata(tmp_path / "noise_gain.dat", {"frequency": [900e6], "hpin": [hpin]})
+    return noise_file, gain_file
+
+
+def test_noise_share(tmp_path, capsys):
+    parts = {"onoise_r.xnsip.xr.rbody": 3e-12, "onoise_r.xnsin.xr.rbody": 4e-12, "onoise.m.xdut.xcore.xmna0": 12e-12}
+    noise_file, gain_file = noise_files(tmp_path, parts)
+    results = run(capsys, "noise", noise_file, "--gain", gain_file, "--part", "xns", "--label", "next")
+    assert results["vn_nv"] == pytest.approx(1.5 * 0.9, rel=1e-6)
+    assert results["vn_next_nv"] == pytest.approx(1.5 * 0.9 * 5 / 13, rel=1e-6)
+
+
+def test_noise_fails_on_bad_input(tmp_path, capsys):
+    noise_file, gain_file = noise_files(tmp_path, {"onoise_r.xnsip.xr.rbody": 3e-12})
+    fails(capsys, "no noise source matches", "noise", noise_file, "--gain", gain_file, "--part", "xmixer")
+    fails(capsys, "cannot read", "noise", tmp_path / "absent.dat", "--gain", gain_file, "--part", "xns")
+    fails(capsys, "no column 'hpin'", "noise", noise_file, "--gain", noise_file, "--part", "xns")
+    noise_file, gain_file = noise_files(tmp_path, {"onoise_r.xnsip.xr.rbody": 3e-12}, hpin=0.0)
+    fails(capsys, "zero", "noise", noise_file, "--gain", gain_file, "--part", "xns")
