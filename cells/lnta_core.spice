@@ -130,7 +130,18 @@ xmepcas1 E1 VPC F1 VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 
 xmepcas2 EAOUT VPC F2 VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
 xmeload1 F1 E1 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96  ; mirror load, low-voltage cascode
 xmeload2 F2 E1 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96
-xcc EAOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  ; 150 fF puts the bypass loop crossover near 150 MHz
+xcc EAOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7  ; 150 fF, crossover near 85 MHz with all slices on
+
+* Compensation for the reduced width codes. With fewer slices the battery node has a higher
+* impedance and a lower pole while Mp keeps its current, so EAOUT takes 0.3 pF more when
+* W0 = 0, 1 pF more when W1 = 0 and 2.7 pF more when both are 0 (two switches in series).
+xcca EAOUT CCA sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3  ; 0.3 pF
+xmcca CCA ENP1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.3 kohm, zero far above the crossover
+xccb EAOUT CCB sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  ; 1 pF
+xmccb CCB ENP2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xccc EAOUT CCC sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7  ; 2.7 pF
+xmccc1 CCC ENP1 CCD VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xmccc2 CCD ENP2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * wire load estimates
 Cw_outa OUTA VSS 40f

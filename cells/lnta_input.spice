@@ -28,13 +28,13 @@ xsna1n bna1 EN1 VBNA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xsna1p bna1 EN1B VBNA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; p side, gate at most 2.3k (ss -40 C), so its noise is small beside 20k
 xona1 bna1 EN1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 xspa1n bpa1 EN1 VBPA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as the NMOS bias gate, VBP can sit at 0.52 to 0.99 V
-xspa1p bpa1 EN1B VBPA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as the NMOS bias gate
+xspa1p bpa1 EN1B VBPA VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; standard Vt: an lvt device leaks 5 uA from VDD into VBP when the group is off (fs, 125 C)
 xopa1 bpa1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 xsna2n bna2 EN2 VBNA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; n side of the bias gate, VBN can sit at 0.79 to 0.93 V
 xsna2p bna2 EN2B VBNA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; p side, gate at most 2.3k (ss -40 C), so its noise is small beside 20k
 xona2 bna2 EN2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 xspa2n bpa2 EN2 VBPA VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as the NMOS bias gate, VBP can sit at 0.52 to 0.99 V
-xspa2p bpa2 EN2B VBPA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as the NMOS bias gate
+xspa2p bpa2 EN2B VBPA VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; standard Vt: an lvt device leaks 5 uA from VDD into VBP when the group is off (fs, 125 C)
 xopa2 bpa2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 
 * half B coupling caps, top plate on the gate
@@ -64,13 +64,13 @@ xsnb1n bnb1 EN1 VBNB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xsnb1p bnb1 EN1B VBNB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; p side, gate at most 2.3k (ss -40 C), so its noise is small beside 20k
 xonb1 bnb1 EN1B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 xspb1n bpb1 EN1 VBPB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as the NMOS bias gate, VBP can sit at 0.52 to 0.99 V
-xspb1p bpb1 EN1B VBPB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as the NMOS bias gate
+xspb1p bpb1 EN1B VBPB VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; standard Vt: an lvt device leaks 5 uA from VDD into VBP when the group is off (fs, 125 C)
 xopb1 bpb1 EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 xsnb2n bnb2 EN2 VBNB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; n side of the bias gate, VBN can sit at 0.79 to 0.93 V
 xsnb2p bnb2 EN2B VBNB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; p side, gate at most 2.3k (ss -40 C), so its noise is small beside 20k
 xonb2 bnb2 EN2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 xspb2n bpb2 EN2 VBPB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as the NMOS bias gate, VBP can sit at 0.52 to 0.99 V
-xspb2p bpb2 EN2B VBPB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; as the NMOS bias gate
+xspb2p bpb2 EN2B VBPB VDD sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; standard Vt: an lvt device leaks 5 uA from VDD into VBP when the group is off (fs, 125 C)
 xopb2 bpb2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; minimal, carries no current
 
 * wire load estimates

@@ -1,6 +1,6 @@
 * tarpon-gm replica bias
 
-.subckt replica_bias VDD VSS IREF LNN LNP VBN VBP NDRV PDRV SPR SNR IBA
+.subckt replica_bias VDD VSS IREF LNN LNP VBN VBP NDRV PDRV SPR SNR IBA W0 W1 W0B W1B
 
 * replica, half of one unit slice
 xmptail ptail VSS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92 ; core tail 240/48 halved
@@ -25,11 +25,39 @@ xmsinkc SPR VDD sink_mid VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=15 ad=8.7 as=8.
 xmsource source_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=18 ad=20.88 as=20.88 pd=154.44 ps=154.44 ; 75 uA
 xmsourcec SNR VSS source_mid VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=18 ad=20.88 as=20.88 pd=154.44 ps=154.44
 
+* Reference legs for the reduced width codes. A core half with n of its 4 slices on carries
+* n times the slice current, so the replica's reference must be 300/n uA for Mp to stay at
+* its full-width current: 3 units of 25 uA always, 1 more when W0 = 0, 3 more when W1 = 0
+* and 5 more when both are 0 (two cascodes in series). The cascodes are the switches.
+xmsinka sinka_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 25 uA
+xmsinkac SPR W0B sinka_mid VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmsinkb sinkb_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7 ; 75 uA
+xmsinkbc SPR W1B sinkb_mid VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=15 ad=8.7 as=8.7 pd=68.7 ps=68.7
+xmsinkc5 sinkc_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=25 ad=14.5 as=14.5 pd=114.5 ps=114.5 ; 125 uA
+xmsinkcc1 sinkc_cas W0B sinkc_mid VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=25 ad=14.5 as=14.5 pd=114.5 ps=114.5
+xmsinkcc2 SPR W1B sinkc_cas VSS sky130_fd_pr__nfet_01v8 w=50 l=2 nf=25 ad=14.5 as=14.5 pd=114.5 ps=114.5
+xmsourcea sourcea_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 ; 25 uA
+xmsourceac SNR W0 sourcea_mid VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
+xmsourceb sourceb_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=18 ad=20.88 as=20.88 pd=154.44 ps=154.44 ; 75 uA
+xmsourcebc SNR W1 sourceb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=2 nf=18 ad=20.88 as=20.88 pd=154.44 ps=154.44
+xmsourcec5 sourcec_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4 ; 125 uA
+xmsourcecc1 sourcec_cas W0 sourcec_mid VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4
+xmsourcecc2 SNR W1 sourcec_cas VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=30 ad=34.8 as=34.8 pd=257.4 ps=257.4
+
 * tail reference leg
 * Every part is 24 times the replica's Rn, MNLN and tail in resistance, so VREF tracks the
 * resistor and triode corners and the low-noise mode. 20.8 uA here sets 500 uA in the replica tail.
 xmref ref_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; 20.8 uA
 xmrefc vref VSS ref_mid VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* The extra reference units of the reduced width codes flow into the replica tail too, so
+* the reference leg takes 1/24 of each unit to keep the replica's inverter current.
+xmrefa refa_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.04 uA, with W0 = 0
+xmrefac vref W0 refa_mid VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrefb refb_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 3.1 uA, with W1 = 0
+xmrefbc vref W1 refb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrefc5 refc_mid pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5.2 uA, with both 0
+xmrefcc1 refc_cas W0 refc_mid VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrefcc2 vref W1 refc_cas VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrref1 vref ref1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
 xrref2 ref1 ref2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
 xrref3 ref2 ref3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.67

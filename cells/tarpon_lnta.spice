@@ -42,7 +42,7 @@ xmixer VSS OUTA OUTB LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN mixer_4ph
 
 * battery reference and bias
 xdiv VDD VSS SP SN SPR SNR SPA SPB SNA SNB X Y T2D T1D T0D T2B T1B T0B battery_div
-xbias VDD VSS IREF LNN LNP VBN VBP NDRV PDRV SPR SNR IBA replica_bias
+xbias VDD VSS IREF LNN LNP VBN VBP NDRV PDRV SPR SNR IBA EN1 EN2 EN1B EN2B replica_bias
 .ends tarpon_lnta_loops
 
 .subckt tarpon_lnta VDD VSS RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0

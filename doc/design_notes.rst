@@ -32,6 +32,54 @@ loop gain near the crossover. Without compensation the loop crossed at 320 MHz w
 margin, above the battery-node pole. A 150 fF MIM from EAOUT to VSS brings the crossover to
 65 to 90 MHz with 74 to 82 deg of margin on the schematic.
 
+Mp current and loop margin at the reduced width codes
+-----------------------------------------------------
+With one slice of four on (code 00), Mp fell to 0.19 to 0.24 mA and the bypass loop kept 27
+to 36 deg, because the replica's fixed 75 uA reference asks each half for 8 x 75 uA x n/4 of
+Mp while the battery node's impedance grows as 4/n. The replica reference is now 300/n uA (3
+units of 25 uA, one more with W0 = 0, three more with W1 = 0 and five more with both at 0),
+its tail reference leg takes 1/24 of each extra unit so the replica's inverter current stays
+put, and EAOUT takes 0.3, 1 or 4 pF more at codes 10, 01 and 00. At tt Mp is then 0.65 to
+0.81 mA and the margin 75 to 77 deg over the four codes.
+
+Group switches leaked VDD into VBP
+----------------------------------
+At fs_hot with code 00 the replica died (VBN and VBP near 1.5 V, OUTR at 0.09 V, Mp 80 uA).
+The off transmission gates on the VBP side of ``lnta_input`` had lvt PMOS devices with Vgs = 0
+between the VDD-tied resistor end and VBP, each leaking 5 uA at 125 C, and four of them
+outran the 10 uA of the loop P amplifier. Those four PMOS devices are now standard Vt, which
+leak 80 pA there. The NMOS side of each gate carries VBP at every corner.
+
+Block-level findings
+--------------------
+These were met while the blocks were sized on their own.
+
+- An nfet_01v8 of 4/1 um with 2 um fingers fails the BSIM4 parameter check (Dsub is
+  negative) and ngspice drops the netlist. 4 um fingers are used.
+- A pfet_01v8 at L = 1 to 2 um needs 1.2 to 1.3 V of Vsg at a few uA, which leaves no mirror
+  headroom at 1.71 V. The replica's PMOS mirrors are pfet_01v8_lvt.
+- The replica's reference mirrors ran 6% high with 1.7 V across them. Cascodes with their
+  gates on the opposite rail fixed it.
+- A single low-noise switch across the 24-unit tail reference did not scale from the
+  replica's own switch, so the tail rose 13 to 38% in low-noise mode. Each unit now has its
+  own switch.
+- Loop N of the replica with L = 1 um loads left 2.7 mV of error at ff_cold and fs_hot.
+  L = 4 um loads bring it under 1 mV.
+- The trim tree's 4 um transmission gates loaded X with 215 fF and cancelled the Cff lead.
+  1 um gates cut that to 45 fF.
+- Standard-Vt bias switches reach 350 kohm at 0.9 V at ss_cold. The bias gates use lvt
+  NMOS devices (and the VBN side lvt PMOS devices).
+- 0.69 um divider units gave 2.0 mV sigma of X - Y. 1.41 um units bring it to 0.73 mV, about
+  half a trim step.
+
+Open limits of the first cut
+----------------------------
+The Cff lead of the divider peaks at 3.6 to 7.1 MHz, not near the crossover, because the
+source resistance at the taps (35 to 58 kohm with the trim tree) is far too high for a lead
+at 100 MHz without drawing several times the replica's current. At the crossover the divider
+is a flat gain of 0.77 to 0.83. The mixer switch meets 15 ohm at ss_cold with no current
+(14.7 ohm) but reaches 20.6 ohm with 3.25 mA flowing out of OUT.
+
 Bench pitfalls in ngspice
 -------------------------
 In a ``.control`` expression, ``<`` and ``>`` are file redirections, so a comparison must be

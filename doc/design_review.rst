@@ -72,3 +72,58 @@ First review
      - minor
      - Budget of 105 mS transadmittance at 40 MHz at ss_hot, crossover 150 to 180 MHz.
      - ``loop`` prints ``zbatt_40m_ohm`` and ``zbatt_1g8_ohm`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At width code 00 only one slice is on. The battery node impedance rises four times
+       while Mp keeps its gm, so the bypass loop loses its margin, and Mp falls to a quarter
+       of its current. Every row used code 11. The case held on the first cut: 27 to 36 deg
+       and 0.19 to 0.24 mA at code 00.
+     - serious
+     - The replica's reference current follows the width code (300/n uA), and EAOUT takes
+       more compensation at the reduced codes.
+     - ``loopw`` at codes 00, 01 and 10 at every corner (rows ``bypass_pm_width`` and
+       ``mp_current_width``).
+   * - S2
+     - Strong blockers raise both device currents by their quadratic term, which Mp must
+       give up. At two -5 dBm tones that is about 0.7 mA, more than Mp carries, while the
+       plan tested linearity at -20 dBm only.
+     - serious
+     - The blocker level for the project's own case is two -10 dBm tones. Mp carries about
+       0.7 to 0.9 mA, since the divider current adds to the replica's reference.
+     - ``blocker`` at every corner (rows ``blocker_mp``, lowest instantaneous Mp current at
+       least 0.1 mA, and ``blocker_piip3``). The -5 dBm case is not run.
+   * - S3
+     - The model's device currents ignore Vds, so it cannot show the output compression that
+       limits close-in PIIP3, where each baseband node is about 194 ohm.
+     - serious
+     - Not built yet. The rule (currents depending on Vds, output node solved with the mixer
+       and baseband impedance, one close-in point checked against the transistors) is in the
+       model's entry of ``signoff/pending``.
+     - Not built yet.
+   * - S4
+     - At DC the next stage's capacitors are open, so a DC sweep into 200 ohm measures an
+       output compression that the RF signal never sees, and the trim choice follows it.
+     - serious
+     - ``dciip3`` returns each baseband node to VCM through 20 ohm of kit resistors. The
+       sweep is +-100 mV in 10 mV steps with a fifth-order fit.
+     - ``dciip3`` (row ``iip3_mismatch``).
+   * - S5
+     - A start-up that never leaves the zero-current state is flat after the ramp, so a
+       settling time taken against its own final value would pass.
+     - serious
+     - Settled is defined against the operating point of the same corner (VBN, VBP, SP - SN
+       of each half and both Mp currents), the operating point must have both Mp currents
+       above 0.3 mA, and a record that ends outside the band fails.
+     - ``startup`` at every corner (row ``startup``), and the tests of ``measure.py settle``.

@@ -28,7 +28,37 @@ carries its reference current at every corner.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/tarpon.toml` of this commit, on the
+schematic (SPICE netlists with junction areas and estimated wire loads). No figure here is from
+the model or an extracted layout, since neither exists yet. The bench and its printed name are
+given in each row.
+
+| Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.9 | 9.9 | 11.3 | 13.8 | 10.1 |
+| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 14.6 | 8.4 | 0.9 | 9.0 | 7.8 |
+| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.32 | 1.70 | 1.13 | 1.08 | 1.67 |
+| of which the next stage, nV/rtHz (`noise.vn_next_nv`) | | 0.44 | 0.56 | 0.37 | 0.36 | 0.57 |
+| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 76 | 75 | 68 | 78 | 83 |
+| Replica servo loops, worst phase margin, deg (`biasloop.pm_deg`) | at least 50 | 87 | 88 | 89 | 86 | 87 |
+| Start-up settling after the ramp, us (`startup.settle_us`) | at most 10 | 2.7 | 3.2 | 2.0 | 2.4 | 3.5 |
+| Supply power, mW (`power.p_mw`) | at most 28 (tt) | 17.2 | | | | |
+| Mp current of the weaker half, mA (`loop.mp_min_ma`) | at least 0.3 | 0.81 | 0.73 | 0.76 | 0.93 | 0.80 |
+| Error amplifier distance from its range, V (`loop.ea_margin_v`) | at least 0.1 | 0.50 | 0.42 | 0.24 | 0.48 | 0.29 |
+| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 16.9 | 21.9 | 15.3 | 13.7 | 21.6 |
+| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 74 | 69 | 76 | 79 |
+| Mp at width codes 00, 01, 10, weakest, mA (`loopw.mp_min_ma`) | at least 0.3 | 0.65 | 0.63 | 0.63 | 0.68 | 0.65 |
+| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | 0.46 | 0.46 | 0.40 | 0.51 | 0.56 |
+| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | 16.3 | 11.2 | 2.0 | 16.6 | 10.2 |
+| Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
+
+The DC-derived PIIP3 over 30 fixed-seed mismatch samples at tt, each at the trim code with the
+highest figure (`dciip3.piip3_dbm`), lies between 16.3 and 16.8 dBm (limit at least -2 dBm).
+
+Two stretch rows are printed and gate nothing. PIIP3 at the worst corner is 0.9 dBm at ss_cold
+against a stretch goal of +6 dBm, and the spread across the corners is 13.7 dB against 3 dB. The
+agreement of the model with the transistors is not measured, because the model is not written
+yet. Every open item is listed in `signoff/pending`, and the run ends in SIGNOFF OPEN.
 
 ## Blocks
 
@@ -102,4 +132,5 @@ bash .ci/run                                # installs what is missing, then mak
 ```
 
 `make test` runs the measurement tests and then `signoff run signoff/tarpon.toml`, whole.
-CI_TIME
+On this machine's 8 cores the whole run took 14 minutes of wall time and 100 minutes of CPU.
+With 2 cores it will take about four times as long.
