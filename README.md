@@ -127,7 +127,7 @@ Only a last line of SIGNOFF PASS is signed off. A row or part that is not met ye
 On a fresh machine, from the project's root:
 
 ```
-python3 -m pip install numpy && make sim    # whole circuit at typical, one bench after another
+python3 -m pip install numpy && make sim    # whole circuit at typical, nominal devices
 bash .ci/run                                # installs what is missing, then make test
 ```
 
