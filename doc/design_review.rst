@@ -103,7 +103,8 @@ Second review
      - The blocker level for the project's own case is two -10 dBm tones. Mp carries about
        0.7 to 0.9 mA, since the divider current adds to the replica's reference.
      - ``blocker`` at every corner (rows ``blocker_mp``, lowest instantaneous Mp current at
-       least 0.1 mA, and ``blocker_piip3``). The -5 dBm case is not run.
+       least 0.1 mA, and ``blocker_piip3``). Two -5 dBm tones were run once at tt outside CI
+       (lowest Mp 0.14 mA, PIIP3 16.6 dBm). They are not a row and no other corner was run.
    * - S3
      - The model's device currents ignore Vds, so it cannot show the output compression that
        limits close-in PIIP3, where each baseband node is about 194 ohm.

@@ -132,5 +132,5 @@ bash .ci/run                                # installs what is missing, then mak
 ```
 
 `make test` runs the measurement tests and then `signoff run signoff/tarpon.toml`, whole.
-On this machine's 8 cores the whole run took 14 minutes of wall time and 100 minutes of CPU.
+On 8 cores a whole CI run on a clean clone took 15 minutes of wall time and 107 minutes of CPU.
 With 2 cores it will take about four times as long.
