@@ -1,4 +1,4 @@
-* dciip3: DC-derived PIIP3 of the core, mixer held in phase 0, every trim code
+* dciip3: DC-derived PIIP3 of the core at the trim code that nulls the battery error
 .include $ROOT/cells/tarpon_lnta.spice
 .include $ROOT/benches/lo_park.inc
 
@@ -22,7 +22,7 @@ rsn RFN 0 50
 * At DC the next stage's capacitors are open, and its 200 ohm would add an output
 * compression that the RF signal never sees. Each baseband node returns to VCM
 * through 20 ohm instead, the next stage's impedance at 20 MHz.
-ecm VCM 0 VDD 0 0.5
+ecm VCM 0 VDD 0 0.4
 vsip BBIP BBIPL 0
 vsin BBIN BBINL 0
 xldip BBIPL VCM 0 dc_load
@@ -58,10 +58,24 @@ xwmp EAOUT MPGATE 0 tarpon_wire
 xwvbn NDRV VBN 0 tarpon_wire
 xwvbp PDRV VBP 0 tarpon_wire
 
-* The sweep is +-100 mV in 10 mV steps. The post script fits a fifth-order polynomial.
+* The trim takes the code whose battery error is smallest, as a wafer test would. The core's
+* battery is the mean of the two halves' source nodes, since SP and SN sit one divider
+* current times 1.3 kohm inside them.
+*
+* Transient op is switched off, so that an operating point that fails stops the run instead
+* of settling in a pseudo-transient. A failed op leaves its code's error at the starting
+* 1e6 mV, and a failed sweep leaves too few points. Either ends the run with exit status 1.
+*
+* The sweep is +-100 mV in 10 mV steps at the chosen code only. The post script fits a
+* fifth-order polynomial.
 .control
+optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
+
+* battery error at every code, mV
+let trim_errors = vector(8)*0 + 1e6
+let sweep_points = 0
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code/4)
   let b1 = floor($code/2) - 2*b2
@@ -70,10 +84,51 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam t1 = $&b1
   alterparam t0 = $&b0
   reset
-  dc vsweep -0.1 0.1 0.01
-  let vd = v(vd)
-  let id = i(vsip) - i(vsin)
-  wrdata dciip3_code{$code}.dat vd id
+  op
+  let trim_errors[$code] = 500*(v(spa) + v(xdut.spb) - v(sna) - v(xdut.snb)) - 1000*(v(xdut.spr) - v(xdut.snr))
 end
+setplot const
+if vecmax(abs(trim_errors)) ge 1e5
+  echo Error: the battery error is missing at a trim code: $&trim_errors
+  quit 1
+end
+
+* smallest error, lowest code on a tie
+let trim_code = 0
+foreach code 1 2 3 4 5 6 7
+  if abs(trim_errors[$code]) lt abs(trim_errors[trim_code])
+    let trim_code = $code
+  end
+end
+let trim_error = trim_errors[trim_code]
+let trim_error_lo = trim_errors[0]
+let trim_error_hi = trim_errors[7]
+
+* This is the end error nearer zero, counted negative when both ends lie on one side.
+let trim_room = (abs(trim_error_lo - trim_error_hi) - abs(trim_error_lo + trim_error_hi))/2
+
+echo trim_code = $&trim_code
+echo trim_error_mv = $&trim_error
+echo trim_error_lo_mv = $&trim_error_lo
+echo trim_error_hi_mv = $&trim_error_hi
+echo trim_room_mv = $&trim_room
+
+* sweep at the chosen code
+let b2 = floor(trim_code/4)
+let b1 = floor(trim_code/2) - 2*b2
+let b0 = trim_code - 2*floor(trim_code/2)
+alterparam t2 = $&b2
+alterparam t1 = $&b1
+alterparam t0 = $&b0
+reset
+dc vsweep -0.1 0.1 0.01
+let sweep_points = length(v(vd))
+if sweep_points ne 21
+  echo Error: the sweep stopped after $&sweep_points of 21 points
+  quit 1
+end
+let vd = v(vd)
+let id = i(vsip) - i(vsin)
+wrdata dciip3.dat vd id
 .endc
 .end

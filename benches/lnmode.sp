@@ -11,8 +11,8 @@ xwvbp PDRV VBP 0 tarpon_wire
 
 .control
 op
-let mp_a_ma = @m.xdut.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]*1000
-let mp_b_ma = @m.xdut.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]*1000
+let mp_a_ma = @r.xdut.xwmpa.rw[i]*1000
+let mp_b_ma = @r.xdut.xwmpb.rw[i]*1000
 let mp_min_ma = mp_a_ma lt mp_b_ma ? mp_a_ma : mp_b_ma
 let eaout_v = v(eaout)
 let idd_ma = -i(vdd)*1000

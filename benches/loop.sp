@@ -22,8 +22,8 @@ set wr_vecnames
 
 * operating point: Mp current of each half, and the error amplifier output against its range
 op
-let mp_a_ma = @m.xdut.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]*1000
-let mp_b_ma = @m.xdut.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]*1000
+let mp_a_ma = @r.xdut.xwmpa.rw[i]*1000
+let mp_b_ma = @r.xdut.xwmpb.rw[i]*1000
 let eaout_v = v(eaout)
 let mp_min_ma = mp_a_ma lt mp_b_ma ? mp_a_ma : mp_b_ma
 let headroom_low = eaout_v - 0.5

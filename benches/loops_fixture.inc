@@ -17,7 +17,7 @@ rt2 T2 VDD 1k
 rt1 T1 0 1k
 rt0 T0 0 1k
 
-ecm VCM 0 VDD 0 0.5
+ecm VCM 0 VDD 0 0.4
 xnsip BBIP VCM 0 next_stage
 xnsin BBIN VCM 0 next_stage
 xnsqp BBQP VCM 0 next_stage

@@ -10,12 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-# Linear interpolation onto 64 points per ns gives about 70 points per RF period, and the
-# Nyquist rate of 32 GHz is far above the LO harmonics that the 30 ps edges carry.
-RESAMPLE_RATE = 64e9
-
-# The interpolated record loses (pi f h)^2 / 3 of amplitude for a step h, 0.07 dB at 20 points a period.
+# The record's linear interpolant misses (pi f h)^2 / 3 of amplitude for a step h, 0.07 dB at
+# 20 points a period.
 POINTS_PER_PERIOD = 20
+
+# Below this phase step a segment's integrals are taken from their series, to avoid cancellation.
+SERIES_PHASE = 1e-3
 
 # A product closer to the spectrum floor than this is numerical noise, not distortion.
 FLOOR_MARGIN_DB = 20
@@ -23,6 +23,9 @@ FLOOR_MARGIN_DB = 20
 DCIIP3_ORDER = 5
 DCIIP3_MIN_POINTS = 21
 DCIIP3_SYMMETRY = 0.01
+
+# Below ten times the fit's residual, the cubic term is numerical noise and its IIP3 is not a figure.
+DCIIP3_RESOLUTION = 10
 
 
 class MeasureError(Exception):
@@ -138,7 +141,7 @@ def whole_bins(frequencies, window):
     return bins
 
 
-def uniform_window(record, names, window, highest_frequency):
+def window_segments(record, names, window, highest_frequency):
     time = record.real("time")
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{record.path}: time is not monotonic")
@@ -146,36 +149,61 @@ def uniform_window(record, names, window, highest_frequency):
     if time[0] > start + 1e-6 * window:
         raise MeasureError(f"{record.path}: record spans {time[-1] - time[0]:g} s, shorter than the window {window:g} s")
 
-    inside = np.flatnonzero(time > start)
-    first = max(inside[0] - 1, 0)
-    longest_step = np.max(np.diff(time[first:]))
+    inside = time > start
+    grid = np.concatenate(([start], time[inside]))
+    longest_step = np.max(np.diff(grid))
     if longest_step > 1 / (POINTS_PER_PERIOD * highest_frequency):
         raise MeasureError(
             f"{record.path}: time step {longest_step * 1e12:.1f} ps in the window is too coarse for "
             f"{highest_frequency / 1e6:g} MHz (at most {1e12 / (POINTS_PER_PERIOD * highest_frequency):.1f} ps)"
         )
 
-    count = round(window * RESAMPLE_RATE)
-    grid = start + np.arange(count) / RESAMPLE_RATE
-    return {name: np.interp(grid, time, record.real(name)) for name in names}
+    values = {name: np.concatenate(([np.interp(start, time, record.real(name))], record.real(name)[inside])) for name in names}
+    return grid - start, values
 
 
-def spectrum(samples):
-    return np.fft.fft(samples) / len(samples)
+def line_coefficients(offset_time, values, window, bins):
+    """Fourier coefficients (1/T) integral x(t) exp(-j 2 pi k t / T) dt of the record's linear
+    interpolant over the window, for each bin k.
+
+    The integral is taken segment by segment in closed form. Sampling the interpolant on a
+    uniform grid instead folds the LO harmonics that the switching edges carry onto the
+    baseband bins (71 x 900 MHz + 40 MHz lands on -60 MHz at 64 GS/s)."""
+    # a repeated time point (a breakpoint) is a segment of no length
+    kept = np.diff(offset_time) > 0
+    start = offset_time[:-1][kept]
+    step = np.diff(offset_time)[kept]
+    head, tail = values[:-1][kept], values[1:][kept]
+    slope = (tail - head) / step
+    coefficients = {}
+    for k in bins:
+        if k == 0:
+            coefficients[k] = np.sum(step * (head + tail) / 2) / window
+            continue
+        rate = 2j * np.pi * k / window
+        phase = rate * step
+        small = np.abs(phase) < SERIES_PHASE
+        safe = np.where(small, 1.0, phase)
+        flat = np.where(small, step * (1 - phase / 2 + phase**2 / 6 - phase**3 / 24), (1 - np.exp(-safe)) / rate)
+        ramp = np.where(
+            small,
+            step**2 * (0.5 - phase / 3 + phase**2 / 8 - phase**3 / 30),
+            (1 - np.exp(-safe) * (1 + safe)) / rate**2,
+        )
+        coefficients[k] = np.sum(np.exp(-rate * start) * (head * flat + slope * ramp)) / window
+    return coefficients
 
 
-def tone_peak(real_spectrum, bin_index):
-    return 2 * abs(real_spectrum[bin_index])
+def tone_peak(coefficients, bin_index):
+    return 2 * abs(coefficients[bin_index])
 
 
-def phasor(complex_spectrum, bin_index):
-    return abs(complex_spectrum[bin_index % len(complex_spectrum)])
+def phasor(coefficients, bin_index):
+    return abs(coefficients[bin_index])
 
 
-def spectrum_floor(complex_spectrum, highest_bin):
-    bins = np.fft.fftfreq(len(complex_spectrum), 1 / len(complex_spectrum))
-    near = (bins != 0) & (np.abs(bins) <= highest_bin)
-    return np.median(np.abs(complex_spectrum[near]))
+def spectrum_floor(coefficients, highest_bin):
+    return np.median([abs(coefficients[k]) for k in range(-highest_bin, highest_bin + 1) if k != 0])
 
 
 def nonzero(value, what):
@@ -190,9 +218,10 @@ def twotone(record, f1, f2, flo, window, rin):
     if abs(f1 + f2 - 2 * flo) > 1e-6 * flo:
         raise MeasureError("the two tones must be symmetric about the LO")
     bins = whole_bins([f1, f2, flo], window)
-    data = uniform_window(record, ["vrf", "ii", "iq"], window, max(f1, f2))
-    rf = spectrum(data["vrf"])
-    baseband = spectrum(data["ii"] + 1j * data["iq"])
+    offset = bins[f2] - bins[flo]
+    time, data = window_segments(record, ["vrf", "ii", "iq"], window, max(f1, f2))
+    rf = line_coefficients(time, data["vrf"], window, [bins[f1], bins[f2]])
+    baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, range(-15 * offset, 15 * offset + 1))
 
     tone1 = nonzero(tone_peak(rf, bins[f1]), f"vrf at {f1 / 1e6:g} MHz")
     tone2 = nonzero(tone_peak(rf, bins[f2]), f"vrf at {f2 / 1e6:g} MHz")
@@ -201,7 +230,6 @@ def twotone(record, f1, f2, flo, window, rin):
     # Each side pairs the fundamental at d with the product at 3d. For a cubic the IM3 ratio
     # scales with the product of both tone amplitudes, so Pin is the dB mean of the two tones
     # and neither needs to be assigned to a side.
-    offset = bins[f2] - bins[flo]
     floor = spectrum_floor(baseband, 15 * offset)
     sides = {}
     for sign in (-1, 1):
@@ -228,12 +256,12 @@ def twotone(record, f1, f2, flo, window, rin):
 
 def conv(record, frf, flo, window, rin):
     bins = whole_bins([frf, flo], window)
-    data = uniform_window(record, ["vrf", "ii", "iq"], window, frf)
-    rf = spectrum(data["vrf"])
-    baseband = spectrum(data["ii"] + 1j * data["iq"])
+    offset = bins[frf] - bins[flo]
+    time, data = window_segments(record, ["vrf", "ii", "iq"], window, frf)
+    rf = line_coefficients(time, data["vrf"], window, [bins[frf]])
+    baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, [offset, -offset])
 
     tone = nonzero(tone_peak(rf, bins[frf]), f"vrf at {frf / 1e6:g} MHz")
-    offset = bins[frf] - bins[flo]
     wanted, image = sorted((phasor(baseband, offset), phasor(baseband, -offset)), reverse=True)
     nonzero(image, "baseband image at the difference frequency")
     return {
@@ -244,13 +272,6 @@ def conv(record, frf, flo, window, rin):
 
 
 # dciip3
-
-def trim_code(path):
-    codes = re.findall(r"code(\d+)", Path(path).name)
-    if len(codes) != 1 or not 0 <= int(codes[0]) <= 7:
-        raise MeasureError(f"{path}: file name must hold exactly one trim code as codeN, N = 0..7")
-    return int(codes[0])
-
 
 def symmetric_span(record):
     vd = record.real("vd")
@@ -266,29 +287,24 @@ def symmetric_span(record):
 def polynomial_fit(vd, current, half_span):
     # fit in vd / half_span for conditioning, then scale back to per-volt coefficients
     scaled = np.polynomial.polynomial.polyfit(vd / half_span, current, DCIIP3_ORDER)
-    return scaled / half_span ** np.arange(DCIIP3_ORDER + 1)
+    residual = current - np.polynomial.polynomial.polyval(vd / half_span, scaled)
+    return scaled / half_span ** np.arange(DCIIP3_ORDER + 1), math.sqrt(np.mean(residual**2))
 
 
 def dc_piip3(record, rin):
-    a = polynomial_fit(*symmetric_span(record))
+    vd, current, half_span = symmetric_span(record)
+    a, residual = polynomial_fit(vd, current, half_span)
     if a[1] == 0 or a[3] == 0:
         raise MeasureError(f"{record.path}: linear or cubic coefficient is zero, IIP3 cannot be made")
+    if abs(a[3]) * half_span**3 < DCIIP3_RESOLUTION * residual:
+        raise MeasureError(f"{record.path}: cubic term {abs(a[3]) * half_span**3:.3g} A at the sweep's edge is within "
+                           f"{DCIIP3_RESOLUTION} times the fit residual {residual:.3g} A")
     viip3 = math.sqrt(4 / 3 * abs(a[1] / a[3]))
     return dbm(viip3, rin)
 
 
-def dciip3(paths, rin):
-    figures = {}
-    for path in paths:
-        code = trim_code(path)
-        if code in figures:
-            raise MeasureError(f"{path}: trim code {code} given twice")
-        figures[code] = dc_piip3(read_wrdata(path), rin)
-
-    best = max(sorted(figures), key=lambda code: figures[code])
-    results = {"piip3_dbm": figures[best], "trim_code": best}
-    results.update({f"piip3_code_{code}": figures[code] for code in sorted(figures)})
-    return results
+def dciip3(path, rin):
+    return {"piip3_dbm": dc_piip3(read_wrdata(path), rin)}
 
 
 # pm
@@ -506,8 +522,8 @@ def parser():
     command.add_argument("--window", type=positive, default=100e-9)
     command.add_argument("--rin", type=positive, default=100.0)
 
-    command = commands.add_parser("dciip3", help="PIIP3 from DC sweeps, one file per trim code")
-    command.add_argument("files", nargs="+")
+    command = commands.add_parser("dciip3", help="PIIP3 from a DC sweep of the differential input")
+    command.add_argument("file")
     command.add_argument("--rin", type=positive, default=100.0)
 
     command = commands.add_parser("pm", help="phase margin from Tian's probe, one file per loop")
@@ -537,7 +553,7 @@ def run(arguments):
         record = read_wrdata(arguments.file)
         return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin)
     if arguments.command == "dciip3":
-        return dciip3(arguments.files, arguments.rin)
+        return dciip3(arguments.file, arguments.rin)
     if arguments.command == "pm":
         return pm(arguments.files)
     if arguments.command == "noise":

@@ -4,8 +4,8 @@ xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 t
 
 .control
 save v(rfp) v(rfn) i(vsip) i(vsin) i(vsqp) i(vsqn) v(xdut.eaout) i(vdd) v(vdd)
-+ @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
++ @r.xdut.xloops.xwmpa.rw[i]
++ @r.xdut.xloops.xwmpb.rw[i]
 tran 4p 400n 0 4p
 let vrf = v(rfp) - v(rfn)
 let ii = i(vsip) - i(vsin)
@@ -15,12 +15,12 @@ set wr_vecnames
 wrdata rf.dat vrf ii iq
 
 * battery, error amplifier and supply over the window
-meas tran mpa avg @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id] from=300n to=400n
-meas tran mpb avg @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id] from=300n to=400n
+meas tran mpa avg @r.xdut.xloops.xwmpa.rw[i] from=300n to=400n
+meas tran mpb avg @r.xdut.xloops.xwmpb.rw[i] from=300n to=400n
 meas tran eaout_v avg v(xdut.eaout) from=300n to=400n
 meas tran idd avg i(vdd) from=300n to=400n
-meas tran mpa_low min @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id] from=300n to=400n
-meas tran mpb_low min @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id] from=300n to=400n
+meas tran mpa_low min @r.xdut.xloops.xwmpa.rw[i] from=300n to=400n
+meas tran mpb_low min @r.xdut.xloops.xwmpb.rw[i] from=300n to=400n
 let mp_a_ma = mpa*1000
 let mp_b_ma = mpb*1000
 let mp_low_ma = mpa_low lt mpb_low ? mpa_low*1000 : mpb_low*1000

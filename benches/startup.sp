@@ -14,8 +14,8 @@ xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 t
 
 .control
 save v(xdut.vbn) v(xdut.vbp) v(xdut.spa) v(xdut.sna) v(xdut.xloops.spb) v(xdut.xloops.snb)
-+ @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
++ @r.xdut.xloops.xwmpa.rw[i]
++ @r.xdut.xloops.xwmpb.rw[i]
 set wr_singlescale
 set wr_vecnames
 
@@ -25,8 +25,8 @@ let vbn = v(xdut.vbn)
 let vbp = v(xdut.vbp)
 let batta = v(xdut.spa) - v(xdut.sna)
 let battb = v(xdut.xloops.spb) - v(xdut.xloops.snb)
-let mpa = @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
-let mpb = @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
+let mpa = @r.xdut.xloops.xwmpa.rw[i]
+let mpb = @r.xdut.xloops.xwmpb.rw[i]
 wrdata startup_op.dat vbn vbp batta battb mpa mpb
 
 * ramp
@@ -35,8 +35,8 @@ let vbn = v(xdut.vbn)
 let vbp = v(xdut.vbp)
 let batta = v(xdut.spa) - v(xdut.sna)
 let battb = v(xdut.xloops.spb) - v(xdut.xloops.snb)
-let mpa = @m.xdut.xloops.xcore.xmpassa.msky130_fd_pr__pfet_01v8_lvt[id]
-let mpb = @m.xdut.xloops.xcore.xmpassb.msky130_fd_pr__pfet_01v8_lvt[id]
+let mpa = @r.xdut.xloops.xwmpa.rw[i]
+let mpb = @r.xdut.xloops.xwmpb.rw[i]
 wrdata startup.dat vbn vbp batta battb mpa mpb
 .endc
 .end

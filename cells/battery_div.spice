@@ -1,33 +1,33 @@
-* battery divider with 3-bit tap trim and feed-forward caps
-.subckt battery_div VDD VSS SP SN SPR SNR SPA SPB SNA SNB X Y T2 T1 T0 T2B T1B T0B
+* battery divider with 3-bit tap trim
+.subckt battery_div VDD VSS SP SN SPR SNR X Y T2 T1 T0 T2B T1B T0B
 
 * leg X, SNR to SP
 * Every unit has its head end (r0) on the lower node, so the two halves of a leg
 * hold the same parts and tap 4 sits exactly at k = 0.5.
 xrx_bot1 SNRX xl1 VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit, four make the 100k leg (15 uA), 1.41 um wide for matching
 xrx_bot2 xl1 xt0 VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit
-xrx_step0 xt0 xt1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step1 xt1 xt2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step2 xt2 xt3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step3 xt3 xt4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step4 xt4 xt5 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step5 xt5 xt6 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step6 xt6 xt7 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xrx_step7 xt7 xt8 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
+xrx_step0 xt0 xt1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step1 xt1 xt2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step2 xt2 xt3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step3 xt3 xt4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step4 xt4 xt5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step5 xt5 xt6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step6 xt6 xt7 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xrx_step7 xt7 xt8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
 xrx_top1 xt8 xu1 VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit
 xrx_top2 xu1 SP VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit
 
 * leg Y, SN to SPR
 xry_bot1 SN yl1 VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit, four make the 100k leg (15 uA), 1.41 um wide for matching
 xry_bot2 yl1 yt0 VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit
-xry_step0 yt0 yt1 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step1 yt1 yt2 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step2 yt2 yt3 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step3 yt3 yt4 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step4 yt4 yt5 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step5 yt5 yt6 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step6 yt6 yt7 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
-xry_step7 yt7 yt8 VSS sky130_fd_pr__res_high_po w=5.73 l=0.5  ; 101 ohm, 0.001 of the leg
+xry_step0 yt0 yt1 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step1 yt1 yt2 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step2 yt2 yt3 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step3 yt3 yt4 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step4 yt4 yt5 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step5 yt5 yt6 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step6 yt6 yt7 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
+xry_step7 yt7 yt8 VSS sky130_fd_pr__res_high_po w=5.73 l=1.33  ; 148 ohm, a step of about 4 mV in the battery
 xry_top1 yt8 yu1 VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit
 xry_top2 yu1 SPRY VSS sky130_fd_pr__res_high_po w=1.41 l=106.3  ; 24.8k unit
 
@@ -107,12 +107,6 @@ xn_y_hi Y VDD yb1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xp_y_hi Y VSS yb1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the X tree
 xn_y_lo Y VSS yb0 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the X tree
 xp_y_lo Y VDD yb0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the X tree
-
-* feed-forward caps, top plate on the tap
-xc_spa X SPA sky130_fd_pr__cap_mim_m3_1 w=11 l=11  ; 249 fF, X/SP steps from 0.5 to 0.85, split per half so the RF difference cancels
-xc_spb X SPB sky130_fd_pr__cap_mim_m3_1 w=11 l=11  ; same as xc_spa
-xc_sna Y SNA sky130_fd_pr__cap_mim_m3_1 w=11 l=11  ; same as xc_spa for the Y side
-xc_snb Y SNB sky130_fd_pr__cap_mim_m3_1 w=11 l=11  ; same as xc_spa for the Y side
 
 * wire load estimates
 Cw_X X VSS 30f

@@ -130,15 +130,17 @@ xcn NDRV VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, rolls off the loop a
 
 * loop P amplifier and mid-supply divider
 xmptl ampp_tail IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 10 uA
-xmpin1 ampp_mirror outr ampp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; lvt keeps the tail saturated at ss_cold
-xmpin2 PDRV mid ampp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xmpin1 ampp_mirror outr ampp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=82.32 ps=82.32 ; wide lvt pair, its inputs at 0.4 VDD still leave the tail 0.14 V at ss_cold
+xmpin2 PDRV mid ampp_tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=82.32 ps=82.32
 xmpm1 ampp_mirror ampp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpm2 PDRV ampp_mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp PDRV VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, keeps the loop falling past the gate-resistor zero
-xrmid1 VDD mid_top VSS sky130_fd_pr__res_high_po w=0.69 l=100 ; 9 uA in the divider
-xrmid2 mid_top mid VSS sky130_fd_pr__res_high_po w=0.69 l=100
-xrmid3 mid mid_bottom VSS sky130_fd_pr__res_high_po w=0.69 l=100
-xrmid4 mid_bottom VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100
+* The next stage holds the baseband at 0.4 VDD, so the replica's output is servoed there too.
+xrmid1 VDD mid_top1 VSS sky130_fd_pr__res_high_po w=0.69 l=100 ; five equal units, 7 uA, mid at 2/5 of VDD
+xrmid2 mid_top1 mid_top2 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrmid3 mid_top2 mid VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrmid4 mid mid_bottom VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrmid5 mid_bottom VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100
 
 * start-up
 * While VBN is below the lvt threshold the kick device pulls NDRV up. Once VBN is up

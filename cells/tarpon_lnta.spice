@@ -15,7 +15,8 @@ cwb B VSS 15f
 * All blocks, with every loop left open at a pair of ports: EAOUT to MPGATE (bypass
 * loop), NDRV to VBN and PDRV to VBP (replica servo loops). The gate-bias inputs of each
 * half are ports too, so that a testbench can apply a differential DC input, and so are
-* the battery nodes of half A, for its impedance.
+* the battery nodes of half A, for its impedance. The Mp drains (MPDA, MPDB) are joined
+* to SNA and SNB here through a wire, whose resistor current a testbench reads.
 .subckt tarpon_lnta_loops VDD VSS RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0
 + EAOUT MPGATE NDRV VBN PDRV VBP VBNA VBPA VBNB VBPB SPA SNA
 
@@ -37,11 +38,19 @@ xit0b T0B T0D VDD VSS tarpon_inv
 xinput VDD VSS RFP RFN VBNA VBPA VBNB VBPB EN1 EN1B EN2 EN2B
 + GNA0 GNA1 GNA2 GPA0 GPA1 GPA2 GNB0 GNB1 GNB2 GPB0 GPB1 GPB2 lnta_input
 xcore VDD VSS GNA0 GNA1 GNA2 GPA0 GPA1 GPA2 GNB0 GNB1 GNB2 GPB0 GPB1 GPB2
-+ OUTA OUTB EN1 EN2 EN1B EN2B LNN LNP SPA SNA SPB SNB SP SN X Y IBA EAOUT MPGATE lnta_core
++ OUTA OUTB EN1 EN2 EN1B EN2B LNN LNP SPA SNA SPB SNB MPDA MPDB SP SN X Y IBA EAOUT MPGATE lnta_core
 xmixer VSS OUTA OUTB LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN mixer_4ph
+xwmpa MPDA SNA VSS tarpon_wire
+xwmpb MPDB SNB VSS tarpon_wire
+
+* wire load estimates between the core and the mixer and divider
+cw_outa OUTA VSS 40f
+cw_outb OUTB VSS 40f
+cw_sp SP VSS 20f
+cw_sn SN VSS 20f
 
 * battery reference and bias
-xdiv VDD VSS SP SN SPR SNR SPA SPB SNA SNB X Y T2D T1D T0D T2B T1B T0B battery_div
+xdiv VDD VSS SP SN SPR SNR X Y T2D T1D T0D T2B T1B T0B battery_div
 xbias VDD VSS IREF LNN LNP VBN VBP NDRV PDRV SPR SNR IBA EN1 EN2 EN1B EN2B replica_bias
 .ends tarpon_lnta_loops
 

@@ -201,34 +201,130 @@ def analytic_piip3(a1, a3):
     return dbm(math.sqrt(4 / 3 * abs(a1 / a3)))
 
 
-def test_dciip3_known_cubic(tmp_path, capsys):
-    path = cubic_sweep(tmp_path / "dciip3_code4.dat", 0.034, -0.08)
+@pytest.mark.parametrize("a3", [-0.08, 0.08, -0.16])
+def test_dciip3_known_cubic(tmp_path, capsys, a3):
+    path = cubic_sweep(tmp_path / "dciip3.dat", 0.034, a3)
     results = run(capsys, "dciip3", path)
-    assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, -0.08), abs=0.1)
-    assert results["trim_code"] == 4
-
-
-@pytest.mark.parametrize("best", [2, 6])
-@pytest.mark.parametrize("reverse", [False, True])
-def test_dciip3_picks_best_code(tmp_path, capsys, best, reverse):
-    cubics = {code: -0.08 for code in (1, 2, 6)}
-    cubics[best] = -0.02
-    paths = [cubic_sweep(tmp_path / f"dciip3_code{code}.dat", 0.034, a3) for code, a3 in cubics.items()]
-    results = run(capsys, "dciip3", *(reversed(paths) if reverse else paths))
-    assert results["trim_code"] == best
-    assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, -0.02), abs=0.1)
-    assert results["piip3_code_1"] == pytest.approx(analytic_piip3(0.034, -0.08), abs=0.1)
+    assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, a3), abs=0.1)
+    assert analytic_piip3(0.034, -0.08) == pytest.approx(4.523, abs=0.001)
+    assert set(results) == {"piip3_dbm"}
 
 
 def test_dciip3_fails_on_bad_sweeps(tmp_path, capsys):
-    fails(capsys, "not symmetric", "dciip3", cubic_sweep(tmp_path / "a_code0.dat", 0.034, -0.08, low=-0.3))
-    fails(capsys, "at least 21", "dciip3", cubic_sweep(tmp_path / "b_code0.dat", 0.034, -0.08, points=11))
-    fails(capsys, "trim code", "dciip3", cubic_sweep(tmp_path / "nocode.dat", 0.034, -0.08))
-    fails(capsys, "trim code", "dciip3", cubic_sweep(tmp_path / "c_code8.dat", 0.034, -0.08))
-    first = cubic_sweep(tmp_path / "d_code3.dat", 0.034, -0.08)
-    second = cubic_sweep(tmp_path / "e_code3.dat", 0.034, -0.05)
-    fails(capsys, "given twice", "dciip3", first, second)
-    fails(capsys, "cannot read", "dciip3", tmp_path / "f_code1.dat")
+    fails(capsys, "not symmetric", "dciip3", cubic_sweep(tmp_path / "a.dat", 0.034, -0.08, low=-0.3))
+    fails(capsys, "at least 21", "dciip3", cubic_sweep(tmp_path / "b.dat", 0.034, -0.08, points=11))
+    fails(capsys, "cannot read", "dciip3", tmp_path / "absent.dat")
+
+    lines = cubic_sweep(tmp_path / "c.dat", 0.034, -0.08).read_text().splitlines()
+    no_id = tmp_path / "no_id.dat"
+    no_id.write_text("\n".join(" ".join(line.split()[:2]) for line in lines) + "\n")
+    fails(capsys, "no column 'id'", "dciip3", no_id)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:20] + ["Error: vector missing"] + lines[21:]) + "\n")
+    fails(capsys, "unparsable", "dciip3", garbled)
+
+    vd = np.linspace(-0.1, 0.1, 21)
+    linear = write_wrdata(tmp_path / "linear.dat", {"vd": vd, "id": 0.034 * vd})
+    fails(capsys, "cubic (coefficient is zero|term)", "dciip3", linear)
+    noise = np.random.default_rng(5).normal(0, 3e-9, len(vd))
+    noisy = write_wrdata(tmp_path / "noisy.dat", {"vd": vd, "id": 0.034 * vd + 1e-5 * vd**3 + noise})
+    fails(capsys, "within 10 times the fit residual", "dciip3", noisy)
+
+
+# dciip3 deck on a stand-in circuit
+
+def stand_in(errors, a1, a3, fail_code=None, fail_above=None):
+    # The halves differ by 40 mV at SP and 20 mV at SN, and the nets SP and SN sit 20 mV inside
+    # the halves' means, so that only the means read the error. The cubic grows with the code,
+    # so that the fitted PIIP3 tells which code was swept.
+    table = ", ".join(f"{code}, {error}" for code, error in enumerate(errors))
+    lines = [
+        ".subckt sky130_fd_pr__res_high_po A B SUB w=1 l=1",
+        "r A B {320*l/w}",
+        ".ends",
+        ".subckt tarpon_wire A B VSS",
+        "r A B 5",
+        ".ends",
+        ".subckt tarpon_lnta_loops VDD VSS RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0",
+        "+ EAOUT MPGATE NDRV VBN PDRV VBP VBNA VBPA VBNB VBPB SPA SNA",
+        "riref IREF VSS 10k",
+        "vndrv NDRV VSS 0.6",
+        "vpdrv PDRV VSS 1.0",
+        "veaout EAOUT VSS 0.9",
+        "bcode CODE VSS V = 4*u(V(T2) - 0.9) + 2*u(V(T1) - 0.9) + u(V(T0) - 0.9)",
+        f"bspa SPA VSS V = 1.82 + 1e-3*pwl(V(CODE), {table})",
+        "bspb SPB VSS V = V(SPA) - 0.04",
+        "vsna SNA VSS 0.21",
+        "vsnb SNB VSS 0.19",
+        "vsp SPA SP 0.04",
+        "vsn SN SNA 0.01",
+        "vspr SPR VSS 1.7",
+        "vsnr SNR VSS 0.1",
+        f"bbip VSS BBIP I = 0.5*({a1}*V(VD) + {a3}*(1 + V(CODE))*V(VD)*V(VD)*V(VD))",
+        f"bbin VSS BBIN I = -0.5*({a1}*V(VD) + {a3}*(1 + V(CODE))*V(VD)*V(VD)*V(VD))",
+        "evd VD VSS VBNA VBNB 1",
+    ]
+    if fail_code is not None:
+        # At fail_code the node holds only a capacitor fed by a current, which a transient op would hide.
+        lines.append(f"bselect SELECT VSS V = u(V(CODE) - {fail_code - 0.5})*u({fail_code + 0.5} - V(CODE))")
+        lines.append("bfail VSS FAIL I = 1e-6*V(SELECT) - 1e-3*(1 - V(SELECT))*V(FAIL)")
+        lines.append("cfail FAIL VSS 1p")
+    if fail_above is not None:
+        lines.append(f"bfail FAIL VSS V = sqrt(-u(V(VD) - {fail_above}))")
+    return lines + [".ends tarpon_lnta_loops"]
+
+
+def dciip3_deck(tmp_path, errors, a1=0.034, a3=-0.8, **failure):
+    bench = (ROOT / "benches" / "dciip3.sp").read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in bench[1:] if "cells/tarpon_lnta.spice" not in line]
+    deck = tmp_path / "dciip3.sp"
+    deck.write_text("\n".join([bench[0], ".param vdd=1.8", *stand_in(errors, a1, a3, **failure), *body]) + "\n")
+    completed = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    figures = {name: float(value) for name, value in re.findall(r"^(trim_\w+) = (\S+)$", completed.stdout, re.M)}
+    return completed, figures
+
+
+FALLING = [9.0, 6.1, 3.3, 0.6, -2.4, -5.2, -8.1, -11.0]
+OFFSET = [-4.0, -6.9, -9.7, -12.4, -15.4, -18.2, -21.1, -24.0]
+
+
+@pytest.mark.parametrize("errors, code, room", [
+    (FALLING, 3, 9.0),
+    (FALLING[::-1], 4, 9.0),
+    ([5.0, 2.2, -0.7, -3.6, -6.4, -9.3, -12.1, -15.0], 2, 5.0),
+    (OFFSET, 0, -4.0),
+    (OFFSET[::-1], 7, -4.0),
+    ([-error for error in OFFSET], 0, -4.0),
+])
+def test_dciip3_deck_trims_then_sweeps(tmp_path, capsys, errors, code, room):
+    completed, figures = dciip3_deck(tmp_path, errors)
+    assert completed.returncode == 0, completed.stdout + completed.stderr
+    assert figures["trim_code"] == code
+    assert figures["trim_error_mv"] == pytest.approx(errors[code], abs=1e-3)
+    assert figures["trim_error_lo_mv"] == pytest.approx(errors[0], abs=1e-3)
+    assert figures["trim_error_hi_mv"] == pytest.approx(errors[7], abs=1e-3)
+    assert figures["trim_room_mv"] == pytest.approx(room, abs=1e-3)
+
+    results = run(capsys, "dciip3", tmp_path / "dciip3.dat")
+    assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, -0.8 * (1 + code)), abs=0.02)
+
+
+@pytest.mark.parametrize("fail_code", [0, 5])
+def test_dciip3_deck_fails_when_an_op_fails(tmp_path, fail_code):
+    completed, figures = dciip3_deck(tmp_path, FALLING, fail_code=fail_code)
+    assert completed.returncode != 0
+    assert "battery error is missing" in completed.stdout
+    assert figures == {}
+    assert not (tmp_path / "dciip3.dat").exists()
+
+
+def test_dciip3_deck_fails_when_the_sweep_fails(tmp_path, capsys):
+    completed, figures = dciip3_deck(tmp_path, FALLING, fail_above=0.045)
+    assert completed.returncode != 0
+    assert "sweep stopped" in completed.stdout
+    assert figures["trim_code"] == 3
+    assert not (tmp_path / "dciip3.dat").exists()
+    fails(capsys, "cannot read", "dciip3", tmp_path / "dciip3.dat")
 
 
 # pm
@@ -453,3 +549,40 @@ def test_noise_fails_on_bad_input(tmp_path, capsys):
     fails(capsys, "no column 'hpin'", "noise", noise_file, "--gain", noise_file, "--part", "xns")
     noise_file, gain_file = noise_files(tmp_path, {"onoise_r.xnsip.xr.rbody": 3e-12}, hpin=0.0)
     fails(capsys, "zero", "noise", noise_file, "--gain", gain_file, "--part", "xns")
+
+
+# window coefficients
+
+@pytest.mark.parametrize("frequency", [-60e6, 20e6, 900e6])
+def test_line_coefficients_of_a_known_phasor(frequency):
+    time = uneven_time(100e-9, 4e-12)
+    values = 3e-4 * np.exp(2j * np.pi * frequency * time + 0.7j)
+    bin_index = round(frequency * 100e-9)
+    coefficients = measure.line_coefficients(time, values, 100e-9, [bin_index, -bin_index, 0])
+    assert abs(coefficients[bin_index]) == pytest.approx(3e-4, rel=1e-4)
+    assert np.angle(coefficients[bin_index]) == pytest.approx(0.7, abs=1e-3)
+    assert abs(coefficients[-bin_index]) < 3e-8
+    assert abs(coefficients[0]) < 3e-8
+
+
+def test_line_coefficients_keep_a_repeated_time_point():
+    time = np.concatenate((np.linspace(0, 50e-9, 5001), np.linspace(50e-9, 100e-9, 5001)))
+    values = np.cos(2 * np.pi * 20e6 * time)
+    coefficients = measure.line_coefficients(time, values, 100e-9, [2])
+    assert abs(coefficients[2]) == pytest.approx(0.5, rel=1e-5)
+
+
+def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
+    # A harmonic of the LO at 71 x 900 MHz + 40 MHz, well resolved by 2 ps steps, sits on
+    # -60 MHz when the record is sampled at 64 GS/s. The products here are 80 dB down.
+    time = np.arange(0, 150e-9 + 1e-15, 2e-12)
+    amp = peak_for(-20.0)
+    fundamental = 0.02 * amp
+    vrf = amp * np.cos(2 * np.pi * F1 * time) + amp * np.cos(2 * np.pi * F2 * time)
+    baseband = fundamental * (np.exp(2j * np.pi * 20e6 * time) + np.exp(-2j * np.pi * 20e6 * time))
+    baseband += 1e-4 * fundamental * (np.exp(2j * np.pi * 60e6 * time) + np.exp(-2j * np.pi * 60e6 * time))
+    baseband += 0.3 * fundamental * np.cos(2 * np.pi * (71 * FLO + 40e6) * time)
+    path = write_wrdata(tmp_path / "twotone.dat", {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+    results = run(capsys, "twotone", path)
+    assert results["im3_dbc"] == pytest.approx(-80.0, abs=0.5)
+    assert results["piip3_dbm"] == pytest.approx(20.0, abs=0.3)
