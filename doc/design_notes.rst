@@ -72,6 +72,56 @@ These were met while the blocks were sized on their own.
 - 0.69 um divider units gave 2.0 mV sigma of X - Y. 1.41 um units bring it to 0.73 mV, about
   half a trim step.
 
+Mixer gate drive at slow and cold
+---------------------------------
+With the baseband at VDD/2, each switch had 0.855 V of gate drive at 1.71 V, and ``twotone``
+gave 0.9 dBm at ss_cold. Halving the switches, so that the 50 ohm LO source charges half the
+gate, left it at 0.4 dBm, so the edge rate was not the cause. The on-resistance of a switch
+with so little overdrive follows the signal at OUTA. The IP now asks the next stage for a
+baseband common mode of 0.4 VDD and loop P of the replica servos the replica's output to a
+2/5 tap of VDD, which gives the switches 0.6 VDD of drive. PIIP3 is then 17.3 to 18.2 dBm
+over the five corners (schematic, one ``twotone`` run a corner).
+
+The spectrum of a switched record
+---------------------------------
+The first runs of that fix showed tt falling from 14.6 to 7.6 dBm, while the core's own
+DC-derived PIIP3 rose. ``measure.py`` sampled the record's linear interpolant at 64 GS/s
+before the FFT, and the switching edges carry LO harmonics far above that rate. The 71st
+harmonic of 900 MHz with the 40 MHz tone difference lies 60 MHz from 64 GHz and folded onto
+the third-order bin. The same records gave -55 to -77 dBc depending on the sampling rate.
+The window coefficients are now integrated segment by segment in closed form, which folds
+nothing, and a test plants such a harmonic. With that, tt reads 18.2 dBm.
+
+Battery error read at the averaged nodes
+----------------------------------------
+The trim first compared SP - SN with SPR - SNR. The divider's 15 uA flows through the 1.3
+kohm averaging resistors, so SP - SN sits 39 mV inside the real battery, and every code read
+-30 to -50 mV. The error is now the mean of the two halves' SPA - SNA and SPB - SNB, less
+SPR - SNR.
+
+Trim range too narrow
+---------------------
+With 101 ohm steps a code moved the battery by 2.85 mV, and the eight codes covered -11.4 to
++8.6 mV about the nominal code. Over 30 samples the untrimmed error had a mean of -2.0 mV and
+a sigma of 3.3 mV, and one sample kept only 0.26 mV of room at code 0. The steps are now 148
+ohm (4.1 mV a code), which leaves at least 5.5 mV of room over the same samples.
+
+Loop P tail in triode after the tap moved
+-----------------------------------------
+With outr and its tap at 0.4 VDD, the 8/1 um NMOS pair of loop P put its tail node at 0.096 V
+at ss_cold, below the tail's 0.148 V saturation voltage, and the tail carried 7.4 of its
+10 uA. A 40/0.5 um pair brings the node to 0.137 V and the current to 8.6 uA. A PMOS pair
+with an NMOS mirror kept its tail saturated but starved its own output side at fs_hot, where
+VBP sits at 1.0 V, and outr ended 56 mV from its tap. The NMOS pair keeps outr within 4.3 mV
+of the tap at every corner.
+
+Baseband common-mode tolerance
+------------------------------
+A next stage whose common-mode loop misses 0.4 VDD shifts the core's NMOS and PMOS currents
+apart. One ``twotone`` run each, outside CI, with the next stage's common mode 30 mV above and
+below 0.4 VDD gave 18.0 and 18.4 dBm at tt (18.2 at 0.4 VDD) and 17.5 and 17.7 dBm at ss_cold
+(17.9 at 0.4 VDD), with the conversion transconductance within 1%.
+
 Open limits of the first cut
 ----------------------------
 The Cff lead of the divider peaks at 3.6 to 7.1 MHz, not near the crossover, because the

@@ -115,7 +115,7 @@ Second review
      - Not built yet.
    * - S4
      - At DC the next stage's capacitors are open, so a DC sweep into 200 ohm measures an
-       output compression that the RF signal never sees, and the trim choice follows it.
+       output compression that the RF signal never sees.
      - serious
      - ``dciip3`` returns each baseband node to VCM through 20 ohm of kit resistors. The
        sweep is +-100 mV in 10 mV steps with a fifth-order fit.
@@ -128,3 +128,118 @@ Second review
        of each half and both Mp currents), the operating point must have both Mp currents
        above 0.3 mA, and a record that ends outside the band fails.
      - ``startup`` at every corner (row ``startup``), and the tests of ``measure.py settle``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block, and the benches below were run on it at the corners
+named. Figures are from the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``twotone`` gave 0.9 dBm at ss_cold. Each mixer switch had only VDD - VCM = 0.855 V
+       of gate drive at 1.71 V, so at slow and cold its on-resistance followed the signal.
+       Halving the switches (faster gate edges, twice the resistance) left ss_cold at
+       0.4 dBm, so the gate drive and not the LO edge sets it.
+     - serious
+     - The IP asks its next stage for a baseband common mode of 0.4 VDD, and loop P of the
+       replica servos the replica's output to a 2/5 tap of VDD, so the core is biased for
+       that output level. PIIP3 is 17.3 to 18.2 dBm over the five corners. The first runs
+       of this fix showed tt falling to 7.6 dBm, which was the measurement and not the
+       circuit (see the design notes on the spectrum of a switched record).
+     - ``twotone`` at every corner (row ``piip3``, stretch rows ``piip3_stretch`` and the
+       spread), with the core's DC-derived PIIP3 at every corner beside it (row
+       ``dciip3_corner``).
+   * - F2
+     - The DC-derived PIIP3 rose with the trim code at every corner and sample, so the
+       rule "highest figure" picked code 7 every time.
+     - serious
+     - The code is the one with the smallest battery error, the mean of the two halves'
+       SP - SN less the replica's SPR - SNR, as a wafer test would measure it. The first
+       30-sample run left one sample with 0.26 mV of room at code 0, so the trim step was
+       widened from 101 to 148 ohm (4.1 mV of battery a code).
+     - ``dciip3`` over 30 samples at the chosen code (rows ``iip3_mismatch`` and
+       ``trim_room``, at least one step of room at both ends).
+   * - F3
+     - The battery is 15 to 22 ohm at 40 MHz against a 10 ohm budget, and the loop crosses
+       at 65 to 104 MHz.
+     - moderate
+     - Not widened, because the battery does not limit PIIP3 at the worst corner. At ss_hot
+       with two -10 dBm tones, tones at 880 and 920 MHz (40 MHz apart) gave 18.05 dBm and
+       tones at 890 and 910 MHz (20 MHz apart, where the battery is lower) gave 17.97 dBm.
+       At -20 dBm the closer products lay in the spectrum floor. The 10 ohm budget stays
+       unmet.
+     - One run each of ``blocker`` and ``twotone_close`` at ss_hot, outside CI.
+   * - F4
+     - ``make sim`` ran nine benches one after another and printed raw lines.
+     - minor
+     - ``make sim`` runs one job a bench on every core and ends with the results table.
+     - ``make sim``.
+   * - F5
+     - The unit slice was written out eight times.
+     - minor
+     - ``lnta_slice`` is one subcircuit, placed eight times in the schematic and drawn once
+       and placed eight times in the layout.
+     - LVS of ``lnta_core``.
+   * - F6
+     - The benches read the Mp currents as device parameters, which an extracted netlist
+       renames.
+     - serious
+     - Each Mp drain is a port of ``lnta_core`` (MPDA, MPDB), joined to SNA or SNB in
+       ``tarpon_lnta_loops`` through a wire estimate, and every bench reads the current of
+       that wire's resistor.
+     - Every bench on the extracted core at every corner.
+   * - F7
+     - The feed-forward capacitors sat in ``battery_div``, outside the drawn block.
+     - serious
+     - The four Cff moved into ``lnta_core`` and are drawn beside the amplifier.
+     - ``loop`` on the extracted core (row ``bypass_pm``).
+   * - F8
+     - The CPU budget left no room for the model bench and its fault.
+     - serious
+     - ``dciip3`` sweeps one code a sample instead of eight, ``power`` runs 150 ns instead
+       of 400 ns, and the blocker rows run at ss_cold and fs_hot only. The README keeps a
+       CPU table per bench.
+     - The clean-clone CI run's CPU time, in the README.
+
+Review of the baseband common-mode change
+-----------------------------------------
+
+The fix of F1 changes the interface of the IP, so the changed plan was read once more by a
+reviewer with no part in it, by hand and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Loop P of the replica has an NMOS input pair whose inputs now sit at 0.4 VDD. At
+       ss_cold its tail node was 0.096 V against a saturation voltage of 0.148 V, and the
+       tail carried 7.4 uA of its 10 uA.
+     - moderate
+     - The pair was widened from 8/1 to 40/0.5 um, which lifts the tail node to 0.137 V
+       and its current to 8.6 uA at ss_cold, with outr within 4.3 mV of its tap at every
+       corner. A PMOS input pair, as suggested, was tried and lost regulation at fs_hot
+       (outr 56 mV off its tap), so it was not taken.
+     - ``biasloop`` and ``startup`` at every corner, and the crossings.
+   * - C2
+     - The 0.4 VDD interface was stated nowhere and had no tolerance, and a next stage that
+       misses it shifts the NMOS and PMOS currents apart.
+     - moderate
+     - The README states the LO and baseband interface. A run with the next stage's common
+       mode 30 mV off 0.4 VDD is recorded in the design notes. A reference pin for the next
+       stage's common-mode loop was not added.
+     - One ``twotone`` run each at tt and ss_cold with VCM at 0.4 VDD +- 30 mV, outside CI.
