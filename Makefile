@@ -1,25 +1,89 @@
 # tarpon-gm
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/tarpon.toml
 TYPICAL_BENCHES := conv twotone power noise loop biasloop startup dciip3 lnmode
 
 .PHONY: sim test unit signoff crossings clean
 
-# whole circuit at the typical corner with nominal devices, one bench after another;
+# whole circuit at the typical corner with nominal devices, one job a bench on every core;
 # the mismatch samples are left to the sign-off run
+SIM_JOBS ?= $(shell nproc)
+SIM_DIR := build/sim
+
 sim:
-	@for bench in $(TYPICAL_BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	@rm -rf $(SIM_DIR)
+	@mkdir -p $(SIM_DIR)
+	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(TYPICAL_BENCHES:%=$(SIM_DIR)/%.log) || touch $(SIM_DIR)/failed
+	@header=; \
+	for bench in $(TYPICAL_BENCHES); do \
+		table=$(SIM_DIR)/$$bench/spec/table.md; \
+		[ -f $$table ] || continue; \
+		[ -n "$$header" ] || { echo; head -n 2 $$table; header=1; }; \
+		tail -n +3 $$table; \
 	done
+	@for bench in $(TYPICAL_BENCHES); do \
+		[ ! -f $(SIM_DIR)/$$bench.failed ] || echo "$$bench failed, see $(SIM_DIR)/$$bench.log"; \
+		[ -f $(SIM_DIR)/$$bench/spec/table.md ] || { echo "$$bench left no table"; touch $(SIM_DIR)/failed; }; \
+	done
+	@[ ! -f $(SIM_DIR)/failed ]
+
+$(SIM_DIR)/%.log:
+	@echo "$* at tt"
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 -j 1 --out $(SIM_DIR)/$* > $@ 2>&1 \
+		|| { touch $(SIM_DIR)/$*.failed; exit 1; }
+
+# each block's shortest bench at the crossings of the supply and temperature ranges, outside CI
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS_BENCHES := conv startup loop biasloop
+CROSSINGS_DIR := build/crossings
+CROSSINGS_CORNERS = $(shell python3 crossings/record.py corners $(CROSSINGS_CONFIG))
+
+crossings:
+	@rm -rf $(CROSSINGS_DIR)
+	@mkdir -p $(CROSSINGS_DIR)
+	@[ -n "$(CROSSINGS_CORNERS)" ] || { echo "no crossing corners in $(CROSSINGS_CONFIG)"; exit 1; }
+	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) \
+		$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS:%=$(CROSSINGS_DIR)/$(bench)/%.log)) \
+		|| touch $(CROSSINGS_DIR)/failed
+	python3 crossings/record.py write --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_DIR) \
+		--benches "$(CROSSINGS_BENCHES)" --output doc/crossings.rst
+	@[ ! -f $(CROSSINGS_DIR)/failed ]
+
+$(CROSSINGS_DIR)/%.log:
+	@mkdir -p $(@D)
+	@echo "$(*D) at $(*F)"
+	@$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out $(CROSSINGS_DIR)/$* > $@ 2>&1 \
+		|| { echo "$(*D) at $(*F) missed a row or failed, see $@"; exit 1; }
 
 # what CI runs
 test: unit signoff
 
 unit:
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests crossings
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# every configuration under signoff/, the drawn core first
+signoff: extract
+	@status=0; \
+	for config in signoff/lnta_core.toml $(CONFIG); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
+
+# drawn core (Magic with the kit's device generators) and its picture
+.PHONY: layout layout-png extract
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lnta_core.tcl </dev/null
+
+# Magic's extraction with its fingers merged, which the whole-circuit benches simulate
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml lnta_core
+	python3 layout/merge_fingers.py build/extracted/lnta_core.spice build/layout/lnta_core.pex.spice
+
+sim crossings: extract
+
+layout-png: layout
+	klayout -zz -r layout/png.py

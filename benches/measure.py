@@ -344,6 +344,8 @@ def tian_loop_gain(record):
 
 def unwrapped_phase(record, gain):
     # Unwrapping needs each step below 90 deg, so a coarse sweep across a fast phase change fails here.
+    # The caller passes the sweep up to the crossover only, since a notch far above it, where |T|
+    # is 1e-5, turns the phase faster than any sweep and has no bearing on the margin.
     steps = np.angle(gain[1:] / gain[:-1])
     if np.any(np.abs(steps) > np.pi / 2):
         raise MeasureError(f"{record.path}: phase of T moves by more than 90 deg between two points, sweep more finely")
@@ -373,8 +375,8 @@ def phase_margin(record):
             f"{record.path}: T has phase {np.degrees(np.angle(gain[0])):.0f} deg at {frequency[0]:g} Hz, "
             "not a negative-feedback loop there (start the sweep below the first pole)"
         )
-    phase = unwrapped_phase(record, gain)
     k = crossover(record, frequency, gain)
+    phase = unwrapped_phase(record, gain[: k + 2])
 
     log_frequency = np.log(frequency[k : k + 2])
     log_gain = np.log(np.abs(gain[k : k + 2]))

@@ -2,7 +2,7 @@
 .subckt mixer_4ph VSS OUTA OUTB LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN
 
 * phase 0
-xsw0a OUTA LO0 BBIP VSS sky130_fd_pr__nfet_01v8_lvt w=450 l=0.15 nf=45 ad=130.5 as=130.5 pd=926.1 ps=926.1  ; 14.7 ohm at ss 1.71 V -40 C, where Vgs is only VDD/2
+xsw0a OUTA LO0 BBIP VSS sky130_fd_pr__nfet_01v8_lvt w=450 l=0.15 nf=45 ad=130.5 as=130.5 pd=926.1 ps=926.1  ; 14.7 ohm at ss 1.71 V -40 C with VDD/2 of gate drive, less with the 0.6 VDD it has now
 xsw0b OUTB LO0 BBIN VSS sky130_fd_pr__nfet_01v8_lvt w=450 l=0.15 nf=45 ad=130.5 as=130.5 pd=926.1 ps=926.1  ; as xsw0a
 
 * phase 1

@@ -392,6 +392,24 @@ def test_pm_takes_worst_loop(tmp_path, capsys, reverse):
     assert results["pm_deg_loop_vbn"] == pytest.approx(two_pole_margin(100.0, 1e3, 1e6)[0], abs=0.5)
 
 
+def test_pm_ignores_a_notch_far_above_the_crossover(tmp_path, capsys):
+    # a sharp notch at 300 MHz where |T| is about 1e-6, which a 50-point sweep steps over
+    frequency = sweep()
+    notch = (1 - (frequency / 300e6) ** 2 + 1j * frequency / (1e4 * 300e6)) / (1 + 1j * frequency / 600e6) ** 2
+    path = tian_file(tmp_path / "loop_core.dat", frequency, two_pole(frequency, 300.0, 1e3, 400e3) * notch)
+    margin, crossover = two_pole_margin(300.0, 1e3, 400e3)
+    results = run(capsys, "pm", path)
+    assert results["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert results["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_pm_fails_on_a_fast_phase_turn_below_the_crossover(tmp_path, capsys):
+    frequency = sweep(per_decade=10)
+    notch = (1 - (frequency / 2e3) ** 2 + 1j * frequency / (1e3 * 2e3)) / (1 + 1j * frequency / 4e3) ** 2
+    path = tian_file(tmp_path / "loop_core.dat", frequency, two_pole(frequency, 3e4, 1e3, 400e3) * notch)
+    fails(capsys, "sweep more finely", "pm", path)
+
+
 def test_pm_fails_on_bad_loops(tmp_path, capsys):
     frequency = sweep()
     fails(capsys, "below 1", "pm", tian_file(tmp_path / "weak.dat", frequency, two_pole(frequency, 0.5, 1e3, 1e6)))
