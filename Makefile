@@ -74,9 +74,14 @@ clean:
 	rm -rf build
 
 # drawn core (Magic with the kit's device generators) and its picture
-.PHONY: layout layout-png extract
+.PHONY: layout layout-png extract tone-spacing
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lnta_core.tcl </dev/null
+
+# the battery at the tone difference, at the worst corner of PIIP3, outside CI
+tone-spacing: extract
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) twotone_close --corner ss_hot --samples 0 --out build/tone-spacing/close
+	$(SIGNOFF) sim $(CROSSINGS_CONFIG) blocker --corner ss_hot --samples 0 --out build/tone-spacing/wide
 
 # Magic's extraction with its fingers merged, which the whole-circuit benches simulate
 extract: layout

@@ -83,21 +83,16 @@ def test_values_in_the_other_order_are_refused(tmp_path):
         record.run_rows(folder, "tt")
 
 
-def test_a_figure_twice_the_printed_one_is_refused(tmp_path):
+@pytest.mark.parametrize(
+    "printed, status, recorded",
+    [("71.235", "met on the schematic", "142.47"), ("-71.235", "missed on the schematic", "71.2345")],
+    ids=["twice", "other_sign"],
+)
+def test_a_figure_unlike_the_printed_one_is_refused(tmp_path, printed, status, recorded):
     folder = write_run(
         tmp_path / "run",
-        [table_line("Phase margin", "at least 50", "71.235", "deg", "tt", "met on the schematic")],
-        ["bypass_pm,tt,142.47,deg,schematic\n"],
-    )
-    with pytest.raises(record.RecordError, match="does not match"):
-        record.run_rows(folder, "tt")
-
-
-def test_a_figure_of_the_other_sign_is_refused(tmp_path):
-    folder = write_run(
-        tmp_path / "run",
-        [table_line("Phase margin", "at least 50", "-71.235", "deg", "tt", "missed on the schematic")],
-        ["bypass_pm,tt,71.2345,deg,schematic\n"],
+        [table_line("Phase margin", "at least 50", printed, "deg", "tt", status)],
+        [f"bypass_pm,tt,{recorded},deg,schematic\n"],
     )
     with pytest.raises(record.RecordError, match="does not match"):
         record.run_rows(folder, "tt")

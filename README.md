@@ -26,54 +26,48 @@ between its own source nodes. The divider taps X (between SP and SNR) and Y (bet
 are nulled by the error amplifier, so each half carries eight times the replica's currents and Mp
 carries its reference current at every corner.
 
-## Results
+## LO and baseband interface
 
-The figures below come from one `signoff run signoff/tarpon.toml` of this commit, on the
-schematic (SPICE netlists with junction areas and estimated wire loads). No figure here is from
-the model or an extracted layout, since neither exists yet. The bench and its printed name are
-given in each row.
+The IP needs the following from the blocks around it.
 
-| Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.9 | 9.9 | 11.3 | 13.8 | 10.1 |
-| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 14.6 | 8.4 | 0.9 | 9.0 | 7.8 |
-| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.32 | 1.70 | 1.13 | 1.08 | 1.67 |
-| of which the next stage, nV/rtHz (`noise.vn_next_nv`) | | 0.44 | 0.56 | 0.37 | 0.36 | 0.57 |
-| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 76 | 75 | 68 | 78 | 83 |
-| Replica servo loops, worst phase margin, deg (`biasloop.pm_deg`) | at least 50 | 87 | 88 | 89 | 86 | 87 |
-| Start-up settling after the ramp, us (`startup.settle_us`) | at most 10 | 2.7 | 3.2 | 2.0 | 2.4 | 3.5 |
-| Supply power, mW (`power.p_mw`) | at most 28 (tt) | 17.2 | | | | |
-| Mp current of the weaker half, mA (`loop.mp_min_ma`) | at least 0.3 | 0.81 | 0.73 | 0.76 | 0.93 | 0.80 |
-| Error amplifier distance from its range, V (`loop.ea_margin_v`) | at least 0.1 | 0.50 | 0.42 | 0.24 | 0.48 | 0.29 |
-| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 16.9 | 21.9 | 15.3 | 13.7 | 21.6 |
-| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 74 | 69 | 76 | 79 |
-| Mp at width codes 00, 01, 10, weakest, mA (`loopw.mp_min_ma`) | at least 0.3 | 0.65 | 0.63 | 0.63 | 0.68 | 0.65 |
-| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | 0.46 | 0.46 | 0.40 | 0.51 | 0.56 |
-| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | 16.3 | 11.2 | 2.0 | 16.6 | 10.2 |
-| Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
+| Signal | Requirement |
+|---|---|
+| LO0 to LO3 | Four-phase 25% LO swinging from VSS to VDD. The testbenches drive each phase through 50 ohm with 30 ps edges. Each phase drives two 450/0.15 um switch gates, about 1.3 pF. |
+| BBIP, BBIN, BBQP, BBQN | Current outputs into a virtual ground held at 0.4 VDD, with a low impedance at the tone offsets (the testbenches use 200 ohm to VCM and 400 pF to VSS per node, 20 ohm at 20 MHz) |
+| IREF | 50 uA into the pin |
 
-The DC-derived PIIP3 over 30 fixed-seed mismatch samples at tt, each at the trim code with the
-highest figure (`dciip3.piip3_dbm`), lies between 16.3 and 16.8 dBm (limit at least -2 dBm).
+The baseband common mode sits at 0.4 VDD rather than VDD/2 because each mixer switch then has
+0.6 VDD of gate drive. At VDD/2 the switch on-resistance followed the signal at slow and cold,
+and PIIP3 fell to 0.9 dBm at ss_cold. Loop P of the replica servos the replica's output to a 2/5
+tap of VDD, so the core is biased for the same output level and no DC current flows into the next
+stage. A next stage whose common mode is 30 mV off 0.4 VDD moved PIIP3 by less than 0.4 dB at tt
+and ss_cold (see `doc/design_notes.rst`).
 
-Two stretch rows are printed and gate nothing. PIIP3 at the worst corner is 0.9 dBm at ss_cold
-against a stretch goal of +6 dBm, and the spread across the corners is 13.7 dB against 3 dB. The
-agreement of the model with the transistors is not measured, because the model is not written
-yet. Every open item is listed in `signoff/pending`, and the run ends in SIGNOFF OPEN.
+## Battery trim
+
+The trim code is chosen once per part with a DC test. The battery error is measured at each of
+the eight codes as the mean of the two halves' SP - SN less the replica's SPR - SNR, and the code
+with the smallest error is kept (the lower code on a tie). One code moves the battery by about
+4.1 mV. The `dciip3` bench applies the same rule to every mismatch sample before its DC sweep,
+and prints the error at the chosen code and at both end codes, so that the room left in the trim
+range can be read.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| `lnta_core` | `cells/lnta_core.spice` | Both halves (unit slices 1, 1 and 2 of four), Rp, Rn, tails, low-noise switches, MpA, MpB, CbyA, CbyB, error amplifier, averaging resistors |
-| `battery_div` | `cells/battery_div.spice` | The two divider legs with the 3-bit tap trim, and Cff |
-| `replica_bias` | `cells/replica_bias.spice` | 1/8 replica with its 75 uA reference pair, servo loops for VBN and VBP, start-up, error amplifier bias |
+| `lnta_core` | `cells/lnta_core.spice` | Both halves of four unit slices each (`lnta_slice`: tails, Rp, Rn, low-noise switches, input devices), MpA, MpB, CbyA, CbyB, the error amplifier with its feed-forward capacitors Cff and compensation, averaging resistors. Drawn, see Layout. |
+| `battery_div` | `cells/battery_div.spice` | The two divider legs with the 3-bit tap trim |
+| `replica_bias` | `cells/replica_bias.spice` | 1/8 replica with its 75 uA reference pair, servo loops for VBN and VBP (loop P holds the replica's output at 0.4 VDD), start-up, error amplifier bias |
 | `lnta_input` | `cells/lnta_input.spice` | Coupling capacitors, gate-bias resistors and the group switches |
 | `mixer_4ph` | `cells/mixer_4ph.spice` | Eight nfet_01v8_lvt switches |
 | `tarpon_lnta` | `cells/tarpon_lnta.spice` | Top level, the mode and trim drivers, and the joins of every loop through a wire estimate |
 
 `tarpon_lnta_loops` in the same file holds every block with the loops open at port pairs
 (EAOUT and MPGATE, NDRV and VBN, PDRV and VBP), so that the loop benches cut the loop at the
-same place as the top level joins it.
+same place as the top level joins it. The Mp drains are ports of `lnta_core` (MPDA, MPDB), joined
+to SNA and SNB in `tarpon_lnta_loops` through a 5 ohm wire estimate. The testbenches read each Mp
+current in that wire's resistor, which is the same on the schematic and on the extracted core.
 
 ## Ports of `tarpon_lnta`
 
@@ -82,7 +76,7 @@ same place as the top level joins it.
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | RFP, RFN | in | RF input, AC coupled, driven from 2 x 50 ohm in the testbenches |
 | LO0 to LO3 | in | Four-phase 25% LO at VDD levels, phase n high from n/4 to (n+1)/4 of the period |
-| BBIP, BBIN, BBQP, BBQN | out | Baseband currents into the next stage, DC near VDD/2 |
+| BBIP, BBIN, BBQP, BBQN | out | Baseband currents into the next stage, DC at 0.4 VDD |
 | IREF | in | 50 uA bias reference current into the pin |
 | LIN | in | 1 linear mode, 0 low-noise mode |
 | W1, W0 | in | Width code, slices on = 1 + W0 + 2 W1 of 4 |
@@ -93,28 +87,55 @@ connects OUTA to BBIN and OUTB to BBIP, and LO3 connects OUTA to BBQN and OUTB t
 
 ## Testbenches
 
-Every bench is a plain ngspice deck under `benches/`. Measurements that need an FFT, a fit or a
+Every bench is a plain ngspice deck under `benches/`. Measurements that need a spectrum, a fit or a
 search are done by `benches/measure.py` after the run, and `tests/test_measure.py` holds their
-tests.
+tests. Spectra are the Fourier coefficients of the record's linear interpolant over a window of
+whole periods, integrated segment by segment. Sampling the record on a uniform grid instead folds
+the LO harmonics of the switching edges onto the baseband bins.
 
 | Bench | Prints | Circuit |
 |---|---|---|
 | `conv` | `gc_ms` | Whole circuit, 900 MHz LO, one tone at 920 MHz, -30 dBm |
 | `twotone` | `piip3_dbm` | Whole circuit, tones at 880 and 920 MHz, -20 dBm each, FFT of I + jQ |
-| `blocker` | `piip3_dbm`, `mp_low_ma` | As `twotone` with two -10 dBm tones |
-| `dciip3` | `piip3_dbm` | Whole circuit, mixer held in phase 0, baseband nodes returned to VCM through 20 ohm, DC sweep of the per-half gate bias over +-100 mV, fifth-order fit, best of the 8 trim codes |
+| `blocker` | `piip3_dbm`, `mp_low_ma` | As `twotone` with two -10 dBm tones, at ss_cold and fs_hot |
+| `dciip3` | `piip3_dbm`, `trim_code`, `trim_error_mv`, `trim_error_lo_mv`, `trim_error_hi_mv`, `trim_room_mv` | Whole circuit, mixer held in phase 0, baseband nodes returned to VCM through 20 ohm, the trim rule above, then a DC sweep of the per-half gate bias over +-100 mV at the chosen code with a fifth-order fit |
 | `noise` | `vn_nv`, `vn_next_nv` | Whole circuit, .noise at 900 MHz with LO0 held high, source resistors noiseless |
 | `loop` | `pm_deg`, `mp_min_ma`, `ea_margin_v`, `zbatt_40m_ohm` | Tian's probe between EAOUT and MPGATE |
 | `loopw` | `pm_deg`, `mp_min_ma` | The `loop` deck at the width codes 00, 01 and 10 |
 | `biasloop` | `pm_deg` | Tian's probe in each servo loop of the replica, the worst printed |
 | `startup` | `settle_us` | VDD and IREF ramped from zero in 1 us, LO parked in phase 0, 1 ns steps |
-| `power` | `p_mw` | Whole circuit with the LO running |
+| `power` | `p_mw` | Whole circuit with the LO running, mean supply current over 100 to 150 ns |
 | `lnmode` | `mp_min_ma`, `idd_ma` | LIN = 0 at tt, ss_hot and ff_cold |
+| `core_ea` | `ea_gain_db` | `lnta_core` alone (configuration `signoff/lnta_core.toml`), error amplifier gain at 100 Hz with the slices off |
+| `twotone_close` | `piip3_dbm` | As `blocker` with the tones at 890 and 910 MHz, outside CI (`make tone-spacing`) |
 
 Start-up counts as settled when VBN, VBP, SP - SN of each half and both Mp currents stay within
 5 mV, 5 mV, 10 mV and 60 uA of their values at the operating point of the same corner. The
 operating point itself must have both Mp currents above 0.3 mA, so a bias that never starts
 cannot pass as settled.
+
+## Layout
+
+The core (`lnta_core`) is drawn by `layout/lnta_core_draw.tcl`, a Magic script that places the
+kit's device generators and wires them by fixed coordinates. `make layout` writes
+`build/layout/lnta_core.gds`, and `make layout-png` redraws the picture below.
+
+![lnta_core layout](doc/lnta_core_layout.png)
+
+The slice is drawn once as a cell and placed eight times in two rows, A0 B0 B1 A1 above B2 A2 A3 B3,
+so that each polarity is common-centroid across the two halves. A dummy slice with its terminals
+on the rails closes each row end. The input PMOS devices and the two Mp devices sit in n-wells of
+their own, tied to SPA or SPB. The error amplifier's input pair is split into four halves placed
+A B B A, the two Mp devices and the four averaging resistors are placed side by side in the same
+orientation, and the eight 5 pF battery plates stand in two columns beside the array. The cell is
+245.8 x 276.1 um and every port is labelled on metal in the top cell.
+
+Magic extracts each gate finger as a device of its own, which made an extracted transient several
+times slower than the schematic. `make extract` takes Magic's extraction through
+`signoff extract` and merges the parallel fingers into multi-finger devices with
+`layout/merge_fingers.py`, dropping the dummies as LVS does. Both configurations simulate that
+netlist (`extracted` in `signoff/tarpon.toml` and `signoff/lnta_core.toml`). It keeps every
+capacitor of Magic's extraction (7.2 pF of wiring), and signoff checks it against the schematic.
 
 ## Sign-off
 
