@@ -8,7 +8,7 @@ rt2 T2 VDD 1k
 rt1 T1 0 1k
 rt0 T0 0 1k
 
-* next stage, its virtual ground at half the supply, with a sense source in each line
+* next stage, its virtual ground at 0.4 VDD, with a sense source in each line
 ecm VCM 0 VDD 0 0.4
 vsip BBIP BBIPL 0
 vsin BBIN BBINL 0

@@ -122,6 +122,39 @@ apart. One ``twotone`` run each, outside CI, with the next stage's common mode 3
 below 0.4 VDD gave 18.0 and 18.4 dBm at tt (18.2 at 0.4 VDD) and 17.5 and 17.7 dBm at ss_cold
 (17.9 at 0.4 VDD), with the conversion transconductance within 1%.
 
+Extracted transients several times slower
+-----------------------------------------
+Magic writes every gate finger as a device of its own, 1367 devices where the schematic has
+about 120 multi-finger ones. A ``conv`` run at tt took over 10 minutes of CPU on that netlist
+against 3.3 on the schematic, which the CI budget could not hold. ``make extract`` now merges
+the parallel fingers of Magic's extraction into multi-finger devices and drops the dummies,
+keeping every capacitor, and both configurations simulate that netlist. ``conv`` at tt then
+took 3.7 minutes.
+
+Bypass loop crossover on the extraction
+---------------------------------------
+The extracted core crosses over at 62 MHz against 84 MHz on the schematic at tt, with 78 deg of
+margin against 75, and the battery rises from 16.7 to 18.2 ohm at 40 MHz. Runs with groups of
+extracted capacitors removed put it on the wiring: the bottom plates of the switched
+compensation capacitors, about 88 fF on each of X and Y beside their 0.5 pF of Cff, and the
+wiring of EAOUT itself. Magic also reports metal 4 to metal 3 coupling across each MIM plate
+(118 fF from EAOUT to CCC), which may count part of the capacitor twice. The margin rose, so
+nothing was changed.
+
+Loop margin lost to a notch above the crossover
+-----------------------------------------------
+On the extracted core at ff_cold, ``measure.py pm`` refused the bypass loop because the phase of
+T turned by 96 deg between two points near 2.8 GHz, where abs(T) is 4e-5. The phase is now
+unwrapped up to the crossover only, and a fast turn below the crossover still fails.
+
+Start-up without the kick device
+--------------------------------
+With the kick device of the replica's start-up left out, ``startup`` still settled in 2.3 to
+3.5 us at all five corners, because IREF ramps with the supply and the loops leave the zero
+state by themselves. The bench therefore does not show that the start-up circuit is needed,
+and a planted fault that removes it is not caught. The circuit fault of the sign-off
+configuration is a mixer wiring slip instead (``tests/faults/mixer_lo_phase.patch``).
+
 Open limits of the first cut
 ----------------------------
 The Cff lead of the divider peaks at 3.6 to 7.1 MHz, not near the crossover, because the

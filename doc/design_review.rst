@@ -152,7 +152,8 @@ named. Figures are from the schematic unless the row says extracted.
      - serious
      - The IP asks its next stage for a baseband common mode of 0.4 VDD, and loop P of the
        replica servos the replica's output to a 2/5 tap of VDD, so the core is biased for
-       that output level. PIIP3 is 17.3 to 18.2 dBm over the five corners. The first runs
+       that output level. PIIP3 is 17.3 to 18.2 dBm over the five corners on the schematic
+       and 17.3 to 18.7 dBm with the core extracted. The first runs
        of this fix showed tt falling to 7.6 dBm, which was the measurement and not the
        circuit (see the design notes on the spectrum of a switched record).
      - ``twotone`` at every corner (row ``piip3``, stretch rows ``piip3_stretch`` and the
@@ -170,14 +171,16 @@ named. Figures are from the schematic unless the row says extracted.
        ``trim_room``, at least one step of room at both ends).
    * - F3
      - The battery is 15 to 22 ohm at 40 MHz against a 10 ohm budget, and the loop crosses
-       at 65 to 104 MHz.
+       at 65 to 104 MHz (schematic). On the extracted core it is 14.6 to 23.9 ohm and 43 to
+       78 MHz.
      - moderate
      - Not widened, because the battery does not limit PIIP3 at the worst corner. At ss_hot
-       with two -10 dBm tones, tones at 880 and 920 MHz (40 MHz apart) gave 18.05 dBm and
-       tones at 890 and 910 MHz (20 MHz apart, where the battery is lower) gave 17.97 dBm.
-       At -20 dBm the closer products lay in the spectrum floor. The 10 ohm budget stays
-       unmet.
-     - One run each of ``blocker`` and ``twotone_close`` at ss_hot, outside CI.
+       with two -10 dBm tones on the extracted core, tones at 880 and 920 MHz (40 MHz apart)
+       gave 17.7 dBm and tones at 890 and 910 MHz (20 MHz apart, where the battery is lower)
+       gave 18.1 dBm. On the schematic the same pair gave 18.05 and 17.97 dBm. At -20 dBm the
+       closer products lay in the spectrum floor. The 10 ohm budget stays unmet.
+     - ``make tone-spacing`` (``twotone_close`` and ``blocker`` at ss_hot), run once outside
+       CI.
    * - F4
      - ``make sim`` ran nine benches one after another and printed raw lines.
      - minor

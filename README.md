@@ -52,6 +52,56 @@ with the smallest error is kept (the lower code on a tie). One code moves the ba
 and prints the error at the chosen code and at both end codes, so that the room left in the trim
 range can be read.
 
+## Results
+
+The figures below come from one `bash .ci/run` on a clean clone of the sources as committed here
+(the run that the CPU table under Sign-off names). Every figure of `signoff/tarpon.toml` is from
+the whole circuit with `lnta_core` simulated from its extracted layout (capacitance only, fingers
+merged) and the other four blocks from their schematics, with junction areas and estimated wire
+loads. signoff's own tables call such a mixed netlist the schematic. No figure is from the model,
+which is not written yet.
+
+| Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.8 | 10.0 | 12.1 | 13.5 | 10.4 |
+| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.8 | 17.3 | 17.4 | 18.0 | 18.7 |
+| Core DC-derived PIIP3 at the trimmed code, dBm (`dciip3.piip3_dbm`) | at least 0 | 18.3 | 17.3 | 17.0 | 18.4 | 17.3 |
+| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.37 | 1.75 | 1.16 | 1.13 | 1.73 |
+| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 78 | 78 | 72 | 81 | 85 |
+| Bypass loop crossover, MHz (`loop.ugf_mhz`), no limit | | 62 | 50 | 78 | 74 | 43 |
+| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 18.2 | 23.9 | 16.3 | 14.6 | 23.5 |
+| Replica servo loops, worst phase margin, deg (`biasloop.pm_deg`) | at least 50 | 88 | 88 | 90 | 87 | 87 |
+| Start-up settling after the ramp, us (`startup.settle_us`) | at most 10 | 3.1 | 3.6 | 2.4 | 2.9 | 3.9 |
+| Supply power, mW (`power.p_mw`) | at most 28 (tt) | 17.2 | | | | |
+| Mp current of the weaker half, mA (`loop.mp_min_ma`) | at least 0.3 | 0.81 | 0.73 | 0.75 | 0.93 | 0.80 |
+| Error amplifier distance from its range, V (`loop.ea_margin_v`) | at least 0.1 | 0.50 | 0.42 | 0.24 | 0.48 | 0.29 |
+| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 75 | 70 | 76 | 79 |
+| Mp at width codes 00, 01, 10, weakest, mA (`loopw.mp_min_ma`) | at least 0.3 | 0.65 | 0.63 | 0.63 | 0.68 | 0.65 |
+| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | 0.55 |
+| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.4 | | 17.6 |
+| Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
+
+Over 30 fixed-seed mismatch samples at tt, the DC-derived PIIP3 at the code that the trim rule
+chooses (`dciip3.piip3_dbm`) lies between 18.1 and 18.5 dBm (limit at least -2 dBm), and the
+trim range leaves 5.0 to 14.4 mV of room beyond the battery error (`dciip3.trim_room_mv`, at
+least 4 mV, one trim step).
+
+Both stretch rows are met. PIIP3 at the worst corner is 17.3 dBm at ss_hot against +6 dBm, and
+the spread across the corners is 1.3 dB against 3 dB. The agreement of the model with the
+transistors is not measured, because the model is not written yet, and it is the only open row
+of `signoff/tarpon.toml` (SIGNOFF OPEN). `signoff/lnta_core.toml` ends in SIGNOFF PASS: zero DRC
+errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 120 devices and 35
+ports, and the error amplifier's gain of the core alone (`core_ea.ea_gain_db`, at least 44 dB) at
+48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at ff_cold on the extraction.
+
+The battery stays above its planned 10 ohm at 40 MHz. With two -10 dBm tones at ss_hot, tones 20
+MHz apart gave 18.1 dBm and tones 40 MHz apart 17.7 dBm (`make tone-spacing`, once, outside CI),
+so the battery does not limit PIIP3 and the loop was not widened.
+
+The blocks' shortest benches (`conv`, `startup`, `loop`, `biasloop`) were also run once, outside
+CI, at nine crossings of the ranges that the locked corners leave out (`make crossings`). Every
+row was met there, and `doc/crossings.rst` is the generated record.
+
 ## Blocks
 
 | Block | File | Contents |
@@ -123,8 +173,8 @@ kit's device generators and wires them by fixed coordinates. `make layout` write
 ![lnta_core layout](doc/lnta_core_layout.png)
 
 The slice is drawn once as a cell and placed eight times in two rows, A0 B0 B1 A1 above B2 A2 A3 B3,
-so that each polarity is common-centroid across the two halves. A dummy slice with its terminals
-on the rails closes each row end. The input PMOS devices and the two Mp devices sit in n-wells of
+so that each polarity is common-centroid across the two halves. A dummy cell with the slice's transistors,
+its terminals on the rails, closes each row end. The resistors have no dummies. The input PMOS devices and the two Mp devices sit in n-wells of
 their own, tied to SPA or SPB. The error amplifier's input pair is split into four halves placed
 A B B A, the two Mp devices and the four averaging resistors are placed side by side in the same
 orientation, and the eight 5 pF battery plates stand in two columns beside the array. The cell is
@@ -140,18 +190,55 @@ capacitor of Magic's extraction (7.2 pF of wiring), and signoff checks it agains
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice and Python 3 with NumPy and pytest. `signoff run signoff/tarpon.toml` runs every bench at
-every corner of `signoff/tarpon.limits.toml` (a copy of the locked limits) and judges each row.
-Only a last line of SIGNOFF PASS is signed off. A row or part that is not met yet stands in
-`signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
+ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy and
+pytest. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met yet stands
+in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/lnta_core.toml` | analog | DRC, LVS and extraction of the drawn core, the row `ea_gain` on the core alone at tt, ss_cold and ff_cold, and the planted layout fault |
+| `signoff/tarpon.toml` | models | Every locked row of `signoff/tarpon.limits.toml` (a copy of the locked limits) and the project's own rows on the whole circuit at every corner, and the planted circuit fault |
 
 On a fresh machine, from the project's root:
 
 ```
-python3 -m pip install numpy && make sim    # whole circuit at typical, nominal devices
+python3 -m pip install numpy && make sim    # whole circuit at typical, nominal devices, with a results table
 bash .ci/run                                # installs what is missing, then make test
 ```
 
-`make test` runs the measurement tests and then `signoff run signoff/tarpon.toml`, whole.
-On 8 cores a whole CI run on a clean clone took 15 minutes of wall time and 107 minutes of CPU.
-With 2 cores it will take about four times as long.
+`make test` runs the tests of the measurement and layout scripts, draws and extracts the core,
+and then runs `signoff run` on both configurations, whole. `make sim` runs the typical benches as
+one job a bench on every core and ends with their table. With two jobs it took 4.4 minutes of
+wall time and 8.5 minutes of CPU, measured on the schematic core before the core was drawn.
+
+| Target | Runs | Committed result |
+|---|---|---|
+| `make layout`, `make extract` | The core's GDS, and Magic's extraction with its fingers merged, under `build/` | none |
+| `make layout-png` | The picture of the layout | `doc/lnta_core_layout.png` |
+| `make crossings` | `conv`, `startup`, `loop` and `biasloop` at nine crossings, outside CI, 44 minutes of CPU | `doc/crossings.rst` |
+| `make tone-spacing` | `twotone_close` and `blocker` at ss_hot, outside CI | quoted above and in `doc/design_review.rst` |
+
+The planted faults are patches applied by signoff to a copy of the project, each with a first
+paragraph that says that it is a deliberate test bug.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| A1's PMOS gate wired to half B's group 1 in the layout script | `tests/faults/lnta_core_gate_half.patch` | LVS of `lnta_core` |
+| Phase 0 switch of OUTA driven by LO2 | `tests/faults/mixer_lo_phase.patch` | row `noise` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core before it was drawn) |
+
+The clean-clone CI run of these sources took 15.0 minutes of wall time and 77.5 minutes of CPU on
+8 cores (another single-threaded run was active beside it). By estimate a 2-core machine needs about 45
+minutes. The model bench and its fault are budgeted at 45 more minutes of CPU. The wall time of
+each bench's runs, each on one core, was as follows in that run.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| `conv` | 5 | 27.1 |
+| `twotone` | 5 | 26.8 |
+| `dciip3` | 30 samples and 5 corners | 10.9 |
+| `blocker` | 2 | 10.2 |
+| `startup` | 5 | 3.4 |
+| `power` | 1 | 2.0 |
+| `loopw` | 15 | 0.8 |
+| `biasloop`, `loop`, `noise`, `lnmode` | 18 | 0.8 |
+| `signoff/lnta_core.toml`, whole, with DRC, LVS, extraction and its fault | | about 1 |
