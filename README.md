@@ -81,6 +81,23 @@ which is not written yet.
 | PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.4 | | 17.6 |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
 
+The same sources were run once more, whole, with the core simulated from its schematic (the
+`[[cell]]` entry of `lnta_core` left out of a copy of `signoff/tarpon.toml`). Every row was met
+there too. The figures that moved are these.
+
+| Figure | Netlist of the core | tt | ss_hot | ss_cold | ff_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Conversion transconductance, mS | schematic | 12.3 | 10.3 | 12.4 | 14.1 | 10.7 |
+| | extracted | 11.8 | 10.0 | 12.1 | 13.5 | 10.4 |
+| PIIP3, dBm | schematic | 18.2 | 17.3 | 17.9 | 18.2 | 17.7 |
+| | extracted | 17.8 | 17.3 | 17.4 | 18.0 | 18.7 |
+| Noise, nV/rtHz | schematic | 1.32 | 1.68 | 1.12 | 1.08 | 1.66 |
+| | extracted | 1.37 | 1.75 | 1.16 | 1.13 | 1.73 |
+| Bypass loop phase margin, deg | schematic | 75 | 74 | 67 | 77 | 82 |
+| | extracted | 78 | 78 | 72 | 81 | 85 |
+| Bypass loop crossover, MHz | schematic | 83 | 65 | 104 | 101 | 57 |
+| | extracted | 62 | 50 | 78 | 74 | 43 |
+
 Over 30 fixed-seed mismatch samples at tt, the DC-derived PIIP3 at the code that the trim rule
 chooses (`dciip3.piip3_dbm`) lies between 18.1 and 18.5 dBm (limit at least -2 dBm), and the
 trim range leaves 5.0 to 14.4 mV of room beyond the battery error (`dciip3.trim_room_mv`, at
