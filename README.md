@@ -225,8 +225,8 @@ bash .ci/run                                # installs what is missing, then mak
 
 `make test` runs the tests of the measurement and layout scripts, draws and extracts the core,
 and then runs `signoff run` on both configurations, whole. `make sim` runs the typical benches as
-one job a bench on every core and ends with their table. With two jobs it took 4.4 minutes of
-wall time and 8.5 minutes of CPU, measured on the schematic core before the core was drawn.
+one job a bench on every core and ends with their table. On a clean clone with 8 cores it took
+5.3 minutes of wall time and 14.5 minutes of CPU, layout and extraction included.
 
 | Target | Runs | Committed result |
 |---|---|---|
