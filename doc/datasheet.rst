@@ -1,0 +1,271 @@
+tarpon-gm datasheet
+===================
+
+tarpon-gm is a wideband low-noise transconductance amplifier (LNTA) followed by a passive
+current-mode mixer with a four-phase 25% LO. It is the auxiliary path of a noise-cancelling
+receiver for the 300 to 960 MHz band, and it is built on the SKY130 1.8 V devices. The main
+figure is its third-order intercept, which must hold over process, supply and temperature with
+strong blockers present.
+
+Each differential half is a complementary inverter with res_high_po source degeneration and
+triode tails. A floating battery between the PMOS and NMOS source nodes of each half (a
+pfet_01v8_lvt pass device Mp with a MIM capacitor across it, driven by an error amplifier)
+holds the source-to-source voltage constant. The quadratic NMOS and PMOS currents then
+circulate through the battery instead of through the degeneration resistors, where they would
+mix with the signal into third-order products. A 1/8 replica of one half sets both gate
+biases and the battery voltage, and a trimmed divider compares each half with the replica.
+
+Block diagram
+-------------
+
+::
+
+   RFP ──Cc──┬─ gates, half A ──┐                   ┌─ BBIP ─┐
+             │  (slices 1,1,2)   ├─ OUTA ─┐          ├─ BBQP  │  next stage, per node:
+   RFN ──Cc──┴─ gates, half B ──┘         ├─ mixer ──┤         ├─ 200 ohm to VCM,
+         VBNA VBPA VBNB VBPB        OUTB ─┘  LO0..3  ├─ BBIN  │  400 pF to VSS
+               │                                     └─ BBQN ─┘
+         replica bias ── SPR, SNR ── divider (trim T2..T0) ── X, Y ── error amp ── Mp gates
+
+The error amplifier nulls the divider taps X and Y, so each half carries eight times the
+replica's currents and Mp carries its reference current at every corner.
+
+Pins
+----
+
+The pins are the ports of ``tarpon_lnta`` in ``cells/tarpon_lnta.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.71 to 1.89 V
+   * - VSS
+     - supply
+     - Ground
+   * - RFP, RFN
+     - input
+     - Differential RF input, AC coupled on chip to the gates of each half
+   * - LO0, LO1, LO2, LO3
+     - input
+     - Four-phase 25% LO at VDD levels, phase n high from n/4 to (n+1)/4 of the period
+   * - BBIP, BBIN
+     - output
+     - In-phase baseband currents into the next stage, DC at 0.4 VDD
+   * - BBQP, BBQN
+     - output
+     - Quadrature baseband currents into the next stage, DC at 0.4 VDD
+   * - IREF
+     - input
+     - Bias reference current, 50 uA into the pin
+   * - LIN
+     - input
+     - Mode, 1 for linear and 0 for low-noise
+   * - W1, W0
+     - input
+     - Width code, 1 + W0 + 2 W1 of the 4 slices of each half are on
+   * - T2, T1, T0
+     - input
+     - Battery trim code, nominal 100
+
+LIN, W1, W0 and T2 to T0 are static CMOS inputs at VDD levels. Each drives an inverter on
+chip and must be tied, because a floating input leaves its switches half on.
+
+The mixer connects the two core outputs to the baseband pins as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - OUTA to
+     - OUTB to
+   * - LO0
+     - BBIP
+     - BBIN
+   * - LO1
+     - BBQP
+     - BBQN
+   * - LO2
+     - BBIN
+     - BBIP
+   * - LO3
+     - BBQN
+     - BBQP
+
+Modes
+-----
+
+In linear mode (LIN = 1) the degeneration resistors Rp and Rn of every slice are in the
+signal path, and the battery keeps the quadratic currents out of them. In low-noise mode
+(LIN = 0) a switch across each resistor shorts it, which trades linearity for noise. The
+replica has the same switches, so it tracks the core in both modes. This datasheet covers
+linear mode. In low-noise mode only the Mp current is checked (row ``lnmode_mp``).
+
+The width code sets how many of the four unit slices of each half are on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W1 W0
+     - Slices on
+   * - 00
+     - 1
+   * - 01
+     - 2
+   * - 10
+     - 3
+   * - 11
+     - 4
+
+The replica's Mp reference and the error amplifier's compensation follow the code, so the
+bypass loop keeps its current and margin at every code. Every figure below is at code 11
+unless its row names the reduced codes.
+
+The trim code T2 T1 T0 moves the divider taps, and so the battery voltage. It is chosen once
+per part with a DC test. The battery error is measured at each of the eight codes as the mean
+of the two halves' SP - SN less the replica's SPR - SNR, and the code with the smallest error
+is kept (the lower code on a tie). The testbenches run at the nominal code 100, except
+``dciip3``, which applies this rule at each corner and to every mismatch sample before its DC
+sweep.
+
+LO and baseband interface
+-------------------------
+
+The IP needs the following from the blocks around it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Requirement
+   * - LO0 to LO3
+     - Four-phase 25% LO swinging from VSS to VDD. The testbenches drive each phase through
+       50 ohm with 30 ps edges. Each phase drives two 450/0.15 um switch gates, about 1.3 pF.
+   * - BBIP, BBIN, BBQP, BBQN
+     - Current outputs into a virtual ground held at 0.4 VDD, with a low impedance at the tone
+       offsets. The testbenches use 200 ohm to VCM and 400 pF to VSS per node.
+   * - IREF
+     - 50 uA into the pin
+
+The baseband common mode sits at 0.4 VDD rather than VDD/2, because each mixer switch then
+has 0.6 VDD of gate drive. The replica holds its own output at a 2/5 tap of VDD, so the core
+is biased for the same output level and no DC current flows into the next stage.
+
+Operating range
+---------------
+
+The IP runs from 1.71 to 1.89 V over -40 to 125 C, with the LO anywhere from 300 to 960 MHz.
+The figures on transistors are taken with a 900 MHz LO, and the model covers the band. Every
+figure is judged at the corners below, which are those of the sign-off configuration
+(``signoff/tarpon.limits.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply, V
+     - Temperature, C
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - slow
+     - 1.71
+     - 125
+     - high
+   * - ss_cold
+     - slow
+     - 1.71
+     - -40
+     - high
+   * - ff_cold
+     - fast
+     - 1.89
+     - -40
+     - low
+   * - fs_hot
+     - fast NMOS, slow PMOS
+     - 1.71
+     - 125
+     - typical
+
+Electrical characteristics
+--------------------------
+
+The table is generated from the records in ``doc/records`` by ``doc/datasheet_table.py``.
+Each figure is marked with its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Netlist
+   * - extracted core
+     - The whole circuit on transistors, with ``lnta_core`` simulated from its extracted layout
+       and the other four blocks from their schematics, with junction areas and estimated wire
+       loads. signoff's own tables call this mixed netlist the schematic.
+   * - extracted
+     - ``lnta_core`` alone, from its extracted layout
+   * - model
+     - The real-number model of the whole IP, with its coefficients from block simulations at
+       the same corner
+
+.. include:: datasheet_table.rst
+
+Model results
+-------------
+
+The model records PIIP3 against LO frequency across the band and close-in PIIP3, which are
+too long to simulate on the transistors in CI.
+
+.. figures from make records go here
+
+Model and transistors
+---------------------
+
+The model's PIIP3 is compared with the transistors' at each corner, with tones at 880 and 920
+MHz and a 900 MHz LO (row ``model_agreement``).
+
+.. figures from make records go here
+
+Curves
+------
+
+.. figure:: plots/corners.png
+
+   PIIP3 (tones at 880 and 920 MHz, 900 MHz LO) and conversion transconductance (920 MHz tone)
+   at each corner, from the transistors with the extracted core. Record
+   ``signoff_values.csv``, rows ``piip3`` and ``conversion_gm``, with their limits.
+
+.. figure:: plots/loop_gain.png
+
+   Loop gain T of the floating-battery bypass loop at each corner, from Tian's probe between
+   EAOUT and MPGATE on the transistors with the extracted core. Record ``loop_gain.csv``. The
+   phase margin is 180 degrees plus the phase where the magnitude crosses 0 dB.
+
+.. figure:: plots/piip3_band.png
+
+   PIIP3 against LO frequency at each corner, with tones 20 MHz below and above the LO, from
+   the model. Record ``piip3_band.csv``. The dashed line is the 0 dBm limit of PIIP3.
+
+.. figure:: plots/intercept.png
+
+   Fundamental and third-order baseband current against input power per tone at the worst
+   corner, with tones at 880 and 920 MHz and a 900 MHz LO, from the model. Record
+   ``intercept.csv``. The slope-1 and slope-3 lines are fitted over the lower half of the sweep
+   and extrapolated to the intercept.
+
+.. figure:: plots/closein.png
+
+   Close-in PIIP3 at each corner with tones 0.5 and 0.7 MHz above the LO, for LO at 300, 600
+   and 900 MHz, from the model. Record ``closein.csv``. At these offsets the next stage's
+   400 pF no longer shunts its 200 ohm, so the core's outputs swing more than with tones 20 MHz
+   away.

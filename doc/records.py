@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+"""Records behind the datasheet, their formats, and the records taken from a sign-off run."""
+
+import argparse
+import csv
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import MeasureError, read_wrdata, tian_loop_gain  # noqa: E402
+
+SCRIPT = "doc/records.py"
+RECORDS = Path("doc/records")
+
+FORMATS = {
+    "piip3_band": ["corner", "flo_mhz", "piip3_dbm", "gc_ms", "im3_dbc"],
+    "closein": ["corner", "flo_mhz", "piip3_dbm", "gc_ms", "im3_dbc"],
+    "intercept": ["corner", "pin_dbm", "fundamental_db_ma", "im3_db_ma"],
+    "loop_gain": ["corner", "frequency_hz", "gain_db", "phase_deg"],
+    "signoff_values": ["row", "where", "value", "unit", "netlist"],
+    "lnta_core_values": ["row", "where", "value", "unit", "netlist"],
+}
+TEXT_COLUMNS = {"corner", "row", "where", "unit", "netlist"}
+
+BAND_MHZ = (300, 960)
+BAND_POINTS = 14
+CLOSEIN_MHZ = (300, 600, 900)
+INTERCEPT_POINTS = 4
+
+# sign-off run folders
+CONFIGS = {"signoff_values": "tarpon", "lnta_core_values": "lnta_core"}
+LOOP_BENCH = "loop"
+LOOP_FILE = "loop_bypass.dat"
+
+
+class RecordError(Exception):
+    pass
+
+
+# configurations
+
+def load_config(path, root):
+    """A sign-off configuration with its includes, lists of tables joined in include order."""
+    path = Path(path)
+    try:
+        config = tomllib.loads((Path(root) / path).read_text())
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+
+    merged = {}
+    includes = config.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, value in load_config(include, root).items():
+            merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    for key, value in config.items():
+        merged[key] = merged.get(key, []) + value if isinstance(value, list) else value
+    return merged
+
+
+def corner_names(config, path):
+    names = [corner.get("name") for corner in config.get("corner", [])]
+    if not names or None in names:
+        raise RecordError(f"{path}: no corners, or a corner without a name")
+    if len(set(names)) != len(names):
+        raise RecordError(f"{path}: a corner name is given twice")
+    return names
+
+
+def shown(path, root):
+    path, root = Path(path).resolve(), Path(root).resolve()
+    return path.relative_to(root) if path.is_relative_to(root) else path
+
+
+def tarpon_corners(root):
+    path = "signoff/tarpon.toml"
+    return corner_names(load_config(path, root), path)
+
+
+# reading records
+
+@dataclass
+class Record:
+    name: str
+    path: Path
+    generator: str
+    rows: list
+
+    def column(self, name, rows=None):
+        return np.array([row[name] for row in (self.rows if rows is None else rows)])
+
+
+def parse_rows(path, columns, lines, first_line):
+    if not lines or not lines[0].strip():
+        raise RecordError(f"{path}: no header line")
+    table = csv.reader(lines)
+    header = [word.strip() for word in next(table)]
+    if header != columns:
+        raise RecordError(f"{path}: columns are {','.join(header)}, expected {','.join(columns)}")
+
+    rows = []
+    for number, fields in enumerate(table, start=first_line + 1):
+        if not fields:
+            continue
+        fields = [field.strip() for field in fields]
+        if len(fields) != len(columns):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields where the header has {len(columns)}")
+        row = {}
+        for column, field in zip(columns, fields):
+            if column in TEXT_COLUMNS:
+                if not field:
+                    raise RecordError(f"{path}:{number}: {column} is empty")
+                row[column] = field
+                continue
+            try:
+                value = float(field)
+            except ValueError:
+                raise RecordError(f"{path}:{number}: {column} '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise RecordError(f"{path}:{number}: {column} is {field}")
+            row[column] = value
+        rows.append(row)
+    if not rows:
+        raise RecordError(f"{path}: no data rows")
+    return rows
+
+
+def read_record(folder, name):
+    path = Path(folder) / f"{name}.csv"
+    if not path.exists():
+        raise RecordError(f"{path}: missing (the {name} record is not made yet)")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#") or not lines[0].lstrip("#").strip():
+        raise RecordError(f"{path}: the first line must be a comment naming the generator")
+    return Record(name, path, lines[0].lstrip("#").strip(), parse_rows(path, FORMATS[name], lines[1:], 2))
+
+
+# record contents
+
+def series(record, corners, x):
+    """Rows of each corner sorted by x. Every corner must be there, and no other."""
+    found = {}
+    for row in record.rows:
+        found.setdefault(row["corner"], []).append(row)
+    unknown = sorted(set(found) - set(corners))
+    if unknown:
+        raise RecordError(f"{record.path}: unknown corner {', '.join(unknown)}")
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise RecordError(f"{record.path}: no rows at {', '.join(missing)}")
+
+    result = {}
+    for corner in corners:
+        rows = sorted(found[corner], key=lambda row: row[x])
+        values = [row[x] for row in rows]
+        if len(set(values)) != len(values):
+            raise RecordError(f"{record.path}: a {x} is given twice at {corner}")
+        result[corner] = rows
+    return result
+
+
+def band_series(record, corners):
+    result = series(record, corners, "flo_mhz")
+    low, high = BAND_MHZ
+    for corner, rows in result.items():
+        lo = [row["flo_mhz"] for row in rows]
+        if len(lo) < BAND_POINTS or lo[0] > low or lo[-1] < high:
+            raise RecordError(f"{record.path}: {corner} has {len(lo)} LO points from {lo[0]:g} to {lo[-1]:g} MHz, "
+                              f"at least {BAND_POINTS} from {low} to {high} MHz are needed")
+    return result
+
+
+def closein_series(record, corners):
+    result = series(record, corners, "flo_mhz")
+    for corner, rows in result.items():
+        lo = tuple(row["flo_mhz"] for row in rows)
+        if lo != CLOSEIN_MHZ:
+            have = ", ".join(f"{value:g}" for value in lo)
+            want = ", ".join(f"{value:g}" for value in CLOSEIN_MHZ)
+            raise RecordError(f"{record.path}: {corner} has LO at {have} MHz, expected {want}")
+    return result
+
+
+def intercept_series(record, corners):
+    names = sorted({row["corner"] for row in record.rows})
+    if len(names) != 1:
+        raise RecordError(f"{record.path}: one corner is expected, the record has {', '.join(names)}")
+    corner = names[0]
+    if corner not in corners:
+        raise RecordError(f"{record.path}: unknown corner {corner}")
+    rows = series(record, [corner], "pin_dbm")[corner]
+    if len(rows) < INTERCEPT_POINTS:
+        raise RecordError(f"{record.path}: {len(rows)} input powers, at least {INTERCEPT_POINTS} are needed")
+    return corner, rows
+
+
+def loop_series(record, corners):
+    result = series(record, corners, "frequency_hz")
+    for corner, rows in result.items():
+        if len(rows) < 2 or rows[0]["frequency_hz"] <= 0:
+            raise RecordError(f"{record.path}: {corner} needs at least 2 positive frequencies")
+    return result
+
+
+CHECKS = {
+    "piip3_band": band_series,
+    "closein": closein_series,
+    "intercept": intercept_series,
+    "loop_gain": loop_series,
+}
+
+
+# records from a sign-off run
+
+def run_verdict(folder, config):
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror}), so {folder} is not a finished signoff run") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if report.get("name") != config or not report.get("verdict"):
+        raise RecordError(f"{path}: not a report of configuration {config}")
+    return report["verdict"]
+
+
+def values_text(folder, record):
+    path = folder / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    parse_rows(path, FORMATS[record], text.splitlines(), 1)
+    return path, text if text.endswith("\n") else text + "\n"
+
+
+def loop_gain_lines(folder, corners):
+    lines = [",".join(FORMATS["loop_gain"])]
+    for corner in corners:
+        path = folder / "spec" / LOOP_BENCH / corner / LOOP_FILE
+        if not path.exists():
+            raise RecordError(f"{path}: missing, so the loop gain at {corner} cannot be recorded")
+        try:
+            data = read_wrdata(path)
+            frequency = data.real("frequency")
+            gain = tian_loop_gain(data)
+        except MeasureError as error:
+            raise RecordError(str(error)) from None
+        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+            raise RecordError(f"{path}: frequency must be positive and increasing")
+        if np.any(gain == 0):
+            raise RecordError(f"{path}: the loop gain is zero at a frequency")
+
+        gain_db = 20 * np.log10(np.abs(gain))
+        phase_deg = np.degrees(np.unwrap(np.angle(gain)))
+        for point in zip(frequency, gain_db, phase_deg):
+            lines.append(corner + "," + ",".join(f"{value:.9g}" for value in point))
+    return lines
+
+
+def signoff_records(rundir, root, records):
+    rundir = Path(rundir)
+    corners = tarpon_corners(root)
+    texts = {}
+    verdicts = {}
+    for record, config in CONFIGS.items():
+        folder = rundir / config
+        verdicts[config] = run_verdict(folder, config)
+        path, text = values_text(folder, record)
+        texts[record] = f"# {SCRIPT} signoff, from {path}, signoff verdict {verdicts[config]}\n" + text
+
+    folder = rundir / CONFIGS["signoff_values"]
+    source = folder / "spec" / LOOP_BENCH / "CORNER" / LOOP_FILE
+    comment = f"# {SCRIPT} signoff, Tian's double injection in {source}, signoff verdict {verdicts['tarpon']}"
+    texts["loop_gain"] = "\n".join([comment] + loop_gain_lines(folder, corners)) + "\n"
+
+    # every file is checked before any is written, so a failed run leaves the old records whole
+    records = Path(records)
+    records.mkdir(parents=True, exist_ok=True)
+    for name, text in texts.items():
+        (records / f"{name}.csv").write_text(text)
+        print(f"{records / name}.csv: {len(text.splitlines()) - 2} rows")
+
+
+# check
+
+def check_records(records, root):
+    corners = tarpon_corners(root)
+    failures = 0
+    for name in FORMATS:
+        try:
+            record = read_record(records, name)
+            if name in CHECKS:
+                CHECKS[name](record, corners)
+        except RecordError as error:
+            print(f"{name}: {error}")
+            failures += 1
+            continue
+        print(f"{name}: {len(record.rows)} rows ({record.generator})")
+    return failures
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="records.py", description=__doc__)
+    top.add_argument("--root", default=ROOT, type=Path, help="project root holding signoff/")
+    top.add_argument("--records", default=None, type=Path, help="record folder (default doc/records)")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("signoff", help="values and loop gain records from a signoff run")
+    command.add_argument("rundir", type=Path, help="folder of the run's configurations, as build/signoff")
+
+    commands.add_parser("check", help="read every record and check its format")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    records = arguments.records or arguments.root / RECORDS
+    try:
+        if arguments.command == "signoff":
+            signoff_records(arguments.rundir, arguments.root, records)
+            return 0
+        return 1 if check_records(records, arguments.root) else 0
+    except RecordError as error:
+        print(f"records.py {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
