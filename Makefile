@@ -92,3 +92,33 @@ sim crossings: extract
 
 layout-png: layout
 	klayout -zz -r layout/png.py
+
+# real-number model records at every corner, outside CI: PIIP3 across the band, close in and
+# against input power, joined into doc/records
+.PHONY: records
+RECORDS_CONFIG := model/records.toml
+RECORDS_DIR := build/records
+RECORDS_CORNERS := tt ss_hot ss_cold ff_cold fs_hot
+
+records: extract
+	@rm -rf $(RECORDS_DIR)
+	@mkdir -p $(RECORDS_DIR)
+	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(RECORDS_CORNERS:%=$(RECORDS_DIR)/%.log) || touch $(RECORDS_DIR)/failed
+	@[ ! -f $(RECORDS_DIR)/failed ]
+	python3 model/bench.py collect $(RECORDS_DIR) doc/records
+
+$(RECORDS_DIR)/%.log:
+	@echo "records at $*"
+	@$(SIGNOFF) sim $(RECORDS_CONFIG) records --corner $* --samples 0 -j 1 --out $(RECORDS_DIR)/$* > $@ 2>&1 \
+		|| { echo "records at $* failed, see $@"; exit 1; }
+
+# datasheet records from the last whole sign-off run, its table and its plots (plots need matplotlib)
+.PHONY: records-signoff datasheet-table plots
+records-signoff:
+	python3 doc/records.py signoff build/signoff
+
+datasheet-table:
+	python3 doc/datasheet_table.py
+
+plots:
+	python3 doc/plots.py

@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,9 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
 
 # device fits
 
@@ -175,7 +171,6 @@ def model_run(tmp_path, result, amplitude):
     return bench.model_twotone(binary, coefficients, tmp_path, FLO, F1, F2, amplitude, settle=20e-9, window=100e-9)
 
 
-@needs_icarus
 def test_model_gives_the_iip3_of_a_known_cubic(tmp_path):
     # Behind an ideal 25% four-phase mixer the LO's third harmonic, a third of the first and of
     # opposite sign, folds the 3 f1 and 3 f2 products (a quarter of g3 A^3) onto the
@@ -186,14 +181,12 @@ def test_model_gives_the_iip3_of_a_known_cubic(tmp_path):
     assert figures["piip3_dbm"] == pytest.approx(expected, abs=0.1)
 
 
-@needs_icarus
 def test_model_cubic_twice_as_strong_lowers_iip3_by_3_db(tmp_path):
     weak = model_run(tmp_path, ideal_transconductor(0.03, -0.3), 0.02)
     strong = model_run(tmp_path, ideal_transconductor(0.03, -0.6), 0.02)
     assert weak["piip3_dbm"] - strong["piip3_dbm"] == pytest.approx(10 * math.log10(2), abs=0.1)
 
 
-@needs_icarus
 def test_model_compression_follows_the_cubic_sign(tmp_path):
     small = model_run(tmp_path, ideal_transconductor(0.03, -0.3), 0.002)["gc_ms"]
     compressed = model_run(tmp_path, ideal_transconductor(0.03, -0.3), 0.1)["gc_ms"]
@@ -201,14 +194,12 @@ def test_model_compression_follows_the_cubic_sign(tmp_path):
     assert compressed < small < expanded
 
 
-@needs_icarus
 def test_model_input_pole_takes_3_db_at_its_frequency(tmp_path):
     flat = model_run(tmp_path, ideal_transconductor(0.03, -0.3), 0.02)["pin_dbm"]
     pole = model_run(tmp_path, ideal_transconductor(0.03, -0.3, pins_pole=100e6), 0.02)["pin_dbm"]
     assert flat - pole == pytest.approx(10 * math.log10(1 + 1.01), abs=0.2)
 
 
-@needs_icarus
 @pytest.mark.parametrize("spoil", ["missing device", "garbled line", "unknown name", "no file"])
 def test_model_refuses_bad_coefficients(tmp_path, spoil):
     coefficients = tmp_path / "coefficients.txt"

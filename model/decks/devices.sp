@@ -2,7 +2,7 @@
 * (the bench fills in each $ value from the operating point run)
 
 vdd VDD 0 {vdd}
-.options reltol=1e-5 abstol=1e-12 vntol=1e-9
+.options reltol=1e-5 abstol=1e-12 vntol=1e-9 rshunt=1e12
 
 * half A ports held by sources, every enable on, linear mode
 vgn GN 0 $vgn0

@@ -1,5 +1,5 @@
 * model block run: one mixer switch of phase 0 against its drain-source and baseband voltages
-.options reltol=1e-5 abstol=1e-12 vntol=1e-9
+.options reltol=1e-5 abstol=1e-12 vntol=1e-9 rshunt=1e12
 
 vdd VDD 0 {vdd}
 vlo0 LO0 0 {vdd}
