@@ -122,3 +122,21 @@ datasheet-table:
 
 plots:
 	python3 doc/plots.py
+
+# one close-in point on the transistors (tones 0.5 and 0.7 MHz above a 300 MHz LO, at tt, about
+# 40 CPU-minutes) beside the model, outside CI, recorded in doc/records/closein_check.csv
+.PHONY: closein-check
+CLOSEIN_DIR := build/closein
+
+closein-check: extract
+	@rm -rf $(CLOSEIN_DIR)
+	@mkdir -p $(CLOSEIN_DIR)
+	@$(MAKE) --no-print-directory -k -j 2 $(CLOSEIN_DIR)/transistors.log $(CLOSEIN_DIR)/model.log
+	python3 model/bench.py check $(CLOSEIN_DIR)/transistors/spec/closein/tt/post.log \
+		$(CLOSEIN_DIR)/model/spec/closein_model/tt/command.log doc/records/closein_check.csv
+
+$(CLOSEIN_DIR)/transistors.log:
+	$(SIGNOFF) sim model/closein.toml closein --corner tt --samples 0 -j 1 --out $(CLOSEIN_DIR)/transistors > $@ 2>&1
+
+$(CLOSEIN_DIR)/model.log:
+	$(SIGNOFF) sim $(RECORDS_CONFIG) closein_model --corner tt --samples 0 -j 1 --out $(CLOSEIN_DIR)/model > $@ 2>&1

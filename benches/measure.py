@@ -20,6 +20,14 @@ SERIES_PHASE = 1e-3
 # A product closer to the spectrum floor than this is numerical noise, not distortion.
 FLOOR_MARGIN_DB = 20
 
+# Tones on one side of the LO must stand this far above their images on the other side of I + jQ,
+# or the side that carries them cannot be told.
+IMAGE_MARGIN_DB = 20
+
+# The two tones must carry this share of the RF record's power, or they are not at the frequencies
+# given (an LO or tone offset that differs from the deck's).
+TONE_POWER_SHARE = 0.5
+
 DCIIP3_ORDER = 5
 DCIIP3_MIN_POINTS = 21
 DCIIP3_SYMMETRY = 0.01
@@ -244,6 +252,74 @@ def twotone(record, f1, f2, flo, window, rin):
 
     im3 = max(db20(product / fundamental) for fundamental, product in sides.values())
     fundamentals = sum(fundamental for fundamental, _ in sides.values())
+    return {
+        "piip3_dbm": pin - im3 / 2,
+        "pin_dbm": pin,
+        "gc_ms": 1e3 * fundamentals / (tone1 + tone2),
+        "im3_dbc": im3,
+    }
+
+
+# closein
+
+def closein_offsets(bins, f1, f2, flo):
+    near, far = sorted((bins[f1] - bins[flo], bins[f2] - bins[flo]), key=abs)
+    if near * far <= 0:
+        raise MeasureError("both tones must lie on the same side of the LO, and neither on it")
+    if abs(near) == abs(far):
+        raise MeasureError("the two tones are at the same frequency")
+    if not abs(far) < 2 * abs(near):
+        raise MeasureError("the farther tone must lie less than twice as far from the LO as the nearer, "
+                           "or the product beside the nearer tone reaches the LO")
+    return near, far
+
+
+def mean_square(offset_time, values, window):
+    step = np.diff(offset_time)
+    head, tail = values[:-1], values[1:]
+    return np.sum(step * (head**2 + head * tail + tail**2) / 3) / window
+
+
+def closein(record, f1, f2, flo, window, rin):
+    bins = whole_bins([f1, f2, flo], window)
+    near, far = closein_offsets(bins, f1, f2, flo)
+    span = 15 * abs(far)
+    time, data = window_segments(record, ["vrf", "ii", "iq"], window, max(f1, f2))
+    rf = line_coefficients(time, data["vrf"], window, [bins[f1], bins[f2]])
+    baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, range(-span, span + 1))
+
+    tone1 = nonzero(tone_peak(rf, bins[f1]), f"vrf at {f1 / 1e6:g} MHz")
+    tone2 = nonzero(tone_peak(rf, bins[f2]), f"vrf at {f2 / 1e6:g} MHz")
+    share = (tone1**2 + tone2**2) / 2 / nonzero(mean_square(time, data["vrf"], window), "vrf")
+    if share < TONE_POWER_SHARE:
+        raise MeasureError(f"the tones at {f1 / 1e6:g} and {f2 / 1e6:g} MHz carry {100 * share:.3g}% of the power "
+                           f"of vrf, at least {100 * TONE_POWER_SHARE:g}% is needed")
+    pin = (dbm(tone1, rin) + dbm(tone2, rin)) / 2
+
+    # The mixer puts the tones at +offset or -offset of I + jQ, as its phase order gives.
+    upper = phasor(baseband, near) + phasor(baseband, far)
+    lower = phasor(baseband, -near) + phasor(baseband, -far)
+    sign = 1 if upper > lower else -1
+    if not max(upper, lower) > min(upper, lower) * 10 ** (IMAGE_MARGIN_DB / 20):
+        raise MeasureError(f"the tones stand less than {IMAGE_MARGIN_DB} dB above their images, "
+                           "the baseband side that carries them is not clear")
+
+    # Each product is paired with the tone beside it, 2 f1 - f2 with f1 and 2 f2 - f1 with f2.
+    floor = spectrum_floor(baseband, span)
+    sides = []
+    for tone, other in ((near, far), (far, near)):
+        product_bin = sign * (2 * tone - other)
+        where = f"{product_bin / window / 1e6:g} MHz"
+        fundamental = nonzero(phasor(baseband, sign * tone), f"baseband fundamental at {sign * tone / window / 1e6:g} MHz")
+        product = phasor(baseband, product_bin)
+        if not product > floor * 10 ** (FLOOR_MARGIN_DB / 20):
+            raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor")
+        if product >= fundamental:
+            raise MeasureError(f"third-order product at {where} is not below its fundamental")
+        sides.append((fundamental, product))
+
+    im3 = max(db20(product / fundamental) for fundamental, product in sides)
+    fundamentals = sum(fundamental for fundamental, _ in sides)
     return {
         "piip3_dbm": pin - im3 / 2,
         "pin_dbm": pin,
@@ -509,13 +585,17 @@ def parser():
     top = argparse.ArgumentParser(prog="measure.py", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("twotone", help="PIIP3 from a two-tone transient")
-    command.add_argument("file")
-    command.add_argument("--f1", type=positive, default=880e6)
-    command.add_argument("--f2", type=positive, default=920e6)
-    command.add_argument("--flo", type=positive, default=900e6)
-    command.add_argument("--window", type=positive, default=100e-9)
-    command.add_argument("--rin", type=positive, default=100.0)
+    def two_tones(name, about, f1, f2, flo, window):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("file")
+        command.add_argument("--f1", type=positive, default=f1)
+        command.add_argument("--f2", type=positive, default=f2)
+        command.add_argument("--flo", type=positive, default=flo)
+        command.add_argument("--window", type=positive, default=window)
+        command.add_argument("--rin", type=positive, default=100.0)
+
+    two_tones("twotone", "PIIP3 from a two-tone transient", 880e6, 920e6, 900e6, 100e-9)
+    two_tones("closein", "PIIP3 from two tones on one side of the LO", 300.5e6, 300.7e6, 300e6, 10e-6)
 
     command = commands.add_parser("conv", help="conversion transconductance from a one-tone transient")
     command.add_argument("file")
@@ -551,6 +631,9 @@ def run(arguments):
     if arguments.command == "twotone":
         record = read_wrdata(arguments.file)
         return twotone(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin)
+    if arguments.command == "closein":
+        record = read_wrdata(arguments.file)
+        return closein(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin)
     if arguments.command == "conv":
         record = read_wrdata(arguments.file)
         return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin)

@@ -170,3 +170,47 @@ written with ``lt`` and ``gt``. Only one ``.control`` section of a deck is run, 
 control code sits in an include that holds a whole section (``rf_run.inc``). After an
 earlier ``.ac`` the noise spectrum is still the plot ``noise1`` only while no other noise
 analysis ran before it in the same deck.
+
+Model block runs fell back to gmin stepping
+-------------------------------------------
+With the kit's ``ngbehavior=hsa`` that signoff sets, the DC sweeps of ``model/decks/devices.sp``
+with reltol 1e-5 fell back to dynamic gmin stepping at every point, and took 2.5 minutes at tt.
+With reltol 1e-6 the cold corners did not finish. A 1e12 ohm shunt on every node
+(``rshunt=1e12``) lets each point converge directly, in 45 s at tt. The tight reltol stays,
+because at the default 1e-3 the PMOS fit kept a 1.6 uA residual and its cubic term moved by
+a third between fit orders.
+
+Input network fit missed the coupling high-pass
+-----------------------------------------------
+A two-pole fit of the NMOS gate transfer from 200 MHz to 3 GHz missed it by 4.4% at 200 MHz,
+where the 10 MHz high-pass of the coupling capacitor and the 20 kohm bias resistor still turns
+the phase by 4 deg. The fit now starts at 20 MHz and takes the lowest order, up to four poles,
+that meets 2% everywhere on its band. The NMOS gate then takes three poles (the high-pass near
+7 MHz and a pair near 4.6 GHz).
+
+Bypass loop fit needs four poles
+--------------------------------
+The transfer from the mean battery voltage to the pass device gates has a dominant pole near
+2.4 MHz, the divider's Cff doublet between 2 and 7 MHz and a pair near 700 MHz, and flattens at
+0.3 above 1 GHz. Fits of up to three poles missed it by 10% near 4 MHz, and a four-pole fit from
+100 kHz to 2 GHz meets it within 1.4% at every corner.
+
+Known-cubic test of the model read 0.46 dB high
+-----------------------------------------------
+A model whose halves were each a pure cubic transconductor gave a PIIP3 0.46 dB above
+sqrt(4/3 g1/g3). The model was right. Behind an ideal 25% four-phase mixer the LO's third
+harmonic, a third of the first and of opposite sign, folds the 3 f1 and 3 f2 products onto the
+third-order bins, so the product seen is (3/4 - 1/12) g3 A^3. A separate NumPy run of the same
+cubic through ideal switches gave -1.301 dBm against the model's -1.301 dBm. The test now
+expects sqrt(3/2 g1/g3).
+
+Model PIIP3 and the LO edges
+----------------------------
+The model's switches change phase at once on a step boundary, and its PIIP3 came within 0.02 to
+0.89 dB of the transistors at the five corners, above the 0.5 dB goal at four of them. The LO
+edges move PIIP3 by more than that error. On the transistors, with 5 ps instead of 30 ps edges at the
+LO sources (still behind 50 ohm into about 1.3 pF of switch gates), PIIP3 rose from 17.3 to
+19.6 dBm at ss_hot and fell from 18.0 to 17.6 dBm at ff_cold. The gate RC of the LO drive
+leaves about 40 ps a phase in which neither switch is fully on. A switch conductance that
+follows the LO voltage at the gate, from a transient of the mixer block with its LO drive,
+would be the next step of the model.

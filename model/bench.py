@@ -447,6 +447,40 @@ def model_twotone_record(record_path, f1, f2, flo, window):
         raise BenchError(f"model: {error}") from None
 
 
+def closein_point(environment, flo):
+    folder = environment["dir"]
+    result = coefficients(environment)
+    coefficients_path = folder / "coefficients.txt"
+    write_coefficients(result, coefficients_path)
+    binary = compile_model(folder)
+    f1, f2 = flo + CLOSEIN_OFFSETS[0], flo + CLOSEIN_OFFSETS[1]
+    path = run_model(binary, coefficients_path, folder / "closein.dat", flo, f1, f2, AMPLITUDE, CLOSEIN_SETTLE, CLOSEIN_WINDOW)
+    figures = closein(path, f1, f2, flo, CLOSEIN_WINDOW)
+    return {"piip3_model_dbm": figures["piip3_dbm"], "gc_model_ms": figures["gc_ms"], "im3_model_dbc": figures["im3_dbc"]}
+
+
+def printed_figures(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no run output {path}")
+    return printed_values(str(path), path.read_text(), names)
+
+
+def closein_check(transistors_log, model_log, output, corner, flo):
+    """The close-in point on the transistors beside the model, as one committed record."""
+    transistors = printed_figures(transistors_log, ["piip3_dbm", "gc_ms", "im3_dbc"])
+    model = printed_figures(model_log, ["piip3_model_dbm", "gc_model_ms", "im3_model_dbc"])
+    error = agreement_error(model["piip3_model_dbm"], transistors["piip3_dbm"])
+    text = ("# written by make closein-check (model/bench.py check), close-in PIIP3 of the real-number\n"
+            "# model beside the transistors with the extracted core, tones 0.5 and 0.7 MHz above the LO\n"
+            "corner,flo_mhz,piip3_transistors_dbm,piip3_model_dbm,piip3_error_db,gc_transistors_ms,gc_model_ms\n"
+            f"{corner},{flo / 1e6:g},{transistors['piip3_dbm']:.3f},{model['piip3_model_dbm']:.3f},{error:.3f},"
+            f"{transistors['gc_ms']:.3f},{model['gc_model_ms']:.3f}\n")
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    return error
+
+
 RECORD_HEADERS = {
     "band": ("piip3_band.csv", "corner,flo_mhz,piip3_dbm,gc_ms,im3_dbc"),
     "closein": ("closein.csv", "corner,flo_mhz,piip3_dbm,gc_ms,im3_dbc"),
@@ -488,10 +522,26 @@ def main(argv=None):
     commands.add_parser("coefficients", help="block runs and coefficients only, with the network figures")
     command = commands.add_parser("records", help="PIIP3 across the band, close in and against input power")
     command.add_argument("--jobs", type=int, default=1)
+    command = commands.add_parser("closein", help="the model's close-in PIIP3 at one LO frequency")
+    command.add_argument("--flo", type=float, default=300e6)
+    command = commands.add_parser("check", help="record the close-in point of the transistors beside the model's")
+    command.add_argument("transistors")
+    command.add_argument("model")
+    command.add_argument("output")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--flo", type=float, default=300e6)
     command = commands.add_parser("collect", help="join the corners' records into the committed ones")
     command.add_argument("runs")
     command.add_argument("output")
     arguments = top.parse_args(argv)
+    if arguments.command == "check":
+        try:
+            error = closein_check(arguments.transistors, arguments.model, arguments.output, arguments.corner, arguments.flo)
+        except (BenchError, OSError) as failure:
+            print(f"model: {failure}", file=sys.stderr)
+            return 1
+        print(f"close-in PIIP3 of the model against the transistors: {error:.2f} dB, recorded in {arguments.output}")
+        return 0
     if arguments.command == "collect":
         try:
             worst = collect(arguments.runs, arguments.output)
@@ -506,6 +556,8 @@ def main(argv=None):
             figures = agreement(environment)
         elif arguments.command == "records":
             figures = records(environment, arguments.jobs)
+        elif arguments.command == "closein":
+            figures = closein_point(environment, arguments.flo)
         else:
             result = coefficients(environment)
             write_coefficients(result, environment["dir"] / "coefficients.txt")

@@ -7,8 +7,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import datasheet_table  # noqa: E402
+from test_measure import write_wrdata  # noqa: E402
 import plots  # noqa: E402
 import records  # noqa: E402
 
@@ -173,18 +175,8 @@ def write_loop(path, gain):
     # with no current injected into the probe's other side, Tian's T reduces to v_vinj / (1 - v_vinj)
     columns = {"frequency": frequency, "v_vinj": loop / (1 + loop), "i_vinj": 0 * loop,
                "v_iinj": 0 * loop, "i_iinj": 0 * loop}
-    names = []
-    values = []
-    for name, column in columns.items():
-        if np.iscomplexobj(column):
-            names += [name, name]
-            values += [column.real, column.imag]
-        else:
-            names.append(name)
-            values.append(column)
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(values)]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    write_wrdata(path, columns)
 
 
 @pytest.fixture

@@ -189,6 +189,168 @@ def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twot
     fails(capsys, "spectrum floor", "twotone", linear)
 
 
+# closein
+
+# The offsets and window are the bench's. The LO is scaled down to 30 MHz, so that a record of
+# 10 us needs ten times fewer points.
+CLOSE_LO = 30e6
+CLOSE_WINDOW = 10e-6
+CLOSE_STOP = 10.2e-6
+NEAR, FAR = CLOSE_LO + 0.5e6, CLOSE_LO + 0.7e6
+
+
+def close_cubic_file(path, a1, a3, tones, flo=CLOSE_LO, mirrored=False):
+    # in-band output of y = a1 x + a3 x^3, with x the real part of z, taken down by an image-free mixer
+    time = uneven_time(CLOSE_STOP, 1 / (40 * max(tones)))
+    z = sum(amp * np.exp(1j * (2 * np.pi * freq * time + phase)) for (freq, amp), phase in zip(tones.items(), (0.3, -1.1)))
+    baseband = (a1 * z + 0.75 * a3 * np.abs(z) ** 2 * z) * np.exp(-2j * np.pi * flo * time)
+    if mirrored:
+        baseband = np.conj(baseband)
+    return write_wrdata(path, {"time": time, "vrf": z.real, "ii": baseband.real, "iq": baseband.imag})
+
+
+def close_phasor_file(path, baseband_tones, noise=0.0):
+    amp = peak_for(-20.0)
+    path = phasor_file(path, {NEAR: amp, FAR: amp}, baseband_tones, stop=CLOSE_STOP, mean_step=1 / (40 * FAR))
+    if noise:
+        lines = path.read_text().splitlines()
+        extra = np.random.default_rng(3).normal(0, noise, (len(lines) - 1, 2))
+        rows = [np.array(line.split(), dtype=float) + [0, 0, *row] for line, row in zip(lines[1:], extra)]
+        path.write_text("\n".join([lines[0]] + ["".join(f"{value: .8e} " for value in row) for row in rows]) + "\n")
+    return path
+
+
+def close_args(f1=NEAR, f2=FAR, window=CLOSE_WINDOW):
+    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window]
+
+
+def cubic_for(piip3_dbm, a1=0.02):
+    return a1, -4 / 3 * a1 / peak_for(piip3_dbm) ** 2
+
+
+def cubic_answer(a1, a3, amp1, amp2):
+    # each product against its own tone, the tone compressed by itself and by the other
+    sides, fundamentals = [], 0.0
+    for mine, other in ((amp1, amp2), (amp2, amp1)):
+        fundamental = a1 * mine + 0.75 * a3 * mine**3 + 1.5 * a3 * mine * other**2
+        sides.append(20 * math.log10(abs(0.75 * a3 * mine**2 * other / fundamental)))
+        fundamentals += abs(fundamental)
+    return max(sides), 1e3 * fundamentals / (amp1 + amp2)
+
+
+def test_mean_square_of_a_tone_and_an_offset():
+    time = uneven_time(1e-6, 1e-9)
+    values = 0.3 + 0.2 * np.cos(2 * np.pi * 7e6 * time)
+    assert measure.mean_square(time, values, 1e-6) == pytest.approx(0.3**2 + 0.2**2 / 2, rel=1e-3)
+
+
+def test_closein_cubic_at_the_bench_frequencies(tmp_path, capsys):
+    a1, a3 = cubic_for(10.0)
+    amp = peak_for(-20.0)
+    path = close_cubic_file(tmp_path / "closein.dat", a1, a3, {300.5e6: amp, 300.7e6: amp}, flo=300e6)
+    results = run(capsys, "closein", path)
+    im3, gc = cubic_answer(a1, a3, amp, amp)
+    assert im3 == pytest.approx(-60.0, abs=0.15)
+    assert results["im3_dbc"] == pytest.approx(im3, abs=0.02)
+    assert results["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
+    assert results["piip3_dbm"] == pytest.approx(results["pin_dbm"] - im3 / 2, abs=0.005)
+    assert results["gc_ms"] == pytest.approx(gc, rel=0.005)
+    assert gc == pytest.approx(20.0, rel=0.03)
+
+
+@pytest.mark.parametrize("piip3", [10.0, 4.0])
+@pytest.mark.parametrize("tones, argv, mirrored", [
+    ({NEAR: 1.0, FAR: 1.0}, close_args(), False),
+    ({NEAR: 2.0, FAR: 0.5}, close_args(), False),
+    ({NEAR: 0.5, FAR: 2.0}, close_args(FAR, NEAR), False),
+    ({NEAR: 1.0, FAR: 1.0}, close_args(), True),
+    ({CLOSE_LO - 0.5e6: 1.0, CLOSE_LO - 0.7e6: 1.0}, close_args(CLOSE_LO - 0.5e6, CLOSE_LO - 0.7e6), False),
+])
+def test_closein_cubic(tmp_path, capsys, piip3, tones, argv, mirrored):
+    a1, a3 = cubic_for(piip3)
+    amp = peak_for(-20.0)
+    path = close_cubic_file(tmp_path / "closein.dat", a1, a3, {freq: amp * scale for freq, scale in tones.items()}, mirrored=mirrored)
+    results = run(capsys, "closein", path, *argv)
+    im3, gc = cubic_answer(a1, a3, *(amp * scale for scale in tones.values()))
+    assert im3 == pytest.approx(2 * (-20.0 - piip3), abs=0.6)
+    assert results["im3_dbc"] == pytest.approx(im3, abs=0.02)
+    assert results["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
+    assert results["piip3_dbm"] == pytest.approx(results["pin_dbm"] - im3 / 2, abs=0.005)
+    assert results["gc_ms"] == pytest.approx(gc, rel=0.005)
+    assert gc == pytest.approx(20.0, rel=0.03)
+
+
+@pytest.mark.parametrize("worse", ["near", "far"])
+@pytest.mark.parametrize("argv", [close_args(), close_args(FAR, NEAR)])
+def test_closein_pairs_each_product_with_its_tone(tmp_path, capsys, worse, argv):
+    # The fundamentals differ by 6 dB, so a product paired with the other tone reads 6 dB off.
+    fundamental = 0.02 * peak_for(-20.0)
+    near, far = fundamental, fundamental / 2
+    products = {"near": near * 1e-4, "far": far * 1e-4}
+    products[worse] *= 10
+    baseband = {0.5e6: near, 0.7e6: far, 0.3e6: products["near"], 0.9e6: products["far"]}
+    results = run(capsys, "closein", close_phasor_file(tmp_path / "closein.dat", baseband), *argv)
+    assert results["im3_dbc"] == pytest.approx(-60.0, abs=0.05)
+    assert results["piip3_dbm"] == pytest.approx(-20.0 + 30.0, abs=0.05)
+    assert results["gc_ms"] == pytest.approx(15.0, rel=0.01)
+
+
+def test_closein_fails_on_products_or_tones_on_the_wrong_side(tmp_path, capsys):
+    fundamental = 0.02 * peak_for(-20.0)
+    wrong = {0.5e6: fundamental, 0.7e6: fundamental, -0.3e6: fundamental * 1e-3, -0.9e6: fundamental * 1e-3}
+    path = close_phasor_file(tmp_path / "wrong.dat", wrong, noise=1e-9)
+    fails(capsys, "spectrum floor", "closein", path, *close_args())
+
+    both = {0.5e6: fundamental, 0.7e6: fundamental, -0.5e6: fundamental, -0.7e6: fundamental}
+    fails(capsys, "images", "closein", close_phasor_file(tmp_path / "both.dat", both), *close_args())
+
+    below = close_cubic_file(tmp_path / "below.dat", *cubic_for(10.0), {CLOSE_LO - 0.5e6: 0.03, CLOSE_LO - 0.7e6: 0.03})
+    fails(capsys, "power of vrf", "closein", below, *close_args())
+
+    fails(capsys, "same side", "closein", path, *close_args(CLOSE_LO - 0.5e6, FAR))
+    fails(capsys, "same side", "closein", path, *close_args(CLOSE_LO, FAR))
+    fails(capsys, "same frequency", "closein", path, *close_args(NEAR, NEAR))
+    fails(capsys, "twice", "closein", path, *close_args(NEAR, CLOSE_LO + 1.0e6))
+
+
+@pytest.fixture
+def good_closein(tmp_path):
+    return close_cubic_file(tmp_path / "closein.dat", *cubic_for(10.0), {NEAR: peak_for(-20), FAR: peak_for(-20)})
+
+
+def test_closein_fails_on_missing_or_garbled_input(tmp_path, capsys, good_closein):
+    fails(capsys, "cannot read", "closein", tmp_path / "absent.dat", *close_args())
+
+    lines = good_closein.read_text().splitlines()
+    no_iq = tmp_path / "no_iq.dat"
+    no_iq.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
+    fails(capsys, "no column 'iq'", "closein", no_iq, *close_args())
+
+    with_nan = tmp_path / "nan.dat"
+    with_nan.write_text("\n".join(lines[:500] + [lines[500].replace(lines[500].split()[3], "nan")] + lines[501:]))
+    fails(capsys, "not finite", "closein", with_nan, *close_args())
+
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:800] + ["Warning: timestep too small"] + lines[801:]))
+    fails(capsys, "unparsable", "closein", garbled, *close_args())
+
+    cut = tmp_path / "cut.dat"
+    cut.write_text("\n".join(lines[:-1] + [lines[-1][:30]]))
+    fails(capsys, "fields", "closein", cut, *close_args())
+
+
+def test_closein_fails_on_short_record_or_bad_window(tmp_path, capsys, good_closein):
+    lines = good_closein.read_text().splitlines()
+    short = tmp_path / "short.dat"
+    short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    fails(capsys, "shorter than the window", "closein", short, *close_args())
+    fails(capsys, "whole number of periods", "closein", good_closein, *close_args(window=9.95e-6))
+
+    sparse = tmp_path / "sparse.dat"
+    sparse.write_text("\n".join(lines[:1] + lines[1::2]) + "\n")
+    fails(capsys, "too coarse", "closein", sparse, *close_args())
+
+
 # dciip3
 
 def cubic_sweep(path, a1, a3, span=0.4, points=41, low=None):
