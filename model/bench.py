@@ -510,9 +510,20 @@ def collect(runs, output):
     for kind, (name, header) in RECORD_HEADERS.items():
         corners = [worst] if kind == "intercept" else CORNERS
         body = [line for corner in corners for line in rows[kind][corner]]
-        text = f"# written by make records (model/bench.py collect), real-number model; do not edit\n{header}\n"
-        (output / name).write_text(text + "\n".join(body) + "\n")
+        text = f"# written by make records (model/bench.py collect), real-number model, do not edit{misses(kind, body)}\n"
+        (output / name).write_text(text + f"{header}\n" + "\n".join(body) + "\n")
     return worst
+
+
+def misses(kind, lines):
+    """The record's points below 0 dBm, said in its comment line."""
+    if kind == "intercept":
+        return ""
+    low = [line.split(",") for line in lines if float(line.split(",")[2]) < 0]
+    if not low:
+        return "; PIIP3 meets 0 dBm at every LO frequency and corner"
+    points = ", ".join(f"{corner} {flo} MHz ({float(piip3):.1f} dBm)" for corner, flo, piip3, *_ in low)
+    return f"; PIIP3 misses 0 dBm at {points}"
 
 
 def main(argv=None):

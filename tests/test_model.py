@@ -217,3 +217,61 @@ def test_model_refuses_bad_coefficients(tmp_path, spoil):
     binary = bench.compile_model(tmp_path)
     with pytest.raises(bench.BenchError, match="model run failed"):
         bench.run_model(binary, coefficients, tmp_path / "model.dat", FLO, F1, F2, 0.02, 20e-9, 100e-9)
+
+
+# records
+
+def corner_records(runs, at_900):
+    for corner, piip3 in at_900.items():
+        folder = runs / corner / "spec" / "records" / corner
+        folder.mkdir(parents=True)
+        (folder / "band.csv").write_text(f"{corner},300,18.000,12.0,-76.0\n{corner},900,{piip3:.3f},12.0,-76.0\n")
+        (folder / "closein.csv").write_text(f"{corner},300,13.900,8.3,-68.2\n")
+        (folder / "intercept.csv").write_text(f"{corner},-20.00,-5.000,-81.000\n")
+
+
+@pytest.mark.parametrize("low, high", [("ss_hot", "fs_hot"), ("fs_hot", "ss_hot")])
+def test_collect_keeps_the_worst_corner_for_the_intercept(tmp_path, low, high):
+    at_900 = {corner: 18.0 for corner in bench.CORNERS}
+    at_900[low], at_900[high] = 16.5, 19.0
+    corner_records(tmp_path / "runs", at_900)
+    assert bench.collect(tmp_path / "runs", tmp_path / "records") == low
+    intercept = (tmp_path / "records" / "intercept.csv").read_text().splitlines()
+    assert intercept[0].startswith("# written by make records")
+    assert [line.split(",")[0] for line in intercept[2:]] == [low]
+    band = (tmp_path / "records" / "piip3_band.csv").read_text().splitlines()
+    assert "meets 0 dBm" in band[0]
+    assert len(band) == 2 + 2 * len(bench.CORNERS)
+
+
+def test_collect_says_where_a_record_misses_0_dbm(tmp_path):
+    at_900 = {corner: 18.0 for corner in bench.CORNERS}
+    at_900["ss_cold"] = -0.4
+    corner_records(tmp_path / "runs", at_900)
+    bench.collect(tmp_path / "runs", tmp_path / "records")
+    band = (tmp_path / "records" / "piip3_band.csv").read_text().splitlines()
+    assert "misses 0 dBm at ss_cold 900 MHz (-0.4 dBm)" in band[0]
+
+
+@pytest.mark.parametrize("spoil", ["missing corner", "garbled"])
+def test_collect_refuses_missing_or_garbled_records(tmp_path, spoil):
+    corner_records(tmp_path / "runs", {corner: 18.0 for corner in bench.CORNERS})
+    band = tmp_path / "runs" / "tt" / "spec" / "records" / "tt" / "band.csv"
+    if spoil == "missing corner":
+        band.unlink()
+    else:
+        band.write_text("ss_hot,300,18.0,12.0,-76.0\n")
+    with pytest.raises(bench.BenchError):
+        bench.collect(tmp_path / "runs", tmp_path / "records")
+
+
+def test_closein_check_records_both_and_fails_without_a_run(tmp_path):
+    transistors = tmp_path / "post.log"
+    model = tmp_path / "command.log"
+    transistors.write_text("piip3_dbm = 13.9039\npin_dbm = -20.2\ngc_ms = 8.28\nim3_dbc = -68.2\n")
+    model.write_text("piip3_model_dbm = 12.9\ngc_model_ms = 8.5\nim3_model_dbc = -66.2\n")
+    error = bench.closein_check(transistors, model, tmp_path / "check.csv", "tt", 300e6)
+    assert error == pytest.approx(1.0039, abs=1e-3)
+    assert (tmp_path / "check.csv").read_text().splitlines()[3].startswith("tt,300,13.904,12.900,1.004")
+    with pytest.raises(bench.BenchError):
+        bench.closein_check(tmp_path / "none.log", model, tmp_path / "check.csv", "tt", 300e6)
