@@ -239,6 +239,11 @@ MHz and a 900 MHz LO (row ``model_agreement``).
 Curves
 ------
 
+.. figure:: lnta_core_layout.png
+
+   Layout of ``lnta_core``, 245.8 x 276.1 um, drawn by ``layout/lnta_core_draw.tcl`` with the
+   kit's device generators (``make layout-png``).
+
 .. figure:: plots/corners.png
 
    PIIP3 (tones at 880 and 920 MHz, 900 MHz LO) and conversion transconductance (920 MHz tone)
