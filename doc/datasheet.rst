@@ -234,7 +234,56 @@ Model and transistors
 The model's PIIP3 is compared with the transistors' at each corner, with tones at 880 and 920
 MHz and a 900 MHz LO (row ``model_agreement``).
 
-.. figures from make records go here
+The table below is from the model bench of one whole ``signoff run`` of the sources (the CI run
+that the README names), with the core from its extraction in both the block runs and the
+transistors' two-tone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model PIIP3, dBm
+     - Transistors PIIP3, dBm
+     - Error, dB
+     - Model gc, mS
+     - Transistors gc, mS
+   * - tt
+     - 17.82
+     - 17.84
+     - 0.02
+     - 12.86
+     - 12.60
+   * - ss_hot
+     - 18.21
+     - 17.32
+     - 0.89
+     - 10.89
+     - 10.70
+   * - ss_cold
+     - 17.94
+     - 17.44
+     - 0.51
+     - 13.16
+     - 12.82
+   * - ff_cold
+     - 17.18
+     - 18.03
+     - 0.85
+     - 14.61
+     - 14.31
+   * - fs_hot
+     - 18.03
+     - 18.65
+     - 0.63
+     - 11.38
+     - 11.10
+
+The agreement meets its limit of 1.5 dB at every corner and misses its goal of 0.5 dB at four of
+them. The model's switches change phase at once, while the transistors' LO reaches each switch
+gate through 50 ohm and about 1.3 pF, and the LO edges alone move the transistors' PIIP3 by more
+than the model's error. The share of a phase that an edge takes grows with the LO frequency, so
+the model's records across the band are likely closer to the transistors at the bottom of the
+band than at 900 MHz, where it was compared. That was not run.
 
 Curves
 ------

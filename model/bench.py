@@ -408,6 +408,9 @@ def records(environment, jobs):
     for pin in INTERCEPT_PIN_DBM:
         runs.append(("intercept", FLO, F1, F2, source_amplitude(pin), SETTLE, WINDOW))
 
+    # longest runs first, so that no long run starts last
+    runs.sort(key=lambda run: -(run[5] + run[6]) * run[1])
+
     def one(index_run):
         index, (kind, flo, f1, f2, amplitude, settle, window) = index_run
         path = run_model(binary, coefficients_path, folder / f"{kind}_{index}.dat", flo, f1, f2, amplitude, settle, window)
