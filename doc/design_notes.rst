@@ -214,3 +214,12 @@ LO sources (still behind 50 ohm into about 1.3 pF of switch gates), PIIP3 rose f
 leaves about 40 ps a phase in which neither switch is fully on. A switch conductance that
 follows the LO voltage at the gate, from a transient of the mixer block with its LO drive,
 would be the next step of the model.
+
+Records stopped by their time limit and the model's floor
+---------------------------------------------------------
+The first ``make records`` ran the five corners at once with three model runs each, beside a CI
+run, and every corner passed its 60 minute limit with the 900 MHz close-in runs (634,000 steps
+each) still going. The runs now start longest first and the bench may take 150 minutes. In the
+second run, tt, ff_cold and fs_hot finished, but at ss_hot and ss_cold the third-order product
+at -35 dBm a tone lay within 20 dB of the model's numerical floor, and the intercept measurement
+refused it. The intercept sweep now starts at -25 dBm, and those two corners were run again.

@@ -366,7 +366,7 @@ CLOSEIN_LO = [300e6, 600e6, 900e6]
 CLOSEIN_OFFSETS = (0.5e6, 0.7e6)
 CLOSEIN_SETTLE = 1e-6
 CLOSEIN_WINDOW = 10e-6
-INTERCEPT_PIN_DBM = [-35, -30, -25, -20, -15, -10]
+INTERCEPT_PIN_DBM = [-25, -20, -15, -10]
 
 
 def source_amplitude(pin_dbm):

@@ -14,15 +14,16 @@ from test_measure import write_wrdata  # noqa: E402
 import plots  # noqa: E402
 import records  # noqa: E402
 
-LIMITS = """kind = "models"
-kit = "sky130"
+TT = """kit = "sky130"
 
 [[corner]]
 name = "tt"
 process = "tt"
 vdd = 1.80
 temp = 27
+"""
 
+LIMITS = 'kind = "models"\n' + TT + """
 [[corner]]
 name = "ss_hot"
 process = "ss"
@@ -102,15 +103,7 @@ at = {wcode = [0, 1, 2]}
 about = "Margin at the width codes"
 """
 
-CORE = """kind = "analog"
-kit = "sky130"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.80
-temp = 27
-
+CORE = 'kind = "analog"\n' + TT + """
 [[spec]]
 name = "ea_gain"
 figure = "core_ea.ea_gain_db"
