@@ -226,7 +226,48 @@ Model results
 The model records PIIP3 against LO frequency across the band and close-in PIIP3, which are
 too long to simulate on the transistors in CI.
 
-.. figures from make records go here
+The model's records come from one ``make records`` of these sources, with the model's
+coefficients from block runs at each corner on the extracted core. The table gives the lowest
+PIIP3 across the band, and close-in PIIP3 with the tones 0.5 and 0.7 MHz above the LO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest band PIIP3, dBm (LO, MHz)
+     - Highest, dBm (LO, MHz)
+     - gc across the band, mS
+     - Close-in PIIP3 at 300, 600 and 900 MHz, dBm
+   * - tt
+     - 17.2 (300)
+     - 17.8 (960)
+     - 12.85 to 12.86
+     - 14.8, 15.5, 16.0
+   * - ss_hot
+     - 17.9 (300)
+     - 18.2 (600)
+     - 10.88 to 10.90
+     - 12.4, 13.4, 14.0
+   * - ss_cold
+     - 17.1 (300)
+     - 17.9 (900)
+     - 13.13 to 13.17
+     - 12.6, 13.2, 13.5
+   * - ff_cold
+     - 16.3 (300)
+     - 17.2 (960)
+     - 14.61 to 14.68
+     - 16.6, 16.7, 17.0
+   * - fs_hot
+     - 17.8 (300)
+     - 18.0 (500)
+     - 11.38 to 11.38
+     - 12.7, 13.5, 14.0
+
+Close in, the next stage is near 200 ohm and the core's outputs swing about ten times more than
+with the tones 20 MHz away, so gc and PIIP3 both fall. One close-in point was run on the
+transistors as well (``make closein-check``, tt, 300 MHz LO): 13.90 dBm and 8.28 mS, against the
+model's 14.85 dBm and 8.51 mS (record ``closein_check.csv``).
 
 Model and transistors
 ---------------------

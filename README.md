@@ -26,6 +26,10 @@ between its own source nodes. The divider taps X (between SP and SNR) and Y (bet
 are nulled by the error amplifier, so each half carries eight times the replica's currents and Mp
 carries its reference current at every corner.
 
+The datasheet is `doc/datasheet.rst`, with its table generated from the records in `doc/records`
+and its plots in `doc/plots`. Every figure there is marked model, extracted core (the whole
+circuit with the core from its extraction) or extracted (the core alone).
+
 ## LO and baseband interface
 
 The IP needs the following from the blocks around it.
@@ -55,11 +59,11 @@ range can be read.
 ## Results
 
 The figures below come from one `bash .ci/run` on a clean clone of the sources as committed here
-(the run that the CPU table under Sign-off names). Every figure of `signoff/tarpon.toml` is from
+(the run that the CPU figures under Sign-off name). Every figure of `signoff/tarpon.toml` is from
 the whole circuit with `lnta_core` simulated from its extracted layout (capacitance only, fingers
 merged) and the other four blocks from their schematics, with junction areas and estimated wire
-loads. signoff's own tables call such a mixed netlist the schematic. No figure is from the model,
-which is not written yet.
+loads. signoff's own tables call such a mixed netlist the schematic. The model's figures are
+marked as such, and `make records-signoff` copied this run's values into `doc/records`.
 
 | Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -80,6 +84,7 @@ which is not written yet.
 | Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | 0.55 |
 | PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.4 | | 17.6 |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
+| Model PIIP3 against the transistors, dB (`model.piip3_error_db`) | at most 1.5 | 0.02 | 0.89 | 0.51 | 0.85 | 0.63 |
 
 The same sources were run once more, whole, with the core simulated from its schematic (the
 `[[cell]]` entry of `lnta_core` left out of a copy of `signoff/tarpon.toml`). Every row was met
@@ -104,12 +109,13 @@ trim range leaves 5.0 to 14.4 mV of room beyond the battery error (`dciip3.trim_
 least 4 mV, one trim step).
 
 Both stretch rows are met. PIIP3 at the worst corner is 17.3 dBm at ss_hot against +6 dBm, and
-the spread across the corners is 1.3 dB against 3 dB. The agreement of the model with the
-transistors is not measured, because the model is not written yet, and it is the only open row
-of `signoff/tarpon.toml` (SIGNOFF OPEN). `signoff/lnta_core.toml` ends in SIGNOFF PASS: zero DRC
-errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 120 devices and 35
-ports, and the error amplifier's gain of the core alone (`core_ea.ea_gain_db`, at least 44 dB) at
-48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at ff_cold on the extraction.
+the spread across the corners is 1.3 dB against 3 dB. Both configurations end in SIGNOFF PASS.
+`signoff/lnta_core.toml` has zero DRC errors in the kit's KLayout deck and in Magic's full rules,
+an LVS match of 120 devices and 35 ports, and the error amplifier's gain of the core alone
+(`core_ea.ea_gain_db`, at least 44 dB) at 48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at
+ff_cold on the extraction. `signoff/pending` lists nothing: every row is met, none is out of
+reach, and every part of the specification is built. The model's goal of 0.5 dB is missed at four
+corners, as the section on the model says.
 
 The battery stays above its planned 10 ohm at 40 MHz. With two -10 dBm tones at ss_hot, tones 20
 MHz apart gave 18.1 dBm and tones 40 MHz apart 17.7 dBm (`make tone-spacing`, once, outside CI),
@@ -118,6 +124,95 @@ so the battery does not limit PIIP3 and the loop was not widened.
 The blocks' shortest benches (`conv`, `startup`, `loop`, `biasloop`) were also run once, outside
 CI, at nine crossings of the ranges that the locked corners leave out (`make crossings`). Every
 row was met there, and `doc/crossings.rst` is the generated record.
+
+## Real-number model
+
+`model/tarpon_model.sv` is a real-number SystemVerilog model of the whole IP, run in Icarus. Each
+half has the input network from the source to its NMOS and PMOS gates, the NMOS, PMOS and pass
+device currents as polynomials of their gate-source and drain-source voltages, Rn and Rp with
+their tails, the capacitances among SN, SP and OUT and from the gates (Cby among them), and the
+bypass loop from the mean battery voltage of both halves to the pass device gates. At every step
+SN, SP and OUT of each half are solved by Newton's method, with the switch of the phase that is on
+and the next stage's R || C behind it. A step is 1/64 of the LO period, and the switches change
+phase at once on a step boundary. `model/tarpon_bench.sv` drives the two tones through the source
+and writes the record that `benches/measure.py` reads, as it reads the transistors'.
+
+The coefficients come from block runs that `model/bench.py` makes at the same corner, through
+signoff's header and netlist, so the core's device currents and capacitances are those of its
+extraction. None is taken from a two-tone run.
+
+| Block run | Deck | Coefficients |
+|---|---|---|
+| Operating point of the whole circuit, LO parked in phase 0 | `model/decks/op.sp` | The bias that the model starts from |
+| DC sweeps of half A's NMOS, PMOS and pass device, and of Rn and Rp with their tails, on `lnta_core` with its ports held | `model/decks/devices.sp` | Device polynomials of degree 9 and 4 (inverter devices) and 3 and 2 (pass device), resistor curves of degree 5 |
+| AC at 600 MHz of the same core, one port driven at a time | `model/decks/devices.sp` | Capacitances among SN, SP and OUT and from the gates |
+| DC sweep and AC of one mixer switch | `model/decks/mixer.sp` | Switch current against its drain-source voltage and baseband level, OUT capacitance of the switches |
+| AC of one next stage | `model/decks/next_stage.sp` | R and C |
+| AC of the whole circuit, from the source to the pins and gates, and from a battery test current to the pass device gates | `model/decks/ac.sp` | Rational fits of the input network (20 MHz to 3 GHz) and of the bypass loop (100 kHz to 2 GHz), each of the lowest order up to four poles that meets 2% |
+
+The model bench (`model`, `python3 model/bench.py agreement`) makes the block runs, fits the
+coefficients, runs the model with tones at 880 and 920 MHz (-20 dBm each) and a 900 MHz LO, runs
+the transistors' `twotone` deck again in the same folder (benches share no results), measures
+both records with the same `measure.py` code, and prints `piip3_error_db`, the absolute
+difference. It fails when a block run, a fit, Icarus or a measurement fails. In the CI run above:
+
+| Corner | Model PIIP3, dBm | Transistors, dBm | Error, dB | Model gc, mS | Transistors gc (two-tone), mS |
+|---|---|---|---|---|---|
+| tt | 17.82 | 17.84 | 0.02 | 12.86 | 12.60 |
+| ss_hot | 18.21 | 17.32 | 0.89 | 10.89 | 10.70 |
+| ss_cold | 17.94 | 17.44 | 0.51 | 13.16 | 12.82 |
+| ff_cold | 17.18 | 18.03 | 0.85 | 14.61 | 14.31 |
+| fs_hot | 18.03 | 18.65 | 0.63 | 11.38 | 11.10 |
+
+The row (at most 1.5 dB) is met at every corner. The goal of 0.5 dB is missed at four corners.
+The model's conversion transconductance is 1.5 to 2.7% above the transistors'. Its switches change
+phase at once, while the transistors' LO reaches each switch gate through 50 ohm and about 1.3 pF.
+The LO edges alone move the transistors' PIIP3 by more than the model's error (see
+`doc/design_notes.rst`, "Model PIIP3 and the LO edges"), and a switch conductance that follows the
+LO at the gate would be the model's next step.
+
+The planted fault in `lnta_input` moves a figure of the model. With every NMOS coupling capacitor
+at 70 fF, the fitted transfer from the differential source to an NMOS gate at 900 MHz
+(`nmos_gate_900m`) falls from 0.430 to 0.230 at tt. This was one run of
+`python3 model/bench.py coefficients` through `signoff sim` on a clean copy and one on a patched
+copy. The transistors' `noise` row catches the fault.
+
+`tests/test_model.py` holds the tests of the fits and the model. A device with a known polynomial
+gives back its coefficients, and a known cubic run through the model in Icarus gives its known
+PIIP3 within 0.1 dB (behind an ideal 25% mixer, whose third LO harmonic folds 3 f1 and 3 f2 onto
+the product bins). A cubic twice as strong lowers PIIP3 by 3 dB, a compressive and an expansive
+cubic move the gain apart, an input pole takes 3 dB at its frequency, a model 3 dB above or below
+the transistors gives an error of 3 dB, and missing, garbled or unknown coefficients make the
+model run fail.
+
+`make records` runs the model at every corner (configuration `model/records.toml`, bench
+`records`), and `model/bench.py collect` joins the corners into three committed records. Each
+record's first line names its generator and says whether PIIP3 meets 0 dBm everywhere in it.
+
+| Record | Contents |
+|---|---|
+| `doc/records/piip3_band.csv` | PIIP3 and gc against LO frequency, 15 points from 300 to 960 MHz, tones 20 MHz below and above the LO at -20 dBm each |
+| `doc/records/closein.csv` | PIIP3 and gc with the tones 0.5 and 0.7 MHz above the LO, at 300, 600 and 900 MHz |
+| `doc/records/intercept.csv` | Fundamental and third-order baseband current against input power, tones at 880 and 920 MHz, at the corner whose PIIP3 at 900 MHz is lowest |
+
+| Corner | Lowest PIIP3 across the band, dBm (at LO, MHz) | Highest, dBm (at LO, MHz) | gc across the band, mS | Close-in PIIP3 at 300, 600 and 900 MHz, dBm |
+|---|---|---|---|---|
+| tt | 17.2 (300) | 17.8 (960) | 12.85 to 12.86 | 14.8, 15.5, 16.0 |
+| ss_hot | 17.9 (300) | 18.2 (600) | 10.88 to 10.90 | 12.4, 13.4, 14.0 |
+| ss_cold | 17.1 (300) | 17.9 (900) | 13.13 to 13.17 | 12.6, 13.2, 13.5 |
+| ff_cold | 16.3 (300) | 17.2 (960) | 14.61 to 14.68 | 16.6, 16.7, 17.0 |
+| fs_hot | 17.8 (300) | 18.0 (500) | 11.38 to 11.38 | 12.7, 13.5, 14.0 |
+
+Close in, the next stage is near 200 ohm, and the core's outputs swing about ten times more than
+with the tones 20 MHz away. The model shows that output compression. At tt with a 300 MHz LO, gc
+falls from 12.86 mS (band record) to 8.51 mS (close-in record) and PIIP3 from 17.15 to 14.85 dBm.
+
+`make closein-check` runs that close-in point on the transistors at tt with a 300 MHz LO
+(`benches/closein.sp`, an 11 us transient with a breakpoint-free LO, about 40 minutes of CPU)
+beside the model, and writes `doc/records/closein_check.csv`. The transistors gave 13.90 dBm and
+8.28 mS, and the model 14.85 dBm and 8.51 mS, 0.94 dB apart. That is one run, once, outside CI.
+
+The intercept record is at ff_cold, the corner whose model PIIP3 at 900 MHz is lowest, with input powers from -35.4 to -10.4 dBm a tone. tt, ff_cold and fs_hot ran with a sweep that started at -35 dBm. At ss_hot and ss_cold the product at -35 dBm lay within 20 dB of the model's numerical floor, the records run stopped there, and those two corners ran again with the sweep from -25 dBm that `model/bench.py` now holds. In the band record PIIP3 meets 0 dBm at every LO frequency and corner, and close in PIIP3 meets 0 dBm at every LO frequency and corner.
 
 ## Blocks
 
@@ -207,8 +302,8 @@ capacitor of Magic's extraction (7.2 pF of wiring), and signoff checks it agains
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with NumPy and
-pytest. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met yet stands
+ngspice, Icarus Verilog, Magic, Netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3
+with NumPy and pytest. Only a last line of SIGNOFF PASS is signed off. A row or part that is not met yet stands
 in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
 
 | Configuration | Kind | What it judges |
@@ -234,6 +329,10 @@ one job a bench on every core and ends with their table. On a clean clone with 8
 | `make layout-png` | The picture of the layout | `doc/lnta_core_layout.png` |
 | `make crossings` | `conv`, `startup`, `loop` and `biasloop` at nine crossings, outside CI, 44 minutes of CPU | `doc/crossings.rst` |
 | `make tone-spacing` | `twotone_close` and `blocker` at ss_hot, outside CI | quoted above and in `doc/design_review.rst` |
+| `make records` | The model at every corner across the band, close in and against input power (configuration `model/records.toml`), outside CI | `doc/records/piip3_band.csv`, `closein.csv`, `intercept.csv` |
+| `make closein-check` | The close-in two-tone on the transistors at tt with a 300 MHz LO (`benches/closein.sp`, configuration `model/closein.toml`) beside the model at the same point, outside CI | `doc/records/closein_check.csv` |
+| `make records-signoff` | Copies the values and loop gains of the last `make signoff` into records | `doc/records/signoff_values.csv`, `lnta_core_values.csv`, `loop_gain.csv` |
+| `make datasheet-table`, `make plots` | The datasheet's table and plots from the committed records (plots need matplotlib) | `doc/datasheet_table.rst`, `doc/plots/*.png` |
 
 The planted faults are patches applied by signoff to a copy of the project, each with a first
 paragraph that says that it is a deliberate test bug.
@@ -242,11 +341,18 @@ paragraph that says that it is a deliberate test bug.
 |---|---|---|
 | A1's PMOS gate wired to half B's group 1 in the layout script | `tests/faults/lnta_core_gate_half.patch` | LVS of `lnta_core` |
 | Phase 0 switch of OUTA driven by LO2 | `tests/faults/mixer_lo_phase.patch` | row `noise` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core before it was drawn) |
+| Every NMOS coupling capacitor of `lnta_input` drawn at the size of its gate (5.87 um square, 70 fF) | `tests/faults/lnta_input_coupling.patch` | row `noise` (2.20 nV/rtHz at ss_hot and 2.26 at fs_hot, one run of `noise` at each corner on a patched copy) |
 
-The clean-clone CI run of these sources took 15.0 minutes of wall time and 77.5 minutes of CPU on
-8 cores (another single-threaded run was active beside it). By estimate a 2-core machine needs about 45
-minutes. The model bench and its fault are budgeted at 45 more minutes of CPU. The wall time of
-each bench's runs, each on one core, was as follows in that run.
+Two clean-clone CI runs of these sources passed. The first (commit ca25029, the figures above)
+took 43.4 minutes of wall time and 119.5 minutes of CPU on 8 cores, and the second (commit
+1837af4, which changed only the records' run order, records and documents) took 40.5 minutes and
+101.8 minutes of CPU. `make records` ran beside both and took most of the cores, so neither wall
+time is that of a quiet machine. By estimate from the CPU time, a quiet 8-core machine needs about
+18 minutes and a 2-core machine about 55. The bench times below are from the last CI run before
+the model was added (15.0 minutes of wall time and 77.5 minutes of CPU), each run on one core. The
+model bench takes about 7.5 minutes a corner on a
+quiet core (one run at tt), 5.5 of them in the transistors' two-tone, and its planted fault reruns
+`noise` for about 1.3 minutes.
 
 | Bench | Runs | Minutes |
 |---|---|---|
