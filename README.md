@@ -343,12 +343,13 @@ paragraph that says that it is a deliberate test bug.
 | Phase 0 switch of OUTA driven by LO2 | `tests/faults/mixer_lo_phase.patch` | row `noise` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core before it was drawn) |
 | Every NMOS coupling capacitor of `lnta_input` drawn at the size of its gate (5.87 um square, 70 fF) | `tests/faults/lnta_input_coupling.patch` | row `noise` (2.20 nV/rtHz at ss_hot and 2.26 at fs_hot, one run of `noise` at each corner on a patched copy) |
 
-Two clean-clone CI runs of these sources passed. The first (commit ca25029, the figures above)
+Three clean-clone CI runs of these sources passed. The first (commit ca25029, the figures above)
 took 43.4 minutes of wall time and 119.5 minutes of CPU on 8 cores, and the second (commit
 1837af4, which changed only the records' run order, records and documents) took 40.5 minutes and
-101.8 minutes of CPU. `make records` ran beside both and took most of the cores, so neither wall
-time is that of a quiet machine. By estimate from the CPU time, a quiet 8-core machine needs about
-18 minutes and a 2-core machine about 55. The bench times below are from the last CI run before
+101.8 minutes of CPU. `make records` ran beside both and took most of the cores. A third run, of
+commit 4d75983 with the records and documents in, ran with one other single-threaded run beside
+it and took 14.5 minutes of wall time and 89.1 minutes of CPU on 8 cores, so by estimate a 2-core
+machine needs about 50 minutes. The bench times below are from the last CI run before
 the model was added (15.0 minutes of wall time and 77.5 minutes of CPU), each run on one core. The
 model bench takes about 7.5 minutes a corner on a
 quiet core (one run at tt), 5.5 of them in the transistors' two-tone, and its planted fault reruns
