@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Battery wiring resistance of the drawn core, from Magic's RC extraction.
+
+For each half, the wire resistance from the battery plates to every slice's Rp end (net SPx)
+and Rn end (net SNx), and from the plates to the Mp source, found by solving the extracted
+resistor network of each net with the plate terminals joined."""
+
+import argparse
+import csv
+import io
+import os
+import re
+import sys
+from pathlib import Path
+
+# one thread for the solver, as for every other tool here
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy  # noqa: E402
+
+HALVES = ("A", "B")
+PLATE_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+PLATE_SIZE = 50.0
+SLICE_RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po_5p73$")
+MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+PASS_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+POSITION = re.compile(r"a_(n?\d+)_(n?\d+)")
+
+# Magic names a node after a corner of its first tile, in internal units of 5 nm here.
+INTERNAL_UNIT_UM = 0.005
+
+# A slice's group follows from the gate of its tail device.
+TAIL_GROUP = {"VSS": 0, "VDD": 0, "ENP1": 1, "ENN1": 1, "ENP2": 2, "ENN2": 2}
+
+FIELDS = ["layout", "half", "item", "group", "x_um", "y_um", "sp_ohm", "sn_ohm", "total_ohm"]
+
+
+class WiringError(Exception):
+    pass
+
+
+def net_of(node):
+    return node.split("__", 1)[0]
+
+
+def position(node):
+    match = POSITION.search(node.split("__", 1)[-1])
+    if not match:
+        return None
+    x, y = (int(value.replace("n", "-")) * INTERNAL_UNIT_UM for value in match.groups())
+    return x, y
+
+
+def number(text):
+    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?$", text, re.IGNORECASE)
+    if not match:
+        raise ValueError(text)
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
+
+
+def parameters(words):
+    values = {}
+    for word in words:
+        name, equals, value = word.partition("=")
+        if equals:
+            try:
+                values[name.lower()] = number(value)
+            except ValueError:
+                pass
+    return values
+
+
+def read_netlist(text, where):
+    """Wire resistors by net, and the devices as (model, nodes, parameters)."""
+    if not any(line.lower().startswith(".subckt") for line in text.splitlines()):
+        raise WiringError(f"{where}: no .subckt")
+    wires, devices = {}, []
+    for number_, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("."):
+            continue
+        kind = words[0][0].upper()
+        if kind == "R":
+            if len(words) < 4:
+                raise WiringError(f"{where}:{number_}: resistor without a value")
+            try:
+                value = number(words[3].removeprefix("r=").removeprefix("R="))
+            except ValueError:
+                raise WiringError(f"{where}:{number_}: '{words[3]}' is not a resistance") from None
+            if value <= 0:
+                raise WiringError(f"{where}:{number_}: resistance {value} is not positive")
+            first, second = words[1], words[2]
+            if net_of(first) != net_of(second):
+                raise WiringError(f"{where}:{number_}: wire resistor joins {first} and {second}")
+            wires.setdefault(net_of(first), []).append((first, second, value))
+        elif kind == "X":
+            model_index = next((i for i, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+            if model_index is None:
+                continue
+            devices.append((words[model_index], words[1:model_index], parameters(words[model_index + 1:])))
+    return wires, devices
+
+
+def resistance(wires, sources, sinks):
+    """Resistance between two node sets, each joined into one node, by nodal analysis."""
+    sources, sinks = set(sources), set(sinks)
+    if not sources or not sinks:
+        raise WiringError("empty terminal")
+    if sources & sinks:
+        return 0.0
+    index = {node: 0 for node in sinks}
+    index.update({node: -1 for node in sources})
+    size = 1
+    for first, second, _ in wires:
+        for node in (first, second):
+            if node not in index:
+                index[node] = size
+                size += 1
+    conductance = numpy.zeros((size, size))
+    for first, second, value in wires:
+        i, j = index[first], index[second]
+        if i == j:
+            continue
+        g = 1.0 / value
+        if i >= 0:
+            conductance[i, i] += g
+        if j >= 0:
+            conductance[j, j] += g
+        if i >= 0 and j >= 0:
+            conductance[i, j] -= g
+            conductance[j, i] -= g
+    missing = [node for node in sources | sinks if node not in index]
+    if missing:
+        raise WiringError(f"no wire reaches {missing[0]}")
+    current = numpy.zeros(size)
+    current[0] = 1.0
+    try:
+        voltage = numpy.linalg.solve(conductance, current)
+    except numpy.linalg.LinAlgError:
+        raise WiringError(f"{sorted(sinks)[0]} is not joined to the plates") from None
+    if not numpy.isfinite(voltage[0]) or voltage[0] > 1e9:
+        raise WiringError(f"{sorted(sinks)[0]} is not joined to the plates")
+    return float(voltage[0])
+
+
+def slice_ends(devices, battery_net):
+    """Slice resistor ends on one battery net, by the slice's own net at the resistor's far end."""
+    ends = {}
+    for model, nodes, _ in devices:
+        if not SLICE_RESISTOR.match(model) or len(nodes) < 2:
+            continue
+        first, second = nodes[0], nodes[1]
+        if net_of(first) == battery_net:
+            end, far = first, second
+        elif net_of(second) == battery_net:
+            end, far = second, first
+        else:
+            continue
+        ends.setdefault(net_of(far), {"ends": set(), "far": []})
+        ends[net_of(far)]["ends"].add(end)
+        ends[net_of(far)]["far"].append(far)
+    return ends
+
+
+def tail_group(devices, own_net, rail):
+    for model, nodes, _ in devices:
+        if not MOS_MODEL.match(model) or len(nodes) < 3:
+            continue
+        diffusions = {net_of(nodes[0]), net_of(nodes[2])}
+        if diffusions == {own_net, rail}:
+            gate = net_of(nodes[1])
+            if gate not in TAIL_GROUP:
+                raise WiringError(f"tail of {own_net} has gate {gate}")
+            return TAIL_GROUP[gate]
+    raise WiringError(f"no tail device on {own_net}")
+
+
+def centre(nodes):
+    points = [point for point in map(position, nodes) if point]
+    if not points:
+        raise WiringError(f"no position in the names of {sorted(nodes)[0]}")
+    return (sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points))
+
+
+def units(devices, wires, plates, battery_net, rail):
+    found = []
+    for own_net, item in slice_ends(devices, battery_net).items():
+        found.append({
+            "own": own_net,
+            "group": tail_group(devices, own_net, rail),
+            "place": centre(item["far"]),
+            "ohm": resistance(wires.get(battery_net, []), plates, item["ends"]),
+        })
+    return found
+
+
+def pair(upper, lower):
+    """Match each Rp end with the Rn end of its slice: same group, nearest column."""
+    pairs, lower = [], list(lower)
+    costs = sorted(
+        (10 * abs(p["place"][0] - n["place"][0]) + abs(p["place"][1] - n["place"][1]), i, j)
+        for i, p in enumerate(upper) for j, n in enumerate(lower) if p["group"] == n["group"]
+    )
+    used_upper, used_lower = set(), set()
+    for _, i, j in costs:
+        if i in used_upper or j in used_lower:
+            continue
+        used_upper.add(i)
+        used_lower.add(j)
+        pairs.append((upper[i], lower[j]))
+    if len(pairs) != len(upper) or len(pairs) != len(lower):
+        raise WiringError(f"{len(upper)} Rp ends against {len(lower)} Rn ends")
+    return pairs
+
+
+def measure(text, where):
+    wires, devices = read_netlist(text, where)
+    rows = []
+    for half in HALVES:
+        sp, sn = f"SP{half}", f"SN{half}"
+        tops, bottoms = set(), set()
+        for model, nodes, values in devices:
+            if model == PLATE_MODEL and values.get("w") == PLATE_SIZE and values.get("l") == PLATE_SIZE:
+                if net_of(nodes[0]) == sp and net_of(nodes[1]) == sn:
+                    tops.add(nodes[0])
+                    bottoms.add(nodes[1])
+        if not tops:
+            raise WiringError(f"{where}: no battery plate between {sp} and {sn}")
+
+        upper = units(devices, wires, tops, sp, "VDD")
+        lower = units(devices, wires, bottoms, sn, "VSS")
+        if not upper:
+            raise WiringError(f"{where}: no slice resistor on {sp}")
+        slices = sorted(pair(upper, lower), key=lambda p: (p[0]["group"], -round(p[0]["place"][1]), p[0]["place"][0]))
+        for number_, (rp, rn) in enumerate(slices):
+            rows.append({
+                "half": half, "item": f"slice {number_}", "group": rp["group"],
+                "x_um": f"{rp['place'][0]:.1f}", "y_um": f"{rp['place'][1]:.1f}",
+                "sp_ohm": f"{rp['ohm']:.2f}", "sn_ohm": f"{rn['ohm']:.2f}",
+                "total_ohm": f"{rp['ohm'] + rn['ohm']:.2f}",
+            })
+
+        sources = set()
+        for model, nodes, _ in devices:
+            if model == PASS_MODEL and len(nodes) >= 4 and net_of(nodes[1]) == "MPGATE":
+                sources.update(node for node in (nodes[0], nodes[2]) if net_of(node) == sp)
+        if not sources:
+            raise WiringError(f"{where}: no Mp source on {sp}")
+        ohm = resistance(wires.get(sp, []), tops, sources)
+        rows.append({"half": half, "item": "Mp source", "group": "", "x_um": "", "y_um": "",
+                     "sp_ohm": f"{ohm:.2f}", "sn_ohm": "", "total_ohm": f"{ohm:.2f}"})
+    return rows
+
+
+def record(layouts, command):
+    out = io.StringIO()
+    described = ", ".join(f"{label} at {commit}" for label, commit, _ in layouts)
+    out.write(f"# layout/battery_wiring.py, plate to slice wire resistance from Magic's RC extraction, "
+              f"layouts {described}, made by {command}\n")
+    writer = csv.DictWriter(out, FIELDS, lineterminator="\n")
+    writer.writeheader()
+    for label, _, path in layouts:
+        for row in measure(Path(path).read_text(), path):
+            writer.writerow({"layout": label, **row})
+    return out.getvalue()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--layout", nargs=3, action="append", required=True, metavar=("LABEL", "COMMIT", "NETLIST"))
+    parser.add_argument("--command", default="layout/battery_wiring.py")
+    arguments = parser.parse_args(argv)
+    try:
+        text = record(arguments.layout, arguments.command)
+    except (OSError, WiringError) as error:
+        print(f"battery_wiring.py: {error}", file=sys.stderr)
+        return 1
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+    arguments.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
