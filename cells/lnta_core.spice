@@ -1,34 +1,41 @@
 * tarpon-gm core: two degenerated inverter halves with floating-battery bypass
 
-* One unit slice of a half. A half has four: group 0 (tails always on), group 1 and two of
-* group 2. The layout places the same unit for every slice.
+* Half of one unit slice: half of every device and one resistor of each pair. A slice is two
+* of these, placed point-symmetric about the array's centre, so a half has eight: two in
+* group 0 (tails always on), two in group 1 and four in group 2.
 .subckt lnta_slice VDD VSS GN GP OUT SP SN ENP ENN LNP LNN
-xmpt TP ENP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=507.84 ps=507.84  ; triode tail near 19 ohm, so a fifth of the slice's 112 ohm
-xrp1 TP SP VSS sky130_fd_pr__res_high_po w=5.73 l=2.67  ; 224 ohm, two in parallel set Rp of the slice
-xrp2 TP SP VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
-xmpln SP LNP TP VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92  ; shorts Rp in low-noise mode, 30 ohm on
-xmp OUT GP SP SP sky130_fd_pr__pfet_01v8 w=176 l=0.15 nf=32 ad=51.04 as=51.04 pd=370.56 ps=370.56  ; gm near 9 mS at 0.8 mA, matched to the NMOS
-xmn OUT GN SN VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64  ; gm/Id near 12 at 0.8 mA
-xmnln SN LNN TN VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48  ; shorts Rn in low-noise mode, 30 ohm on
-xrn1 SN TN VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
-xrn2 SN TN VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
-xmnt TN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96  ; triode tail near 16 ohm
+xmpt TP ENP VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92  ; triode tail near 19 ohm for the whole slice, a fifth of its 112 ohm
+xrp TP SP VSS sky130_fd_pr__res_high_po w=5.73 l=2.67  ; 224 ohm, the two halves in parallel set Rp of the slice
+xmpln SP LNP TP VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96  ; shorts Rp in low-noise mode, 30 ohm on for the slice
+xmp OUT GP SP SP sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=16 ad=25.52 as=25.52 pd=185.28 ps=185.28  ; gm near 9 mS at 0.8 mA for the slice, matched to the NMOS
+xmn OUT GN SN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32  ; gm/Id near 12 at 0.8 mA
+xmnln SN LNN TN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  ; shorts Rn in low-noise mode, 30 ohm on for the slice
+xrn SN TN VSS sky130_fd_pr__res_high_po w=5.73 l=2.67
+xmnt TN ENN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48  ; triode tail near 16 ohm for the slice
 .ends lnta_slice
 
 .subckt lnta_core VDD VSS GNA0 GNA1 GNA2 GPA0 GPA1 GPA2 GNB0 GNB1 GNB2 GPB0 GPB1 GPB2
 + OUTA OUTB ENN1 ENN2 ENP1 ENP2 LNN LNP SPA SNA SPB SNB MPDA MPDB SP SN X Y IBA EAOUT MPGATE
 
-* half A
-xsa0 VDD VSS GNA0 GPA0 OUTA SPA SNA VSS VDD LNP LNN lnta_slice
-xsa1 VDD VSS GNA1 GPA1 OUTA SPA SNA ENP1 ENN1 LNP LNN lnta_slice
-xsa2 VDD VSS GNA2 GPA2 OUTA SPA SNA ENP2 ENN2 LNP LNN lnta_slice
-xsa3 VDD VSS GNA2 GPA2 OUTA SPA SNA ENP2 ENN2 LNP LNN lnta_slice
+* half A, slices 0 to 3, each in two halves
+xsa0a VDD VSS GNA0 GPA0 OUTA SPA SNA VSS VDD LNP LNN lnta_slice
+xsa0b VDD VSS GNA0 GPA0 OUTA SPA SNA VSS VDD LNP LNN lnta_slice
+xsa1a VDD VSS GNA1 GPA1 OUTA SPA SNA ENP1 ENN1 LNP LNN lnta_slice
+xsa1b VDD VSS GNA1 GPA1 OUTA SPA SNA ENP1 ENN1 LNP LNN lnta_slice
+xsa2a VDD VSS GNA2 GPA2 OUTA SPA SNA ENP2 ENN2 LNP LNN lnta_slice
+xsa2b VDD VSS GNA2 GPA2 OUTA SPA SNA ENP2 ENN2 LNP LNN lnta_slice
+xsa3a VDD VSS GNA2 GPA2 OUTA SPA SNA ENP2 ENN2 LNP LNN lnta_slice
+xsa3b VDD VSS GNA2 GPA2 OUTA SPA SNA ENP2 ENN2 LNP LNN lnta_slice
 
 * half B
-xsb0 VDD VSS GNB0 GPB0 OUTB SPB SNB VSS VDD LNP LNN lnta_slice
-xsb1 VDD VSS GNB1 GPB1 OUTB SPB SNB ENP1 ENN1 LNP LNN lnta_slice
-xsb2 VDD VSS GNB2 GPB2 OUTB SPB SNB ENP2 ENN2 LNP LNN lnta_slice
-xsb3 VDD VSS GNB2 GPB2 OUTB SPB SNB ENP2 ENN2 LNP LNN lnta_slice
+xsb0a VDD VSS GNB0 GPB0 OUTB SPB SNB VSS VDD LNP LNN lnta_slice
+xsb0b VDD VSS GNB0 GPB0 OUTB SPB SNB VSS VDD LNP LNN lnta_slice
+xsb1a VDD VSS GNB1 GPB1 OUTB SPB SNB ENP1 ENN1 LNP LNN lnta_slice
+xsb1b VDD VSS GNB1 GPB1 OUTB SPB SNB ENP1 ENN1 LNP LNN lnta_slice
+xsb2a VDD VSS GNB2 GPB2 OUTB SPB SNB ENP2 ENN2 LNP LNN lnta_slice
+xsb2b VDD VSS GNB2 GPB2 OUTB SPB SNB ENP2 ENN2 LNP LNN lnta_slice
+xsb3a VDD VSS GNB2 GPB2 OUTB SPB SNB ENP2 ENN2 LNP LNN lnta_slice
+xsb3b VDD VSS GNB2 GPB2 OUTB SPB SNB ENP2 ENN2 LNP LNN lnta_slice
 
 * Battery of each half. The Mp drains are ports, joined to SNA and SNB one level up, so
 * that a testbench reads each Mp current in a wire of the top level on every view.

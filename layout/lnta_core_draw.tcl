@@ -70,7 +70,8 @@ proc check_wires {{extra {}}} {
     set count [llength $all]
     for {set i 0} {$i < $count} {incr i} {
         lassign [lindex $all $i] la na ax1 ay1 ax2 ay2
-        set gap [dict get $spacing $la]
+        # a hair under the rule, so that sums of decimal coordinates meet it
+        set gap [expr {[dict get $spacing $la] - 1e-6}]
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $all $j] lb nb bx1 by1 bx2 by2
             if {$la ne $lb || $na eq $nb} continue
@@ -114,6 +115,17 @@ proc place {device x y args} {
     getcell $generated($key) child 0 0 parent [um $x] [um $y]
 }
 
+# The same, mirrored about the cell's vertical centre line
+proc place_mirrored {device x y args} {
+    global generated
+    set key "$device $args"
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
+    }
+    box values 0 0 0 0
+    getcell $generated($key) h child 0 0 parent [um $x] [um $y]
+}
+
 # The generator draws gates shorter than 0.19 um at the finger pitch of a 0.19 um gate.
 proc finger_pitch {l} {
     return [expr {max($l, 0.19) + 0.29}]
@@ -121,14 +133,15 @@ proc finger_pitch {l} {
 
 # MIM capacitor centred on (cx, cy). The kit's cell ties the bottom plate to a narrow m4
 # strip down its right side, and no via may sit on the plate's own contacts, so the top
-# plate is left in m4 through one of its other three sides.
+# plate is left in m4 through one of its other three sides. The strip is noted under a name
+# of its own, so that no m5 of its net above drops a via on it.
 proc cap {w l cx cy top bottom} {
     place cap_mim_m3_1 $cx $cy w $w l $l
     set hw [expr {$w / 2.0}]
     set hl [expr {$l / 2.0}]
     note m3 $bottom [expr {$cx - $hw - 0.93}] [expr {$cy - $hl - 0.2}] [expr {$cx + $hw + 0.93}] [expr {$cy + $hl + 0.2}]
     note m4 $top [expr {$cx - $hw - 0.535}] [expr {$cy - $hl + 0.195}] [expr {$cx + $hw - 0.925}] [expr {$cy + $hl - 0.195}]
-    note m4 $bottom [expr {$cx + $hw + 0.43}] [expr {$cy - $hl - 0.14}] [expr {$cx + $hw + 0.91}] [expr {$cy + $hl + 0.14}]
+    note m4 $bottom/contact [expr {$cx + $hw + 0.43}] [expr {$cy - $hl - 0.14}] [expr {$cx + $hw + 0.91}] [expr {$cy + $hl + 0.14}]
 }
 
 # Multi-finger MOS centred on (cx, cy), w being the width of one finger as the generator
@@ -216,22 +229,21 @@ proc res {device w l nx cx cy tops bottoms bx1 bx2} {
     }
 }
 
-# Unit slice
+# Half-slice
 #
-# One column from the NMOS tail at the bottom to the PMOS tail at the top. m2 bands run
-# across the slice, m3 strips run up it in five columns, and the level above crosses the
-# strips with m4 tracks. The VDD well is drawn to both edges so that it merges with the
-# neighbours' wells.
+# Half of every device of a slice and one resistor of each pair, in one column from the NMOS
+# tail at the bottom to the PMOS tail at the top. m2 bands run across it, m3 strips run up it
+# in five columns, and the level above crosses the strips with m4 tracks. The VDD well is
+# drawn to both edges so that it merges with the neighbours' wells.
 
-set slice_width 14.4
+# The kit's guard rings of a 12-finger device span 7.07 um, which sets the width.
+set slice_width 7.6
 set slice_height 76.2
 set xc [expr {$slice_width / 2.0}]
-set column_of [dict create \
-    1 [list [expr {$xc - 6.6}] [expr {$xc - 4.2}]] \
-    2 [list [expr {$xc - 3.3}] [expr {$xc - 2.1}]] \
-    3 [list [expr {$xc - 1.2}] [expr {$xc + 1.2}]] \
-    4 [list [expr {$xc + 2.1}] [expr {$xc + 3.3}]] \
-    5 [list [expr {$xc + 4.2}] [expr {$xc + 6.6}]]]
+set column_of [dict create]
+foreach column {1 2 3 4 5} offsets {{-3.3 -2.3} {-1.95 -1.25} {-0.9 0.9} {1.25 1.95} {2.3 3.3}} {
+    dict set column_of $column [list [expr {$xc + [lindex $offsets 0]}] [expr {$xc + [lindex $offsets 1]}]]
+}
 
 proc strip {column net y1 y2} {
     global column_of
@@ -241,68 +253,68 @@ proc strip {column net y1 y2} {
 
 set slice_strips {
     1 VSS 0.3 6.0      5 VSS 0.3 6.0
-    1 SN 12.3 27.7     5 SN 12.3 27.7
+    1 SN 8.8 27.7      5 SN 8.8 27.7
     1 SP 31.0 60.2     5 SP 31.0 60.2
     1 VDD 61.6 76.0    5 VDD 61.6 76.0
     3 TN 1.2 19.0
     3 OUT 23.8 44.0
     3 TP 51.5 72.1
     2 LNN 7.0 29.5
-    2 GP 30.3 54.0
+    2 GP 30.3 45.1
     2 ENP 61.7 75.5
-    4 ENN 0.3 15.0
-    4 GN 16.0 29.5
+    4 ENN 0.3 7.4
+    4 GN 23.0 36.6
     4 LNP 55.4 75.5
 }
 
+# The row-end dummy is the same half-slice with every NMOS terminal and Rn on VSS and every
+# PMOS terminal and Rp on VDD.
+set dummy_strips {
+    1 VSS 0.3 29.5     5 VSS 0.3 29.5
+    1 VDD 30.3 76.0    5 VDD 30.3 76.0
+}
+
+proc draw_slice {role} {
+    global xc
+    set bx1 [expr {$xc - 3.3}]
+    set bx2 [expr {$xc + 3.3}]
+    foreach name {VSS TN ENN SN LNN OUTN GN SP OUTP GP TP LNP ENP VDD} {
+        set $name [dict get $role $name]
+    }
+
+    # NMOS side: tail, Rn, low-noise switch, input device
+    mos nfet_01v8 4 0.15 6 $xc 3.17 $VSS $TN $ENN $bx1 $bx2 $VSS
+    res res_high_po_5p73 5.73 2.67 1 $xc 11.105 $SN $TN $bx1 $bx2
+    mos nfet_01v8 4 0.15 3 $xc 19.04 $SN $TN $LNN $bx1 $bx2
+    mos nfet_01v8_lvt 4 0.15 4 $xc 25.78 $SN $OUTN $GN $bx1 $bx2
+
+    # PMOS input device, its 16 fingers in two rows, in its own well
+    mos pfet_01v8 5.5 0.15 8 $xc 33.815 $SP $OUTP $GP $bx1 $bx2 $SP
+    mos pfet_01v8 5.5 0.15 8 $xc 41.545 $SP $OUTP $GP $bx1 $bx2 $SP
+    rect nwell [expr {$xc - 2.915}] 29.97 [expr {$xc + 2.915}] 45.39
+
+    # PMOS side: Rp, low-noise switch, and the tail's 24 fingers in two rows
+    res res_high_po_5p73 5.73 2.67 1 $xc 50.275 $TP $SP $bx1 $bx2
+    mos pfet_01v8 4 0.15 12 $xc 58.255 $SP $TP $LNP $bx1 $bx2
+    mos pfet_01v8 5 0.15 12 $xc 64.985 $VDD $TP $ENP $bx1 $bx2 $VDD
+    mos pfet_01v8 5 0.15 12 $xc 72.215 $VDD $TP $ENP $bx1 $bx2 $VDD
+    rect nwell 0 55.16 [expr {2 * $xc}] 75.81
+}
+
 start_cell lnta_slice
-set bx1 [expr {$xc - 6.6}]
-set bx2 [expr {$xc + 6.6}]
-
-# NMOS side: tail, Rn pair, low-noise switch, input device
-mos nfet_01v8 4 0.15 12 $xc 3.17 VSS TN ENN $bx1 $bx2 VSS
-res res_high_po_5p73 5.73 2.67 2 $xc 11.105 SN TN $bx1 $bx2
-mos nfet_01v8 4 0.15 6 $xc 19.04 SN TN LNN $bx1 $bx2
-mos nfet_01v8_lvt 4 0.15 8 $xc 25.78 SN OUT GN $bx1 $bx2
-
-# PMOS input device, its 32 fingers in two rows, in its own SP well
-mos pfet_01v8 5.5 0.15 16 $xc 33.815 SP OUT GP $bx1 $bx2 SP
-mos pfet_01v8 5.5 0.15 16 $xc 41.545 SP OUT GP $bx1 $bx2 SP
-rect nwell [expr {$xc - 4.675}] 29.97 [expr {$xc + 4.675}] 45.39
-
-# PMOS side: Rp pair, low-noise switch, and the tail's 48 fingers in two rows
-res res_high_po_5p73 5.73 2.67 2 $xc 50.275 TP SP $bx1 $bx2
-mos pfet_01v8 4 0.15 24 $xc 58.255 SP TP LNP $bx1 $bx2
-mos pfet_01v8 5 0.15 24 $xc 64.985 VDD TP ENP $bx1 $bx2 VDD
-mos pfet_01v8 5 0.15 24 $xc 72.215 VDD TP ENP $bx1 $bx2 VDD
-rect nwell 0 55.16 $slice_width 75.81
-
+draw_slice {VSS VSS TN TN ENN ENN SN SN LNN LNN OUTN OUT GN GN SP SP OUTP OUT GP GP TP TP
+    LNP LNP ENP ENP VDD VDD}
 foreach {column net y1 y2} $slice_strips {
     strip $column $net $y1 $y2
 }
 check_wires
 join_crossings
 
-# Row-end dummy: the slice's devices at four fingers, every terminal on its rail
-
-set dummy_width 5.0
 start_cell lnta_dummy
-set xd [expr {$dummy_width / 2.0}]
-set dummy_left 0.3
-set dummy_right [expr {$dummy_width - 0.3}]
-mos nfet_01v8 4 0.15 4 $xd 3.17 VSS VSS VSS $dummy_left $dummy_right VSS
-mos nfet_01v8 4 0.15 4 $xd 19.04 VSS VSS VSS $dummy_left $dummy_right VSS
-mos nfet_01v8_lvt 4 0.15 4 $xd 25.78 VSS VSS VSS $dummy_left $dummy_right VSS
-mos pfet_01v8 5.5 0.15 4 $xd 33.815 VDD VDD VDD $dummy_left $dummy_right VDD
-mos pfet_01v8 5.5 0.15 4 $xd 41.545 VDD VDD VDD $dummy_left $dummy_right VDD
-rect nwell [expr {$xd - 1.795}] 29.97 [expr {$xd + 1.795}] 45.39
-mos pfet_01v8 4 0.15 4 $xd 58.255 VDD VDD VDD $dummy_left $dummy_right VDD
-mos pfet_01v8 5 0.15 4 $xd 64.985 VDD VDD VDD $dummy_left $dummy_right VDD
-mos pfet_01v8 5 0.15 4 $xd 72.215 VDD VDD VDD $dummy_left $dummy_right VDD
-rect nwell 0 55.16 $dummy_width 75.81
-set dummy_strips [list VSS 0.3 29.5 VDD 30.3 76.0]
-foreach {net y1 y2} $dummy_strips {
-    wire m3 $net [expr {$xd - 1.0}] $y1 [expr {$xd + 1.0}] $y2
+draw_slice {VSS VSS TN VSS ENN VSS SN VSS LNN VSS OUTN VSS GN VSS SP VDD OUTP VDD GP VDD TP VDD
+    LNP VDD ENP VDD VDD VDD}
+foreach {column net y1 y2} $dummy_strips {
+    strip $column $net $y1 $y2
 }
 check_wires
 join_crossings
@@ -311,166 +323,210 @@ join_crossings
 
 start_cell lnta_core
 set cell_strips {}
+set places [open $out_dir/lnta_core_places.txt w]
 
 # Place a subcell and record its m3 strips under the nets of this level. Nets missing from
 # the map stay inside the cell, under a name of their own.
-proc place_cell {cell name x y strips netmap} {
-    global cell_strips
+proc place_cell {cell name label x y strips netmap} {
+    global cell_strips places column_of slice_width slice_height
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
-    foreach strip $strips {
-        lassign $strip layer net x1 y1 x2 y2
+    puts $places [format "%s %s %.3f %.3f %.3f %.3f" $name $label $x $y \
+        [expr {$x + $slice_width}] [expr {$y + $slice_height}]]
+    foreach {column net y1 y2} $strips {
+        lassign [dict get $column_of $column] x1 x2
         if {[dict exists $netmap $net]} {
             set net [dict get $netmap $net]
         } else {
             set net $name/$net
         }
-        lappend cell_strips [list $layer $net [expr {$x1 + $x}] [expr {$y1 + $y}] \
+        lappend cell_strips [list m3 $net [expr {$x1 + $x}] [expr {$y1 + $y}] \
             [expr {$x2 + $x}] [expr {$y2 + $y}]]
     }
 }
 
-set slice_wires {}
-foreach {column net y1 y2} $slice_strips {
-    lassign [dict get $column_of $column] x1 x2
-    lappend slice_wires [list m3 $net $x1 $y1 $x2 $y2]
-}
-set dummy_wires {}
-foreach {net y1 y2} $dummy_strips {
-    lappend dummy_wires [list m3 $net [expr {$xd - 1.0}] $y1 [expr {$xd + 1.0}] $y2]
-}
-
 # Inverter array
 #
-# Two rows, A0 B0 B1 A1 above B2 A2 A3 B3, each with a dummy at both ends. Group 0 tails
-# are always on, so their enables take the rails.
+# Two rows of eight half-slices between row-end dummies. Each half has two half-slices in
+# groups 0 and 1 and four in group 2. Row 1 is row 0 reversed, which is also row 0 with the
+# halves exchanged, so every group of each half is point-symmetric about the array's centre
+# and every width code is common-centroid. Group 0 tails are always on, so their enables
+# take the rails.
 
-set array_x 31.8
+set array_x 35.0
 set array_bottom 72.0
 set row_pitch 77.2
 set row_y [list [expr {$array_bottom + $row_pitch}] $array_bottom]
-set array_right [expr {$array_x + 2 * $dummy_width + 4 * $slice_width}]
+set array_right [expr {$array_x + 10 * $slice_width}]
 set array_top [expr {[lindex $row_y 0] + $slice_height}]
 set rows {
-    {A0 B0 B1 A1}
-    {B2 A2 A3 B3}
+    {A2 B1 A0 B2 A2 B0 A1 B2}
+    {B2 A1 B0 A2 B2 A0 B1 A2}
 }
-set enables {0 {VSS VDD} 1 {ENP1 ENN1} 2 {ENP2 ENN2} 3 {ENP2 ENN2}}
+set enables {0 {VSS VDD} 1 {ENP1 ENN1} 2 {ENP2 ENN2}}
 
-proc slice_netmap {slice} {
+proc slice_netmap {half group} {
     global enables
-    set half [string index $slice 0]
-    set unit [string index $slice 1]
-    set group [expr {min($unit, 2)}]
-    lassign [dict get $enables $unit] enp enn
+    lassign [dict get $enables $group] enp enn
     return [dict create VDD VDD VSS VSS LNP LNP LNN LNN ENP $enp ENN $enn \
         GN GN$half$group GP GP$half$group OUT OUT$half SP SP$half SN SN$half]
 }
 
-set common_tracks {
-    VSS 1.0 4.0  LNN 10.0 11.0  SNA 12.5 14.5  SNB 15.0 17.0  OUTA 24.0 26.5  OUTB 27.0 29.5
-    SPA 37.0 39.5  SPB 40.0 42.5  LNP 56.0 57.0  VDD 66.0 75.5
+# Track stack of a row, the first half's nets under _1 and the second's under _2. Row 1
+# takes B as its first half, so each net of A sees in one row what its partner in B sees in
+# the other.
+set track_stack {
+    VSS 0.5 3.5  ENN1 4.0 4.8  ENN2 5.2 6.0  VDD 6.4 7.2  LNN 7.6 8.4
+    SN_1 8.9 15.9  SN_2 16.3 23.3
+    OUT_1 23.8 26.3  OUT_2 26.7 29.2
+    GN_10 29.6 30.4  GN_20 30.8 31.6  GN_11 32.0 32.8  GN_21 33.2 34.0  GN_12 34.4 35.2  GN_22 35.6 36.4
+    GP_10 36.8 37.6  GP_20 38.0 38.8  GP_11 39.2 40.0  GP_21 40.4 41.2  GP_12 41.6 42.4  GP_22 42.8 43.6
+    SP_1 44.0 49.5  SP_2 49.9 55.4
+    LNP 55.8 56.6
+    VSS 62.0 62.8  ENP1 63.2 64.0  ENP2 64.4 65.2  VDD 65.6 75.5
 }
-set row_tracks {
-    {VDD 7.0 8.0  ENN1 8.5 9.5  GNA0 17.5 18.5  GNB0 19.0 20.0  GNB1 20.5 21.5  GNA1 22.0 23.0
-     GPA0 30.5 31.5  GPB0 32.0 33.0  GPB1 33.5 34.5  GPA1 35.0 36.0  VSS 62.0 63.0  ENP1 63.5 64.5}
-    {ENN2 7.0 8.0  GNB2 17.5 18.5  GNA2 19.0 20.0  GPB2 30.5 31.5  GPA2 32.0 33.0  ENP2 62.0 63.0}
-}
+set first_half {A B}
 set battery_nets {SPA SPB SNA SNB}
-set track_right [expr {$array_right + 0.4}]
-set battery_x [expr {$array_right + 0.6}]
-set battery_right [expr {$battery_x + 27.4}]
 
-foreach slices $rows y $row_y tracks $row_tracks {
-    set x $array_x
-    place_cell lnta_dummy D[lindex $slices 0] $x $y $dummy_wires {VDD VDD VSS VSS}
-    set x [expr {$x + $dummy_width}]
-    foreach slice $slices {
-        place_cell lnta_slice S$slice $x $y $slice_wires [slice_netmap $slice]
-        set x [expr {$x + $slice_width}]
-    }
-    place_cell lnta_dummy D[lindex $slices end] $x $y $dummy_wires {VDD VDD VSS VSS}
-    foreach {net y1 y2} [concat $common_tracks $tracks] {
-        set right [expr {$net in $battery_nets ? $battery_right : $track_right}]
-        wire m4 $net 0.0 [expr {$y + $y1}] $right [expr {$y + $y2}]
-    }
+# m5 over the battery tracks, trimmed to m5 spacing, and the wider m5 links that carry them
+# out of the array to the plates
+set battery_straps {SN_1 8.9 15.1  SN_2 16.7 23.3  SP_1 44.0 48.7  SP_2 50.3 55.4}
+set battery_links {SN_1 0.5 15.1  SN_2 16.7 34.0  SP_1 35.6 48.7  SP_2 50.3 75.7}
+
+proc row_nets {row list} {
+    global first_half
+    set first [lindex $first_half $row]
+    set second [expr {$first eq "A" ? "B" : "A"}]
+    return [string map [list _1 $first _2 $second] $list]
 }
 
 proc track_y {row net} {
-    global row_y common_tracks row_tracks
+    global row_y track_stack
     set y [lindex $row_y $row]
-    foreach {name y1 y2} [concat $common_tracks [lindex $row_tracks $row]] {
+    foreach {name y1 y2} [row_nets $row $track_stack] {
         if {$name eq $net} {return [list [expr {$y + $y1}] [expr {$y + $y2}]]}
     }
     error "no track $net in row $row"
 }
 
+set track_right [expr {$array_right + 0.4}]
+set battery_x [expr {$array_right + 0.6}]
+set battery_right [expr {$battery_x + 44.0}]
+
+foreach slices $rows y $row_y row {0 1} {
+    set x $array_x
+    place_cell lnta_dummy D${row}L dummy $x $y $dummy_strips {VDD VDD VSS VSS}
+    set x [expr {$x + $slice_width}]
+    foreach slice $slices position {0 1 2 3 4 5 6 7} {
+        set half [string index $slice 0]
+        set group [string index $slice 1]
+        place_cell lnta_slice S${slice}_${row}_$position $slice $x $y $slice_strips \
+            [slice_netmap $half $group]
+        set x [expr {$x + $slice_width}]
+    }
+    place_cell lnta_dummy D${row}R dummy $x $y $dummy_strips {VDD VDD VSS VSS}
+    foreach {net y1 y2} [row_nets $row $track_stack] {
+        if {$net in $battery_nets} {
+            wire m4 $net $array_x [expr {$y + $y1}] $battery_right [expr {$y + $y2}]
+        } else {
+            wire m4 $net 0.0 [expr {$y + $y1}] $track_right [expr {$y + $y2}]
+        }
+    }
+    foreach {net y1 y2} [row_nets $row $battery_straps] {
+        wire m5 $net $array_x [expr {$y + $y1}] $array_right [expr {$y + $y2}]
+    }
+}
+
 # Buses left of the array join the rows. The enables and VSS run on down to the
-# compensation switches, and VDD to the error amplifier's supply track.
+# compensation switches, and VDD to the error amplifier's supply track. The gate buses are
+# ordered A outwards and B inwards from the enables between them.
 set vss_track {0.5 3.5}
 set enp1_track {4.0 5.0}
 set enp2_track {5.5 6.5}
 set vdd_track {66.5 69.5}
 set left_buses [list \
     ENP1 0.5 1.5 [lindex $enp1_track 0] [lindex [track_y 0 ENP1] 1] \
-    ENP2 2.1 3.1 [lindex $enp2_track 0] [lindex [track_y 1 ENP2] 1] \
+    ENP2 2.1 3.1 [lindex $enp2_track 0] [lindex [track_y 0 ENP2] 1] \
     VSS 3.7 6.7 [lindex $vss_track 0] $array_top \
     VDD 7.3 10.3 [lindex $vdd_track 0] $array_top \
     OUTA 10.9 13.9 $array_bottom $array_top \
     OUTB 14.5 17.5 $array_bottom $array_top \
     LNN 18.1 19.1 $array_bottom $array_top \
-    LNP 19.7 20.7 $array_bottom $array_top \
-    SPA 21.3 23.3 $array_bottom $array_top \
-    SPB 23.9 25.9 $array_bottom $array_top \
-    SNA 26.5 28.5 $array_bottom $array_top \
-    SNB 29.1 31.1 $array_bottom $array_top]
+    LNP 19.7 20.7 $array_bottom $array_top]
+set x 21.3
+foreach net {GPA2 GPA1 GPA0 GNA2 GNA1 GNA0 ENN1 ENN2 GNB0 GNB1 GNB2 GPB0 GPB1 GPB2} {
+    lappend left_buses $net $x [expr {$x + 0.6}] [lindex [track_y 1 $net] 0] [lindex [track_y 0 $net] 1]
+    set x [expr {$x + 0.95}]
+}
 foreach {net x1 x2 y1 y2} $left_buses {
     wire m3 $net $x1 $y1 $x2 $y2
 }
 
 # Battery column
 #
-# Between the array and the battery capacitors: the Mp pair on the lower row's SP tracks,
-# the averaging resistors, and the feed-forward capacitors on the upper row's tracks.
+# Between the array and the battery capacitors: the Mp devices between the lower row's SN
+# and SP tracks, then the averaging resistors and the Y feed-forward pair between the rows,
+# and the X pair between the upper row's SN and SP tracks.
 
-set x_bus [list [expr {$battery_x + 27.8}] [expr {$battery_x + 29.8}]]
-set y_bus [list [expr {$battery_x + 30.4}] [expr {$battery_x + 32.4}]]
+set x_bus [list [expr {$battery_right + 0.4}] [expr {$battery_right + 2.4}]]
+set y_bus [list [expr {$battery_right + 3.0}] [expr {$battery_right + 5.0}]]
 
-# Mp pair, matched side by side, each in its own well on its source
-set mp_y 99.0
-set mp_x [list [expr {$battery_x + 6.0}] [expr {$battery_x + 16.65}]]
-set mp_gates [list [expr {[lindex $mp_x 0] - 4.6}] [expr {[lindex $mp_x 1] + 4.6}]]
-foreach x $mp_x sp {SPA SPB} drain {MPDA MPDB} {
-    mos pfet_01v8_lvt 5 0.35 12 $x $mp_y $sp $drain MPGATE [expr {$x - 4.6}] [expr {$x + 4.6}] $sp {*}$mp_gates
-    wire m3 $sp [expr {$x - 3.6}] [expr {$mp_y - 3.25}] [expr {$x - 2.4}] [lindex [track_y 1 $sp] 1]
-    wire m3 $drain [expr {$x - 0.6}] [expr {$mp_y - 3.25}] [expr {$x + 0.6}] [expr {$mp_y + 3.25}]
-    wire m3 MPGATE [expr {$x + 2.4}] [expr {$mp_y - 3.25}] [expr {$x + 3.4}] [expr {$mp_y + 3.25}]
+# Mp as A B B A, each Mp split in two, every device in its own well on its source, with a
+# two-finger dummy at each end tied to the source of one half each
+set mp_y 105.5
+set mp_centre [expr {$battery_x + 22.0}]
+set mp_pitch 7.4
+set mp_gates [list [expr {$mp_centre - 1.5 * $mp_pitch - 2.7}] [expr {$mp_centre + 1.5 * $mp_pitch + 2.7}]]
+set mp_x {}
+foreach half {A B B A} k {-1.5 -0.5 0.5 1.5} {
+    set x [expr {$mp_centre + $k * $mp_pitch}]
+    lappend mp_x $x
+    mos pfet_01v8_lvt 5 0.35 6 $x $mp_y SP$half MPD$half MPGATE [expr {$x - 2.7}] [expr {$x + 2.7}] SP$half {*}$mp_gates
+    wire m3 SP$half [expr {$x - 2.4}] [expr {$mp_y - 3.25}] [expr {$x - 1.4}] [lindex [track_y 1 SP$half] 1]
+    wire m3 MPD$half [expr {$x - 0.5}] [expr {$mp_y - 3.25}] [expr {$x + 0.5}] [expr {$mp_y + 3.25}]
 }
-
-# Averaging resistors, matched side by side
-set ravg_x [expr {$battery_x + 10.4}]
-set ravg_y 132.0
-res res_high_po_1p41 1.41 10 4 $ravg_x $ravg_y {SP SP SNA SNB} {SPA SPB SN SN} 0 0
-foreach k {0 1 2 3} net {SPA SPB SNA SNB} {
-    set x [expr {$ravg_x + ($k - 1.5) * 1.89}]
-    if {$k < 2} {
-        set y1 [lindex [track_y 1 $net] 0]
-        set y2 [expr {$ravg_y - 5.0}]
-    } else {
-        set y1 [expr {$ravg_y + 5.0}]
-        set y2 [lindex [track_y 0 $net] 1]
-    }
-    wire m3 $net [expr {$x - 0.565}] $y1 [expr {$x + 0.565}] $y2
+foreach half {A B} k {-2.5 2.5} {
+    set x [expr {$mp_centre + $k * $mp_pitch}]
+    mos pfet_01v8_lvt 5 0.35 2 $x $mp_y SP$half SP$half SP$half [expr {$x - 1.4}] [expr {$x + 1.4}] SP$half
+    wire m3 SP$half [expr {$x - 0.5}] [expr {$mp_y - 3.25}] [expr {$x + 0.5}] [lindex [track_y 1 SP$half] 1]
 }
+set x [lindex $mp_x 0]
+wire m3 MPGATE [expr {$x + 1.4}] [expr {$mp_y - 3.25}] [expr {$x + 2.2}] [expr {$mp_y + 3.25}]
+wire m4 MPDA [expr {[lindex $mp_x 0] - 0.5}] [expr {$mp_y - 2.2}] [expr {[lindex $mp_x 3] + 0.5}] [expr {$mp_y - 1.0}]
+wire m4 MPDB [expr {[lindex $mp_x 1] - 0.5}] [expr {$mp_y + 1.0}] [expr {[lindex $mp_x 2] + 0.5}] [expr {$mp_y + 2.2}]
+
+# Averaging resistors as dummy, SPA, SNA, SNB, SPB, dummy. The dummies sit on SP, the SP
+# heads are joined by an m4 bar, and each battery end runs up to its track in the upper row,
+# clear of the Mp strips below.
+set ravg_x [expr {$battery_x + 7.0}]
+set ravg_y 142.5
+set ravg_pitch 1.89
+res res_high_po_1p41 1.41 10 6 $ravg_x $ravg_y {SP SPA SNA SNB SPB SP} {SP SP SN SN SP SP} 0 0
+set head_low [list [expr {$ravg_y - 6.9}] [expr {$ravg_y - 5.05}]]
+set head_high [list [expr {$ravg_y + 5.05}] [expr {$ravg_y + 6.9}]]
+proc ravg_column {k} {
+    global ravg_x ravg_pitch
+    set x [expr {$ravg_x + ($k - 2.5) * $ravg_pitch}]
+    return [list [expr {$x - 0.565}] [expr {$x + 0.565}]]
+}
+foreach k {0 5} {
+    lassign [ravg_column $k] x1 x2
+    wire m3 SP $x1 [lindex $head_low 0] $x2 [lindex $head_high 1]
+}
+foreach k {1 2 3 4} net {SPA SNA SNB SPB} {
+    lassign [ravg_column $k] x1 x2
+    wire m3 $net $x1 [lindex $head_high 0] $x2 [lindex [track_y 0 $net] 1]
+}
+wire m4 SP [lindex [ravg_column 0] 0] [expr {[lindex $head_low 0] + 0.05}] [lindex [ravg_column 5] 1] [expr {[lindex $head_low 1] - 0.05}]
 
 # Feed-forward capacitors, a pair for each tap. The top plates rise in m4 to a strap above
 # the pair that runs to the tap bus.
-set cff_x [list [expr {$battery_x + 6.63}] [expr {$battery_x + 20.73}]]
-foreach tap {Y X} cy {173.1 198.6} bottoms {{SNA SNB} {SPA SPB}} bus [list $y_bus $x_bus] {
+set cff_x [list [expr {$battery_x + 21.5}] [expr {$battery_x + 35.6}]]
+foreach tap {Y X} cy {140.0 183.0} bottoms {{SNA SNB} {SPA SPB}} bus [list $y_bus $x_bus] {
     foreach x $cff_x bottom $bottoms {
         cap 11 11 $x $cy $tap $bottom
-        wire m3 $bottom [expr {$x - 3.0}] [lindex [track_y 0 $bottom] 0] [expr {$x + 3.0}] [expr {$cy - 5.5}]
+        wire m3 $bottom [expr {$x - 3.0}] [expr {$cy + 5.0}] [expr {$x + 3.0}] [lindex [track_y 0 $bottom] 1]
         wire m4 $tap [expr {$x - 3.0}] [expr {$cy + 4.5}] [expr {$x + 3.0}] [expr {$cy + 7.3}]
     }
     wire m4 $tap [expr {[lindex $cff_x 0] - 3.0}] [expr {$cy + 6.1}] [lindex $bus 1] [expr {$cy + 7.3}]
@@ -479,28 +535,55 @@ foreach tap {Y X} cy {173.1 198.6} bottoms {{SNA SNB} {SPA SPB}} bus [list $y_bu
 # Battery capacitors
 #
 # One column for each half, four 50 um plates on a common bottom-plate sheet in m3 with
-# their top plates joined in m4. A via may not sit on the plates' own contacts, so a tab
-# left of each sheet takes an m4 pad for the SN link and an m4 arm from the top plates for
-# the SP link. Each link runs in m5 from its net's track in the array, over the other
-# column where it has to.
+# their top plates joined in m4. Column A is drawn mirrored, so that the two columns turn
+# their free sides to each other and each takes its links on a tab in the channel between
+# them. A via may not sit on the plates' own contacts, so each tab carries m4 pads for the
+# SN links and m4 arms from the top plates for the SP links. Every link runs in m5 from the
+# array over both columns, so that both halves' links have the same length and each plate
+# sees the same links above it.
 
 set plate_pitch 51.4
-set column_x [list [expr {$battery_x + 33.4}] [expr {$battery_x + 89.9}]]
-foreach x0 $column_x sp {SPA SPB} sn {SNA SNB} row {0 1} {
-    set cx [expr {$x0 + 4.0 + 25.93}]
-    for {set k 0} {$k < 4} {incr k} {
-        place cap_mim_m3_1 $cx [expr {$array_bottom + 25.2 + $k * $plate_pitch}] w 50 l 50
+set plate_top [expr {$array_bottom + 3 * $plate_pitch + 50.4}]
+set column_a [expr {[lindex $y_bus 1] + 0.6}]
+set cx_a [expr {$column_a + 25.93}]
+set column_b [expr {$cx_a + 25.93 + 3.8 + 1.0}]
+set cx_b [expr {$column_b + 4.0 + 25.93}]
+set links_right [expr {$cx_b + 25.93}]
+
+for {set k 0} {$k < 4} {incr k} {
+    set y [expr {$array_bottom + 25.2 + $k * $plate_pitch}]
+    place_mirrored cap_mim_m3_1 $cx_a $y w 50 l 50
+    place cap_mim_m3_1 $cx_b $y w 50 l 50
+}
+set top_low [expr {$array_bottom + 0.395}]
+set top_high [expr {$plate_top - 0.395}]
+
+# column A, tab on the right
+wire m3 SNA $column_a $array_bottom [expr {$cx_a + 29.73}] $plate_top
+rect m4 [expr {$cx_a - 24.075}] $top_low [expr {$cx_a + 25.535}] $top_high
+# column B, tab on the left
+wire m3 SNB $column_b $array_bottom [expr {$cx_b + 25.93}] $plate_top
+rect m4 [expr {$cx_b - 25.535}] $top_low [expr {$cx_b + 24.075}] $top_high
+
+set tab_a [list [expr {$cx_a + 26.13}] [expr {$cx_a + 29.53}]]
+set arm_a [list [expr {$cx_a + 25.0}] [expr {$cx_a + 29.53}]]
+set tab_b [list [expr {$column_b + 0.2}] [expr {$column_b + 3.8}]]
+set arm_b [list [expr {$column_b + 0.2}] [expr {$cx_b - 25.0}]]
+
+foreach row {0 1} {
+    set y [lindex $row_y $row]
+    foreach {net y1 y2} [row_nets $row $battery_links] {
+        set y1 [expr {$y + $y1}]
+        set y2 [expr {$y + $y2}]
+        wire m5 $net $array_right $y1 $links_right $y2
+        set half [string index $net 2]
+        if {[string match SN* $net]} {
+            set span [set tab_[string tolower $half]]
+        } else {
+            set span [set arm_[string tolower $half]]
+        }
+        wire m4 $net [lindex $span 0] $y1 [lindex $span 1] $y2
     }
-    set top [expr {$array_bottom + 3 * $plate_pitch + 50.4}]
-    wire m3 $sn $x0 $array_bottom [expr {$cx + 25.93}] $top
-    wire m4 $sp [expr {$cx - 25.535}] [expr {$array_bottom + 0.395}] [expr {$cx + 24.075}] [expr {$top - 0.395}]
-    set tab [expr {$x0 + 3.8}]
-    lassign [track_y $row $sn] y1 y2
-    wire m4 $sn [expr {$x0 + 0.2}] $y1 $tab $y2
-    wire m5 $sn $array_right $y1 $tab $y2
-    lassign [track_y $row $sp] y1 y2
-    wire m4 $sp [expr {$x0 + 0.2}] $y1 [expr {$cx - 25.0}] $y2
-    wire m5 $sp $array_right $y1 $tab $y2
 }
 
 # Devices placed with their own strips: each strip is {net dx1 dx2 y1 y2}, dx from the
@@ -670,25 +753,34 @@ wire m4 VDD 7.3 [lindex $vdd_track 0] [expr {$ea_x + 21.0}] [lindex $vdd_track 1
 # Ports
 
 foreach {net x1 x2 y1 y2} $left_buses {
-    label_port m3 $net $x1 [expr {$array_bottom + 1.0}] $x2 [expr {$array_bottom + 2.5}]
+    label_port m3 $net $x1 [expr {$y1 + 0.1}] $x2 [expr {$y1 + 0.7}]
 }
-foreach row {0 1} {
-    foreach {net y1 y2} [lindex $row_tracks $row] {
-        if {$net in {VDD VSS ENP1 ENP2}} continue
-        label_port m4 $net 0.05 [expr {[lindex $row_y $row] + $y1 + 0.1}] 0.45 [expr {[lindex $row_y $row] + $y2 - 0.1}]
-    }
+foreach net $battery_nets {
+    lassign [track_y 0 $net] y1 y2
+    label_port m4 $net [expr {$array_x + 0.05}] [expr {$y1 + 0.1}] [expr {$array_x + 0.45}] [expr {$y2 - 0.1}]
 }
-foreach x $mp_x drain {MPDA MPDB} {
-    label_port m3 $drain [expr {$x - 0.6}] [expr {$mp_y - 1.0}] [expr {$x + 0.6}] [expr {$mp_y + 1.0}]
+foreach x [lrange $mp_x 0 1] drain {MPDA MPDB} {
+    label_port m3 $drain [expr {$x - 0.5}] [expr {$mp_y - 1.0}] [expr {$x + 0.5}] [expr {$mp_y + 1.0}]
 }
 set x [lindex $mp_x 0]
-label_port m3 MPGATE [expr {$x + 2.4}] [expr {$mp_y - 1.0}] [expr {$x + 3.4}] [expr {$mp_y + 1.0}]
-label_port m2 SP [expr {$ravg_x - 3.4}] [expr {$ravg_y + 5.1}] [expr {$ravg_x - 2.0}] [expr {$ravg_y + 6.8}]
-label_port m2 SN [expr {$ravg_x + 0.4}] [expr {$ravg_y - 6.8}] [expr {$ravg_x + 3.4}] [expr {$ravg_y - 5.1}]
+label_port m3 MPGATE [expr {$x + 1.4}] [expr {$mp_y - 1.0}] [expr {$x + 2.2}] [expr {$mp_y + 1.0}]
+lassign [ravg_column 0] x1 x2
+label_port m4 SP $x1 [expr {[lindex $head_low 0] + 0.1}] $x2 [expr {[lindex $head_low 1] - 0.1}]
+label_port m2 SN [lindex [ravg_column 2] 0] [expr {[lindex $head_low 0] + 0.1}] [lindex [ravg_column 3] 1] [expr {[lindex $head_low 1] - 0.1}]
 label_port m3 X [lindex $x_bus 0] 100.0 [lindex $x_bus 1] 102.0
 label_port m3 Y [lindex $y_bus 0] 100.0 [lindex $y_bus 1] 102.0
 label_port m4 IBA [expr {$ea_x - 22.0}] [track_edge IBA low] [expr {$ea_x - 21.0}] [track_edge IBA high]
 label_port m4 EAOUT [lindex $riser 0] 50.0 [lindex $riser 1] 55.0
+
+# Regions named in the layout picture
+foreach {name x1 y1 x2 y2} [list \
+    plates_A $column_a $array_bottom [expr {$cx_a + 29.73}] $plate_top \
+    plates_B $column_b $array_bottom [expr {$cx_b + 25.93}] $plate_top \
+    mp [expr {$mp_centre - 20.0}] [expr {$mp_y - 4.0}] [expr {$mp_centre + 20.0}] [expr {$mp_y + 4.0}] \
+    amplifier [expr {$ea_x - 26.0}] 0.0 [expr {$ea_x + 26.0}] [expr {$load_row + 6.1}]] {
+    puts $places [format "%s %s %.3f %.3f %.3f %.3f" $name $name $x1 $y1 $x2 $y2]
+}
+close $places
 
 check_wires $cell_strips
 join_crossings $cell_strips
