@@ -410,7 +410,6 @@ proc track_y {row net} {
     error "no track $net in row $row"
 }
 
-set track_right [expr {$array_right + 0.4}]
 set battery_x [expr {$array_right + 0.6}]
 set battery_right [expr {$battery_x + 44.0}]
 
@@ -426,21 +425,14 @@ foreach slices $rows y $row_y row {0 1} {
         set x [expr {$x + $slice_width}]
     }
     place_cell lnta_dummy D${row}R dummy $x $y $dummy_strips {VDD VDD VSS VSS}
-    foreach {net y1 y2} [row_nets $row $track_stack] {
-        if {$net in $battery_nets} {
-            wire m4 $net $array_x [expr {$y + $y1}] $battery_right [expr {$y + $y2}]
-        } else {
-            wire m4 $net 0.0 [expr {$y + $y1}] $track_right [expr {$y + $y2}]
-        }
-    }
     foreach {net y1 y2} [row_nets $row $battery_straps] {
         wire m5 $net $array_x [expr {$y + $y1}] $array_right [expr {$y + $y2}]
     }
 }
 
 # Buses left of the array join the rows. The enables and VSS run on down to the
-# compensation switches, and VDD to the error amplifier's supply track. The gate buses are
-# ordered A outwards and B inwards from the enables between them.
+# compensation switches, and VDD to the error amplifier's supply track. The gate buses come
+# in A and B pairs between the two enables, so that the tracks of a pair are of one length.
 set vss_track {0.5 3.5}
 set enp1_track {4.0 5.0}
 set enp2_track {5.5 6.5}
@@ -455,12 +447,41 @@ set left_buses [list \
     LNN 18.1 19.1 $array_bottom $array_top \
     LNP 19.7 20.7 $array_bottom $array_top]
 set x 21.3
-foreach net {GPA2 GPA1 GPA0 GNA2 GNA1 GNA0 ENN1 ENN2 GNB0 GNB1 GNB2 GPB0 GPB1 GPB2} {
+foreach net {ENN1 GPA2 GPB2 GPA1 GPB1 GPA0 GPB0 GNA2 GNB2 GNA1 GNB1 GNA0 GNB0 ENN2} {
     lappend left_buses $net $x [expr {$x + 0.6}] [lindex [track_y 1 $net] 0] [lindex [track_y 0 $net] 1]
     set x [expr {$x + 0.95}]
 }
 foreach {net x1 x2 y1 y2} $left_buses {
     wire m3 $net $x1 $y1 $x2 $y2
+}
+
+# Tracks of a row. Each one other than the battery's runs from its bus to the last strip of
+# its net in the row and no further, to keep the gate nets light.
+proc strip_reach {net y1 y2} {
+    global cell_strips
+    set reach {}
+    foreach strip $cell_strips {
+        lassign $strip layer name x1 sy1 x2 sy2
+        if {$name eq $net && $sy1 <= $y1 && $sy2 >= $y2} {lappend reach $x2}
+    }
+    if {$reach eq ""} {error "track $net at $y1 meets no strip"}
+    return [tcl::mathfunc::max {*}$reach]
+}
+set bus_x [dict create]
+foreach {net x1 x2 y1 y2} $left_buses {
+    dict set bus_x $net $x1
+}
+foreach row {0 1} {
+    set y [lindex $row_y $row]
+    foreach {net y1 y2} [row_nets $row $track_stack] {
+        set y1 [expr {$y + $y1}]
+        set y2 [expr {$y + $y2}]
+        if {$net in $battery_nets} {
+            wire m4 $net $array_x $y1 $battery_right $y2
+        } else {
+            wire m4 $net [dict get $bus_x $net] $y1 [strip_reach $net $y1 $y2] $y2
+        }
+    }
 }
 
 # Battery column
@@ -530,6 +551,7 @@ foreach tap {Y X} cy {140.0 183.0} bottoms {{SNA SNB} {SPA SPB}} bus [list $y_bu
         wire m4 $tap [expr {$x - 3.0}] [expr {$cy + 4.5}] [expr {$x + 3.0}] [expr {$cy + 7.3}]
     }
     wire m4 $tap [expr {[lindex $cff_x 0] - 3.0}] [expr {$cy + 6.1}] [lindex $bus 1] [expr {$cy + 7.3}]
+    set tap_top [expr {$cy + 7.3}]
 }
 
 # Battery capacitors
@@ -741,8 +763,9 @@ foreach {net y1 y2} $ea_tracks {
     if {$net eq "EAOUT"} {set reach [lindex $riser 0]}
     track $net $y1 $y2 $reach
 }
-wire m3 X [lindex $x_bus 0] [track_edge X low] [lindex $x_bus 1] 205.9
-wire m3 Y [lindex $y_bus 0] [track_edge Y low] [lindex $y_bus 1] 180.4
+# Both buses rise to the X strap, the Y bus beyond its own, so that X and Y see the same wire.
+wire m3 X [lindex $x_bus 0] [track_edge X low] [lindex $x_bus 1] $tap_top
+wire m3 Y [lindex $y_bus 0] [track_edge Y low] [lindex $y_bus 1] $tap_top
 wire m4 EAOUT [lindex $riser 0] [track_edge EAOUT low] [lindex $riser 1] [lindex $eaout_strap 1]
 wire m4 EAOUT 10.28 [lindex $eaout_strap 0] [lindex $riser 1] [lindex $eaout_strap 1]
 
