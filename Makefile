@@ -93,6 +93,30 @@ sim crossings: extract
 layout-png: layout
 	klayout -zz -r layout/png.py
 
+# Battery wiring resistance from Magic's RC extraction of this layout and of BASELINE's, and the
+# matched nets' capacitance from CI's extraction, as records in doc/records, outside CI. Each
+# RC extraction takes a minute or two.
+.PHONY: battery-wiring matched-nets
+BASELINE ?= d0f9c34
+WIRING_DIR := build/battery-wiring
+COMMIT = $(shell git describe --always --dirty --abbrev=7)
+
+battery-wiring: layout
+	rm -rf $(WIRING_DIR)
+	mkdir -p $(WIRING_DIR)/baseline
+	git archive $(BASELINE) | tar -x -C $(WIRING_DIR)/baseline
+	$(MAKE) --no-print-directory -C $(WIRING_DIR)/baseline layout
+	sed 's/^schematic = .*/&\nparasitics = "rc"/' layout/extract.toml > $(WIRING_DIR)/extract_rc.toml
+	cd $(WIRING_DIR)/baseline && $(SIGNOFF) extract ../extract_rc.toml lnta_core -j 1 --out ../log_baseline --to ../baseline_rc
+	$(SIGNOFF) extract $(WIRING_DIR)/extract_rc.toml lnta_core -j 1 --out $(WIRING_DIR)/log --to $(WIRING_DIR)/rc
+	python3 layout/battery_wiring.py doc/records/battery_wiring.csv --command "make battery-wiring" \
+		--layout before $(BASELINE) $(WIRING_DIR)/baseline_rc/lnta_core.spice \
+		--layout after $(COMMIT) $(WIRING_DIR)/rc/lnta_core.spice
+
+matched-nets: extract
+	python3 layout/matched_nets.py build/layout/lnta_core.pex.spice doc/records/matched_nets.csv \
+		--commit $(COMMIT) --command "make matched-nets"
+
 # real-number model records at every corner, outside CI: PIIP3 across the band, close in and
 # against input power, joined into doc/records
 .PHONY: records

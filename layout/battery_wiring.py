@@ -33,7 +33,7 @@ INTERNAL_UNIT_UM = 0.005
 # A slice's group follows from the gate of its tail device.
 TAIL_GROUP = {"VSS": 0, "VDD": 0, "ENP1": 1, "ENN1": 1, "ENP2": 2, "ENN2": 2}
 
-FIELDS = ["layout", "half", "item", "group", "x_um", "y_um", "sp_ohm", "sn_ohm", "total_ohm"]
+FIELDS = ["layout", "half", "item", "group", "x_um", "y_um", "heads", "sp_ohm", "sn_ohm", "total_ohm"]
 
 
 class WiringError(Exception):
@@ -104,22 +104,42 @@ def read_netlist(text, where):
 
 
 def resistance(wires, sources, sinks):
-    """Resistance between two node sets, each joined into one node, by nodal analysis."""
+    """Resistance between two node sets, each joined into one node, by nodal analysis of the
+    part of the network that reaches the sinks."""
     sources, sinks = set(sources), set(sinks)
     if not sources or not sinks:
         raise WiringError("empty terminal")
     if sources & sinks:
         return 0.0
+    neighbours = {}
+    for first, second, _ in wires:
+        neighbours.setdefault(first, set()).add(second)
+        neighbours.setdefault(second, set()).add(first)
+    reached, frontier = set(sinks), list(sinks)
+    while frontier:
+        node = frontier.pop()
+        for other in neighbours.get(node, ()):
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+        if node in sources:
+            for other in sources - reached:
+                reached.add(other)
+                frontier.append(other)
+    if not sources & reached:
+        raise WiringError(f"{sorted(sinks)[0]} is not joined to the plates")
+
     index = {node: 0 for node in sinks}
     index.update({node: -1 for node in sources})
     size = 1
-    for first, second, _ in wires:
-        for node in (first, second):
-            if node not in index:
-                index[node] = size
-                size += 1
+    for node in reached:
+        if node not in index:
+            index[node] = size
+            size += 1
     conductance = numpy.zeros((size, size))
     for first, second, value in wires:
+        if first not in reached:
+            continue
         i, j = index[first], index[second]
         if i == j:
             continue
@@ -131,18 +151,9 @@ def resistance(wires, sources, sinks):
         if i >= 0 and j >= 0:
             conductance[i, j] -= g
             conductance[j, i] -= g
-    missing = [node for node in sources | sinks if node not in index]
-    if missing:
-        raise WiringError(f"no wire reaches {missing[0]}")
     current = numpy.zeros(size)
     current[0] = 1.0
-    try:
-        voltage = numpy.linalg.solve(conductance, current)
-    except numpy.linalg.LinAlgError:
-        raise WiringError(f"{sorted(sinks)[0]} is not joined to the plates") from None
-    if not numpy.isfinite(voltage[0]) or voltage[0] > 1e9:
-        raise WiringError(f"{sorted(sinks)[0]} is not joined to the plates")
-    return float(voltage[0])
+    return float(numpy.linalg.solve(conductance, current)[0])
 
 
 def slice_ends(devices, battery_net):
@@ -191,14 +202,14 @@ def units(devices, wires, plates, battery_net, rail):
             "own": own_net,
             "group": tail_group(devices, own_net, rail),
             "place": centre(item["far"]),
-            "ohm": resistance(wires.get(battery_net, []), plates, item["ends"]),
+            "ends": item["ends"],
         })
     return found
 
 
 def pair(upper, lower):
     """Match each Rp end with the Rn end of its slice: same group, nearest column."""
-    pairs, lower = [], list(lower)
+    pairs = []
     costs = sorted(
         (10 * abs(p["place"][0] - n["place"][0]) + abs(p["place"][1] - n["place"][1]), i, j)
         for i, p in enumerate(upper) for j, n in enumerate(lower) if p["group"] == n["group"]
@@ -215,9 +226,37 @@ def pair(upper, lower):
     return pairs
 
 
+def slices_of(pairs, centre_point):
+    """A slice has two resistors a side. A unit with one is joined to its partner of the
+    same group placed point-symmetric about the array's centre."""
+    whole = [[p] for p in pairs if len(p[0]["ends"]) >= 2]
+    single = [p for p in pairs if len(p[0]["ends"]) < 2]
+    costs = []
+    for i, (rp, _) in enumerate(single):
+        for j, (other, _) in enumerate(single):
+            if j <= i or rp["group"] != other["group"]:
+                continue
+            mirror = (2 * centre_point[0] - other["place"][0], 2 * centre_point[1] - other["place"][1])
+            costs.append((abs(rp["place"][0] - mirror[0]) + abs(rp["place"][1] - mirror[1]), i, j))
+    used = set()
+    for _, i, j in sorted(costs):
+        if i in used or j in used:
+            continue
+        used.update((i, j))
+        whole.append([single[i], single[j]])
+    if len(used) != len(single):
+        raise WiringError(f"{len(single) - len(used)} half-slice left without a partner")
+    return whole
+
+
+def order(item):
+    first = min(item, key=lambda p: (-round(p[0]["place"][1]), p[0]["place"][0]))[0]
+    return (first["group"], -round(first["place"][1]), first["place"][0])
+
+
 def measure(text, where):
     wires, devices = read_netlist(text, where)
-    rows = []
+    found = {}
     for half in HALVES:
         sp, sn = f"SP{half}", f"SN{half}"
         tops, bottoms = set(), set()
@@ -228,30 +267,66 @@ def measure(text, where):
                     bottoms.add(nodes[1])
         if not tops:
             raise WiringError(f"{where}: no battery plate between {sp} and {sn}")
-
         upper = units(devices, wires, tops, sp, "VDD")
         lower = units(devices, wires, bottoms, sn, "VSS")
         if not upper:
             raise WiringError(f"{where}: no slice resistor on {sp}")
-        slices = sorted(pair(upper, lower), key=lambda p: (p[0]["group"], -round(p[0]["place"][1]), p[0]["place"][0]))
-        for number_, (rp, rn) in enumerate(slices):
-            rows.append({
-                "half": half, "item": f"slice {number_}", "group": rp["group"],
-                "x_um": f"{rp['place'][0]:.1f}", "y_um": f"{rp['place'][1]:.1f}",
-                "sp_ohm": f"{rp['ohm']:.2f}", "sn_ohm": f"{rn['ohm']:.2f}",
-                "total_ohm": f"{rp['ohm'] + rn['ohm']:.2f}",
-            })
+        found[half] = {"sp": sp, "sn": sn, "tops": tops, "bottoms": bottoms, "pairs": pair(upper, lower)}
+
+    every = [p for item in found.values() for p in item["pairs"]]
+    centre_point = (sum(p[0]["place"][0] for p in every) / len(every),
+                    sum(p[0]["place"][1] for p in every) / len(every))
+
+    rows = []
+    for half in HALVES:
+        item = found[half]
+        sp_wires, sn_wires = wires.get(item["sp"], []), wires.get(item["sn"], [])
+        slices = sorted(slices_of(item["pairs"], centre_point), key=order)
+        for number_, members in enumerate(slices):
+            rp_ends = set().union(*(rp["ends"] for rp, _ in members))
+            rn_ends = set().union(*(rn["ends"] for _, rn in members))
+            sp_ohm = resistance(sp_wires, item["tops"], rp_ends)
+            sn_ohm = resistance(sn_wires, item["bottoms"], rn_ends)
+            rows.append(row(half, f"slice {number_}", members[0][0]["group"], members[0][0]["place"],
+                            len(rp_ends), sp_ohm, sn_ohm))
+            if len(members) > 1:
+                for rp, rn in sorted(members, key=lambda p: (-round(p[0]["place"][1]), p[0]["place"][0])):
+                    sp_ohm = resistance(sp_wires, item["tops"], rp["ends"])
+                    sn_ohm = resistance(sn_wires, item["bottoms"], rn["ends"])
+                    rows.append(row(half, f"slice {number_} half", rp["group"], rp["place"],
+                                    len(rp["ends"]), sp_ohm, sn_ohm))
 
         sources = set()
         for model, nodes, _ in devices:
             if model == PASS_MODEL and len(nodes) >= 4 and net_of(nodes[1]) == "MPGATE":
-                sources.update(node for node in (nodes[0], nodes[2]) if net_of(node) == sp)
+                sources.update(node for node in (nodes[0], nodes[2]) if net_of(node) == item["sp"])
         if not sources:
-            raise WiringError(f"{where}: no Mp source on {sp}")
-        ohm = resistance(wires.get(sp, []), tops, sources)
-        rows.append({"half": half, "item": "Mp source", "group": "", "x_um": "", "y_um": "",
+            raise WiringError(f"{where}: no Mp source on {item['sp']}")
+        ohm = resistance(sp_wires, item["tops"], sources)
+        rows.append({"half": half, "item": "Mp source", "group": "", "x_um": "", "y_um": "", "heads": "",
                      "sp_ohm": f"{ohm:.2f}", "sn_ohm": "", "total_ohm": f"{ohm:.2f}"})
+
+        # Two heads on one pad give the heads' own share: half the resistance between them.
+        heads = []
+        for rp, rn in item["pairs"]:
+            if len(rp["ends"]) == 2 and len(rn["ends"]) == 2:
+                rp_first, rp_second = sorted(rp["ends"])
+                rn_first, rn_second = sorted(rn["ends"])
+                heads.append((resistance(sp_wires, {rp_first}, {rp_second}) / 2,
+                              resistance(sn_wires, {rn_first}, {rn_second}) / 2))
+        if heads:
+            sp_head = sum(h[0] for h in heads) / len(heads)
+            sn_head = sum(h[1] for h in heads) / len(heads)
+            rows.append({"half": half, "item": "one resistor head", "group": "", "x_um": "", "y_um": "",
+                         "heads": 1, "sp_ohm": f"{sp_head:.2f}", "sn_ohm": f"{sn_head:.2f}",
+                         "total_ohm": f"{sp_head + sn_head:.2f}"})
     return rows
+
+
+def row(half, item, group, place, heads, sp_ohm, sn_ohm):
+    return {"half": half, "item": item, "group": group, "x_um": f"{place[0]:.1f}", "y_um": f"{place[1]:.1f}",
+            "heads": heads, "sp_ohm": f"{sp_ohm:.2f}", "sn_ohm": f"{sn_ohm:.2f}",
+            "total_ohm": f"{sp_ohm + sn_ohm:.2f}"}
 
 
 def record(layouts, command):

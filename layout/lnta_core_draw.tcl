@@ -456,7 +456,8 @@ foreach {net x1 x2 y1 y2} $left_buses {
 }
 
 # Tracks of a row. Each one other than the battery's runs from its bus to the last strip of
-# its net in the row and no further, to keep the gate nets light.
+# its net in the row and no further, to keep the gate nets light, and a row without a strip
+# of the net has no track of it.
 proc strip_reach {net y1 y2} {
     global cell_strips
     set reach {}
@@ -464,7 +465,7 @@ proc strip_reach {net y1 y2} {
         lassign $strip layer name x1 sy1 x2 sy2
         if {$name eq $net && $sy1 <= $y1 && $sy2 >= $y2} {lappend reach $x2}
     }
-    if {$reach eq ""} {error "track $net at $y1 meets no strip"}
+    if {$reach eq ""} {return ""}
     return [tcl::mathfunc::max {*}$reach]
 }
 set bus_x [dict create]
@@ -479,7 +480,10 @@ foreach row {0 1} {
         if {$net in $battery_nets} {
             wire m4 $net $array_x $y1 $battery_right $y2
         } else {
-            wire m4 $net [dict get $bus_x $net] $y1 [strip_reach $net $y1 $y2] $y2
+            set reach [strip_reach $net $y1 $y2]
+            if {$reach ne ""} {
+                wire m4 $net [dict get $bus_x $net] $y1 $reach $y2
+            }
         }
     }
 }
