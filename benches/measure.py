@@ -2,6 +2,7 @@
 """Measurements on bench data written by ngspice wrdata (wr_singlescale, wr_vecnames)."""
 
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -27,6 +28,23 @@ IMAGE_MARGIN_DB = 20
 # The two tones must carry this share of the RF record's power, or they are not at the frequencies
 # given (an LO or tone offset that differs from the deck's).
 TONE_POWER_SHARE = 0.5
+
+# Tones whose dB mean at the pins is further than this from the deck's level are not the deck's.
+LEVEL_TOLERANCE_DB = 3
+
+# Known lines are the tones, blockers and LO and their products up to this order. The floor beside
+# a line is the largest bin within FLOOR_BINS of it that carries none of them.
+PRODUCT_ORDER = 5
+FLOOR_BINS = 3
+
+# Every window is a whole number of 100 ns, the period of the 10 MHz raster that the LO and tones
+# sit on.
+WINDOW_UNIT = 100e-9
+
+# The last window and the one before it must give the same figures within 0.1 dB, widened by the
+# most that each window's own floor could move them, 0.41 dB a window for PIIP3 at the 20 dB
+# floor margin. Beyond that, the record is still settling.
+SETTLE_TOLERANCE_DB = 0.1
 
 DCIIP3_ORDER = 5
 DCIIP3_MIN_POINTS = 21
@@ -146,28 +164,49 @@ def whole_bins(frequencies, window):
         if abs(cycles - round(cycles)) > 1e-6:
             raise MeasureError(f"window {window:g} s is not a whole number of periods of {frequency / 1e6:g} MHz")
         bins[frequency] = round(cycles)
+    units = window / WINDOW_UNIT
+    if round(units) < 1 or abs(units - round(units)) > 1e-6 * units:
+        raise MeasureError(f"window {window:g} s is not a whole number of {WINDOW_UNIT * 1e9:g} ns")
     return bins
 
 
-def window_segments(record, names, window, highest_frequency):
+def spectrum_bins(tones, blockers, flo, window):
+    named = [*tones, *blockers]
+    if len(set(named)) < len(named):
+        raise MeasureError("the tones and blockers must each have a frequency of their own")
+    if flo in blockers:
+        raise MeasureError(f"a blocker lies on the LO at {flo / 1e6:g} MHz")
+    return whole_bins([*named, flo], window)
+
+
+def record_windows(record, names, window, highest_frequency):
+    """The record's window before the last and its last window, each as (time from the window's
+    start, values), the interpolant cut at the window's edges."""
     time = record.real("time")
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{record.path}: time is not monotonic")
-    start = time[-1] - window
-    if time[0] > start + 1e-6 * window:
-        raise MeasureError(f"{record.path}: record spans {time[-1] - time[0]:g} s, shorter than the window {window:g} s")
+    end = time[-1]
+    if time[0] > end - 2 * window + 1e-6 * window:
+        raise MeasureError(f"{record.path}: record spans {end - time[0]:g} s, shorter than the windows of 2 x {window:g} s")
 
-    inside = time > start
-    grid = np.concatenate(([start], time[inside]))
-    longest_step = np.max(np.diff(grid))
-    if longest_step > 1 / (POINTS_PER_PERIOD * highest_frequency):
-        raise MeasureError(
-            f"{record.path}: time step {longest_step * 1e12:.1f} ps in the window is too coarse for "
-            f"{highest_frequency / 1e6:g} MHz (at most {1e12 / (POINTS_PER_PERIOD * highest_frequency):.1f} ps)"
-        )
-
-    values = {name: np.concatenate(([np.interp(start, time, record.real(name))], record.real(name)[inside])) for name in names}
-    return grid - start, values
+    windows = []
+    for start in (end - 2 * window, end - window):
+        stop = start + window
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        longest_step = np.max(np.diff(grid))
+        if longest_step > 1 / (POINTS_PER_PERIOD * highest_frequency):
+            raise MeasureError(
+                f"{record.path}: time step {longest_step * 1e12:.1f} ps in the window is too coarse for "
+                f"{highest_frequency / 1e6:g} MHz (at most {1e12 / (POINTS_PER_PERIOD * highest_frequency):.1f} ps)"
+            )
+        values = {}
+        for name in names:
+            column = record.real(name)
+            edges = np.interp([start, stop], time, column)
+            values[name] = np.concatenate(([edges[0]], column[inside], [edges[1]]))
+        windows.append((grid - start, values))
+    return windows
 
 
 def line_coefficients(offset_time, values, window, bins):
@@ -210,54 +249,156 @@ def phasor(coefficients, bin_index):
     return abs(coefficients[bin_index])
 
 
-def spectrum_floor(coefficients, highest_bin):
-    return np.median([abs(coefficients[k]) for k in range(-highest_bin, highest_bin + 1) if k != 0])
-
-
 def nonzero(value, what):
     if not value > 0:
         raise MeasureError(f"{what} is zero, the measurement cannot be made")
     return value
 
 
+def mean_square(offset_time, values, window):
+    step = np.diff(offset_time)
+    head, tail = values[:-1], values[1:]
+    return np.sum(step * (head**2 + head * tail + tail**2) / 3) / window
+
+
+def rf_tones(time, vrf, window, bins, tones, blockers, pin_dbm, rin):
+    """Peak of each tone at the pins and Pin, the dB mean of the tones, once the tones and
+    blockers are found to carry the record's power and Pin to stand at the deck's level."""
+    named = [*tones, *blockers]
+    coefficients = line_coefficients(time, vrf, window, [bins[frequency] for frequency in named])
+    peaks = [tone_peak(coefficients, bins[frequency]) for frequency in named]
+    share = sum(peak**2 for peak in peaks) / 2 / nonzero(mean_square(time, vrf, window), "vrf")
+    if share < TONE_POWER_SHARE:
+        listed = ", ".join(f"{frequency / 1e6:g}" for frequency in named)
+        raise MeasureError(f"the lines at {listed} MHz carry {100 * share:.3g}% of the power "
+                           f"of vrf, at least {100 * TONE_POWER_SHARE:g}% is needed")
+    levels = [dbm(nonzero(peak, f"vrf at {frequency / 1e6:g} MHz"), rin) for frequency, peak in zip(tones, peaks)]
+    pin = sum(levels) / len(levels)
+    if abs(pin - pin_dbm) > LEVEL_TOLERANCE_DB:
+        raise MeasureError(f"the tones stand at {pin:.2f} dBm at the pins, more than {LEVEL_TOLERANCE_DB:g} dB "
+                           f"from the deck's {pin_dbm:g} dBm")
+    return peaks[: len(tones)], pin
+
+
+# known lines and the floor beside a line
+
+def known_lines(rf_bins, lo_bin, reach):
+    """Baseband bins within reach of DC that carry a known line: DC, the LO's harmonics, and every
+    product of the RF lines up to PRODUCT_ORDER as the mixer takes it down.
+
+    The four-phase I + jQ takes a line down by the LO harmonics 1, -3, 5, -7 and so on, and its
+    image by -1, 3, -5, 7, so every odd harmonic is counted."""
+    lines = {k * lo_bin for k in range(-(reach // lo_bin), reach // lo_bin + 1)}
+    for orders in itertools.product(range(-PRODUCT_ORDER, PRODUCT_ORDER + 1), repeat=len(rf_bins)):
+        if sum(abs(order) for order in orders) > PRODUCT_ORDER:
+            continue
+        line = sum(order * rf for order, rf in zip(orders, rf_bins))
+        for harmonic in range(math.ceil((line - reach) / lo_bin), math.floor((line + reach) / lo_bin) + 1):
+            if harmonic % 2:
+                lines.add(line - harmonic * lo_bin)
+    return lines
+
+
+def beside(lines):
+    return sorted({k for line in lines for k in range(line - FLOOR_BINS, line + FLOOR_BINS + 1)})
+
+
+def local_floor(coefficients, bin_index, known, window):
+    free = [k for k in range(bin_index - FLOOR_BINS, bin_index + FLOOR_BINS + 1) if k not in known]
+    if not free:
+        raise MeasureError(f"no free bin within {FLOOR_BINS} bins of {bin_index / window / 1e6:g} MHz, "
+                           "every one carries a known line and the floor there cannot be read")
+    return max(abs(coefficients[k]) for k in free)
+
+
+def placed_fundamental(coefficients, bin_index, known, window):
+    where = f"{bin_index / window / 1e6:g} MHz"
+    fundamental = nonzero(phasor(coefficients, bin_index), f"baseband fundamental at {where}")
+    floor = local_floor(coefficients, bin_index, known, window)
+    if not fundamental > floor * 10 ** (FLOOR_MARGIN_DB / 20):
+        raise MeasureError(f"baseband fundamental at {where} stands less than {FLOOR_MARGIN_DB} dB above the free "
+                           "bins beside it, so the tone or the LO is not where it was told")
+    return fundamental, floor
+
+
+def third_order_side(coefficients, fundamental_bin, product_bin, known, window):
+    fundamental, fundamental_floor = placed_fundamental(coefficients, fundamental_bin, known, window)
+    where = f"{product_bin / window / 1e6:g} MHz"
+    product = phasor(coefficients, product_bin)
+    floor = local_floor(coefficients, product_bin, known, window)
+    if not product > floor * 10 ** (FLOOR_MARGIN_DB / 20):
+        raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor beside it")
+    if product >= fundamental:
+        raise MeasureError(f"third-order product at {where} is not below its fundamental")
+    return fundamental, fundamental_floor, product, floor
+
+
+# settling over two windows
+
+@dataclass
+class WindowFigures:
+    figures: dict
+    # most that the floor beside the lines could move each compared figure, dB
+    moves: dict
+
+
+def intercept(pin, sides, tone_sum):
+    im3 = max(db20(product / fundamental) for fundamental, _, product, _ in sides)
+    figures = {
+        "piip3_dbm": pin - im3 / 2,
+        "pin_dbm": pin,
+        "gc_ms": 1e3 * sum(fundamental for fundamental, _, _, _ in sides) / tone_sum,
+        "im3_dbc": im3,
+        "floor_margin_db": min(db20(product / floor) for _, _, product, floor in sides),
+    }
+    # A floor phasor beside a line, added in the worst phase, moves the line by at most
+    # 20 log10(1 + floor / line), and PIIP3 by half of that for the product.
+    moves = {
+        "piip3": max(db20(1 + floor / product) / 2 for _, _, product, floor in sides),
+        "gc": max(db20(1 + floor / fundamental) for fundamental, floor, _, _ in sides),
+    }
+    return WindowFigures(figures, moves)
+
+
+def settled(windows, compared):
+    """The last window's figures, once each compared figure agrees with the window before."""
+    early, last = windows
+    results = dict(last.figures)
+    for name, unit in compared:
+        key = f"{name}_{unit}"
+        before, after = early.figures[key], last.figures[key]
+        change = after - before if unit == "dbm" else db20(after / before)
+        tolerance = SETTLE_TOLERANCE_DB + early.moves[name] + last.moves[name]
+        if not abs(change) <= tolerance:
+            raise MeasureError(f"not settled: {key} is {before:.4g} in the window before the last and {after:.4g} in "
+                               f"the last, {abs(change):.3f} dB apart where {tolerance:.3f} dB is allowed")
+        results[f"{name}_early_{unit}"] = before
+        results[f"{name}_settle_tolerance_db"] = tolerance
+    return results
+
+
 # twotone
 
-def twotone(record, f1, f2, flo, window, rin):
+def twotone(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
     if abs(f1 + f2 - 2 * flo) > 1e-6 * flo:
         raise MeasureError("the two tones must be symmetric about the LO")
-    bins = whole_bins([f1, f2, flo], window)
+    bins = spectrum_bins([f1, f2], blockers, flo, window)
     offset = bins[f2] - bins[flo]
-    time, data = window_segments(record, ["vrf", "ii", "iq"], window, max(f1, f2))
-    rf = line_coefficients(time, data["vrf"], window, [bins[f1], bins[f2]])
-    baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, range(-15 * offset, 15 * offset + 1))
-
-    tone1 = nonzero(tone_peak(rf, bins[f1]), f"vrf at {f1 / 1e6:g} MHz")
-    tone2 = nonzero(tone_peak(rf, bins[f2]), f"vrf at {f2 / 1e6:g} MHz")
-    pin = (dbm(tone1, rin) + dbm(tone2, rin)) / 2
+    pairs = [(sign * offset, 3 * sign * offset) for sign in (-1, 1)]
+    lines = [line for pair in pairs for line in pair]
+    known = known_lines([bins[frequency] for frequency in (f1, f2, *blockers)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
 
     # Each side pairs the fundamental at d with the product at 3d. For a cubic the IM3 ratio
     # scales with the product of both tone amplitudes, so Pin is the dB mean of the two tones
     # and neither needs to be assigned to a side.
-    floor = spectrum_floor(baseband, 15 * offset)
-    sides = {}
-    for sign in (-1, 1):
-        where = f"{3 * sign * offset / window / 1e6:g} MHz"
-        fundamental = nonzero(phasor(baseband, sign * offset), f"baseband fundamental at {sign * offset / window / 1e6:g} MHz")
-        product = phasor(baseband, 3 * sign * offset)
-        if not product > floor * 10 ** (FLOOR_MARGIN_DB / 20):
-            raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor")
-        if product >= fundamental:
-            raise MeasureError(f"third-order product at {where} is not below its fundamental")
-        sides[sign] = (fundamental, product)
+    def measure_window(time, data):
+        (tone1, tone2), pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), blockers, pin_dbm, rin)
+        baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside(lines))
+        sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs]
+        return intercept(pin, sides, tone1 + tone2)
 
-    im3 = max(db20(product / fundamental) for fundamental, product in sides.values())
-    fundamentals = sum(fundamental for fundamental, _ in sides.values())
-    return {
-        "piip3_dbm": pin - im3 / 2,
-        "pin_dbm": pin,
-        "gc_ms": 1e3 * fundamentals / (tone1 + tone2),
-        "im3_dbc": im3,
-    }
+    windows = record_windows(record, ["vrf", "ii", "iq"], window, max([f1, f2, *blockers]))
+    return settled([measure_window(*segments) for segments in windows], [("piip3", "dbm"), ("gc", "ms")])
 
 
 # closein
@@ -274,77 +415,60 @@ def closein_offsets(bins, f1, f2, flo):
     return near, far
 
 
-def mean_square(offset_time, values, window):
-    step = np.diff(offset_time)
-    head, tail = values[:-1], values[1:]
-    return np.sum(step * (head**2 + head * tail + tail**2) / 3) / window
-
-
-def closein(record, f1, f2, flo, window, rin):
-    bins = whole_bins([f1, f2, flo], window)
+def closein(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
+    if f1 == f2:
+        raise MeasureError("the two tones are at the same frequency")
+    bins = spectrum_bins([f1, f2], blockers, flo, window)
     near, far = closein_offsets(bins, f1, f2, flo)
-    span = 15 * abs(far)
-    time, data = window_segments(record, ["vrf", "ii", "iq"], window, max(f1, f2))
-    rf = line_coefficients(time, data["vrf"], window, [bins[f1], bins[f2]])
-    baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, range(-span, span + 1))
+    pairs = {sign: [(sign * tone, sign * (2 * tone - other)) for tone, other in ((near, far), (far, near))] for sign in (-1, 1)}
+    lines = [line for side in pairs.values() for pair in side for line in pair]
+    known = known_lines([bins[frequency] for frequency in (f1, f2, *blockers)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
 
-    tone1 = nonzero(tone_peak(rf, bins[f1]), f"vrf at {f1 / 1e6:g} MHz")
-    tone2 = nonzero(tone_peak(rf, bins[f2]), f"vrf at {f2 / 1e6:g} MHz")
-    share = (tone1**2 + tone2**2) / 2 / nonzero(mean_square(time, data["vrf"], window), "vrf")
-    if share < TONE_POWER_SHARE:
-        raise MeasureError(f"the tones at {f1 / 1e6:g} and {f2 / 1e6:g} MHz carry {100 * share:.3g}% of the power "
-                           f"of vrf, at least {100 * TONE_POWER_SHARE:g}% is needed")
-    pin = (dbm(tone1, rin) + dbm(tone2, rin)) / 2
+    def measure_window(time, data):
+        (tone1, tone2), pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), blockers, pin_dbm, rin)
+        baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside(lines))
 
-    # The mixer puts the tones at +offset or -offset of I + jQ, as its phase order gives.
-    upper = phasor(baseband, near) + phasor(baseband, far)
-    lower = phasor(baseband, -near) + phasor(baseband, -far)
-    sign = 1 if upper > lower else -1
-    if not max(upper, lower) > min(upper, lower) * 10 ** (IMAGE_MARGIN_DB / 20):
-        raise MeasureError(f"the tones stand less than {IMAGE_MARGIN_DB} dB above their images, "
-                           "the baseband side that carries them is not clear")
+        # The mixer puts the tones at +offset or -offset of I + jQ, as its phase order gives.
+        upper = phasor(baseband, near) + phasor(baseband, far)
+        lower = phasor(baseband, -near) + phasor(baseband, -far)
+        sign = 1 if upper > lower else -1
+        if not max(upper, lower) > min(upper, lower) * 10 ** (IMAGE_MARGIN_DB / 20):
+            raise MeasureError(f"the tones stand less than {IMAGE_MARGIN_DB} dB above their images, "
+                               "the baseband side that carries them is not clear")
 
-    # Each product is paired with the tone beside it, 2 f1 - f2 with f1 and 2 f2 - f1 with f2.
-    floor = spectrum_floor(baseband, span)
-    sides = []
-    for tone, other in ((near, far), (far, near)):
-        product_bin = sign * (2 * tone - other)
-        where = f"{product_bin / window / 1e6:g} MHz"
-        fundamental = nonzero(phasor(baseband, sign * tone), f"baseband fundamental at {sign * tone / window / 1e6:g} MHz")
-        product = phasor(baseband, product_bin)
-        if not product > floor * 10 ** (FLOOR_MARGIN_DB / 20):
-            raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor")
-        if product >= fundamental:
-            raise MeasureError(f"third-order product at {where} is not below its fundamental")
-        sides.append((fundamental, product))
+        # Each product is paired with the tone beside it, 2 f1 - f2 with f1 and 2 f2 - f1 with f2.
+        sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs[sign]]
+        return intercept(pin, sides, tone1 + tone2)
 
-    im3 = max(db20(product / fundamental) for fundamental, product in sides)
-    fundamentals = sum(fundamental for fundamental, _ in sides)
-    return {
-        "piip3_dbm": pin - im3 / 2,
-        "pin_dbm": pin,
-        "gc_ms": 1e3 * fundamentals / (tone1 + tone2),
-        "im3_dbc": im3,
-    }
+    windows = record_windows(record, ["vrf", "ii", "iq"], window, max([f1, f2, *blockers]))
+    return settled([measure_window(*segments) for segments in windows], [("piip3", "dbm"), ("gc", "ms")])
 
 
 # conv
 
-def conv(record, frf, flo, window, rin):
-    bins = whole_bins([frf, flo], window)
+def conv(record, frf, flo, window, rin, pin_dbm, blockers=()):
+    bins = spectrum_bins([frf], blockers, flo, window)
     offset = bins[frf] - bins[flo]
-    time, data = window_segments(record, ["vrf", "ii", "iq"], window, frf)
-    rf = line_coefficients(time, data["vrf"], window, [bins[frf]])
-    baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, [offset, -offset])
+    if offset == 0:
+        raise MeasureError("the tone lies on the LO")
+    known = known_lines([bins[frequency] for frequency in (frf, *blockers)], bins[flo], abs(offset) + FLOOR_BINS)
 
-    tone = nonzero(tone_peak(rf, bins[frf]), f"vrf at {frf / 1e6:g} MHz")
-    wanted, image = sorted((phasor(baseband, offset), phasor(baseband, -offset)), reverse=True)
-    nonzero(image, "baseband image at the difference frequency")
-    return {
-        "gc_ms": 1e3 * wanted / tone,
-        "image_dbc": db20(image / wanted),
-        "pin_dbm": dbm(tone, rin),
-    }
+    def measure_window(time, data):
+        (tone,), pin = rf_tones(time, data["vrf"], window, bins, (frf,), blockers, pin_dbm, rin)
+        baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside([offset, -offset]))
+        wanted_bin, image_bin = sorted((offset, -offset), key=lambda k: -phasor(baseband, k))
+        wanted, floor = placed_fundamental(baseband, wanted_bin, known, window)
+        image = nonzero(phasor(baseband, image_bin), "baseband image at the difference frequency")
+        figures = {
+            "gc_ms": 1e3 * wanted / tone,
+            "image_dbc": db20(image / wanted),
+            "pin_dbm": pin,
+            "floor_margin_db": db20(wanted / floor),
+        }
+        return WindowFigures(figures, {"gc": db20(1 + floor / wanted)})
+
+    windows = record_windows(record, ["vrf", "ii", "iq"], window, max([frf, *blockers]))
+    return settled([measure_window(*segments) for segments in windows], [("gc", "ms")])
 
 
 # dciip3
@@ -570,6 +694,16 @@ def positive(text):
     return value
 
 
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' must be finite")
+    return value
+
+
 def band(text):
     name, _, tolerance = text.partition("=")
     try:
@@ -593,6 +727,8 @@ def parser():
         command.add_argument("--flo", type=positive, default=flo)
         command.add_argument("--window", type=positive, default=window)
         command.add_argument("--rin", type=positive, default=100.0)
+        command.add_argument("--pin-dbm", type=finite, required=True, help="the deck's level a tone at the pins in RIN")
+        command.add_argument("--blocker", type=positive, action="append", default=[], help="a CW blocker's frequency")
 
     two_tones("twotone", "PIIP3 from a two-tone transient", 880e6, 920e6, 900e6, 100e-9)
     two_tones("closein", "PIIP3 from two tones on one side of the LO", 300.5e6, 300.7e6, 300e6, 10e-6)
@@ -603,6 +739,8 @@ def parser():
     command.add_argument("--flo", type=positive, default=900e6)
     command.add_argument("--window", type=positive, default=100e-9)
     command.add_argument("--rin", type=positive, default=100.0)
+    command.add_argument("--pin-dbm", type=finite, required=True, help="the deck's level at the pins in RIN")
+    command.add_argument("--blocker", type=positive, action="append", default=[], help="a CW blocker's frequency")
 
     command = commands.add_parser("dciip3", help="PIIP3 from a DC sweep of the differential input")
     command.add_argument("file")
@@ -630,13 +768,15 @@ def parser():
 def run(arguments):
     if arguments.command == "twotone":
         record = read_wrdata(arguments.file)
-        return twotone(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin)
+        return twotone(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin,
+                       arguments.pin_dbm, arguments.blocker)
     if arguments.command == "closein":
         record = read_wrdata(arguments.file)
-        return closein(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin)
+        return closein(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin,
+                       arguments.pin_dbm, arguments.blocker)
     if arguments.command == "conv":
         record = read_wrdata(arguments.file)
-        return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin)
+        return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin, arguments.pin_dbm, arguments.blocker)
     if arguments.command == "dciip3":
         return dciip3(arguments.file, arguments.rin)
     if arguments.command == "pm":

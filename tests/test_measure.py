@@ -15,6 +15,7 @@ measure = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(measure)
 
 F1, F2, FLO = 880e6, 920e6, 900e6
+TWOTONE_LEVEL = ["--pin-dbm", -20]
 RIN = 100.0
 
 
@@ -94,14 +95,14 @@ def test_reader_needs_vecnames_and_singlescale(tmp_path):
 # twotone and conv
 
 def two_tone_file(path, a1, a3, amp1, amp2):
-    time = uneven_time(150e-9, 8e-12)
+    time = uneven_time(250e-9, 8e-12)
     vrf = amp1 * np.cos(2 * np.pi * F1 * time + 0.3) + amp2 * np.cos(2 * np.pi * F2 * time - 1.1)
     current = a1 * vrf + a3 * vrf**3
     baseband = 2 * current * np.exp(-2j * np.pi * FLO * time)
     return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
 
 
-def phasor_file(path, rf_tones, baseband_tones, stop=150e-9, mean_step=8e-12):
+def phasor_file(path, rf_tones, baseband_tones, stop=250e-9, mean_step=8e-12):
     time = uneven_time(stop, mean_step)
     vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
     baseband = sum(amp * np.exp(2j * np.pi * freq * time + 0.2j) for freq, amp in baseband_tones.items())
@@ -114,7 +115,7 @@ def test_twotone_cubic(tmp_path, capsys, ratio):
     a3 = -4 / 3 * a1 / peak_for(10.0) ** 2
     amp = peak_for(-20.0)
     path = two_tone_file(tmp_path / "twotone.dat", a1, a3, amp * ratio, amp / ratio)
-    results = run(capsys, "twotone", path)
+    results = run(capsys, "twotone", path, "--pin-dbm", -20)
     assert results["piip3_dbm"] == pytest.approx(10.0, abs=0.2)
     assert results["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
     assert results["gc_ms"] == pytest.approx(20.0, rel=0.01)
@@ -129,7 +130,7 @@ def test_twotone_takes_worst_side(tmp_path, capsys, worse):
     products[worse] = fundamental * 1e-3
     baseband = {-20e6: fundamental, 20e6: fundamental, -60e6: products[-1], 60e6: products[1]}
     path = phasor_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, baseband)
-    results = run(capsys, "twotone", path)
+    results = run(capsys, "twotone", path, "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert results["piip3_dbm"] == pytest.approx(-20.0 + 30.0, abs=0.05)
 
@@ -139,7 +140,7 @@ def test_conv_gain_and_image(tmp_path, capsys, wanted):
     amp = peak_for(-30.0)
     baseband = {wanted: 0.013 * amp, -wanted: 0.013 * amp * 10 ** (-25 / 20)}
     path = phasor_file(tmp_path / "conv.dat", {920e6: amp}, baseband)
-    results = run(capsys, "conv", path, "--frf", 920e6, "--flo", FLO)
+    results = run(capsys, "conv", path, "--frf", 920e6, "--flo", FLO, "--pin-dbm", -30)
     assert results["gc_ms"] == pytest.approx(13.0, rel=0.002)
     assert results["image_dbc"] == pytest.approx(-25.0, abs=0.05)
     assert results["pin_dbm"] == pytest.approx(-30.0, abs=0.05)
@@ -151,42 +152,42 @@ def good_twotone(tmp_path):
 
 
 def test_twotone_fails_on_missing_or_garbled_input(tmp_path, capsys, good_twotone):
-    fails(capsys, "cannot read", "twotone", tmp_path / "absent.dat")
+    fails(capsys, "cannot read", "twotone", tmp_path / "absent.dat", *TWOTONE_LEVEL)
 
     lines = good_twotone.read_text().splitlines()
     no_iq = tmp_path / "no_iq.dat"
     no_iq.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
-    fails(capsys, "no column 'iq'", "twotone", no_iq)
+    fails(capsys, "no column 'iq'", "twotone", no_iq, *TWOTONE_LEVEL)
 
     with_nan = tmp_path / "nan.dat"
     with_nan.write_text("\n".join(lines[:500] + [lines[500].replace(lines[500].split()[2], "nan")] + lines[501:]))
-    fails(capsys, "not finite", "twotone", with_nan)
+    fails(capsys, "not finite", "twotone", with_nan, *TWOTONE_LEVEL)
 
     cut = tmp_path / "cut.dat"
     cut.write_text("\n".join(lines[:-1] + [lines[-1][:30]]))
-    fails(capsys, "fields", "twotone", cut)
+    fails(capsys, "fields", "twotone", cut, *TWOTONE_LEVEL)
 
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("\n".join(lines[:800] + ["Warning: timestep too small"] + lines[801:]))
-    fails(capsys, "unparsable", "twotone", garbled)
+    fails(capsys, "unparsable", "twotone", garbled, *TWOTONE_LEVEL)
 
 
 def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twotone):
     lines = good_twotone.read_text().splitlines()
     short = tmp_path / "short.dat"
     short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    fails(capsys, "shorter than the window", "twotone", short, "--window", 100e-9)
-    fails(capsys, "whole number of periods", "twotone", good_twotone, "--window", 95e-9)
+    fails(capsys, "shorter than the window", "twotone", short, "--window", 100e-9, *TWOTONE_LEVEL)
+    fails(capsys, "whole number of periods", "twotone", good_twotone, "--window", 95e-9, *TWOTONE_LEVEL)
 
     coarse = phasor_file(tmp_path / "coarse.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3, -60e6: 1e-6, 60e6: 1e-6}, mean_step=100e-12)
-    fails(capsys, "too coarse", "twotone", coarse)
+    fails(capsys, "too coarse", "twotone", coarse, *TWOTONE_LEVEL)
 
     linear = phasor_file(tmp_path / "linear.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3})
     lines = linear.read_text().splitlines()
     noise = np.random.default_rng(3).normal(0, 1e-8, (len(lines) - 1, 2))
     rows = [np.array(line.split(), dtype=float) + [0, 0, *extra] for line, extra in zip(lines[1:], noise)]
     linear.write_text("\n".join([lines[0]] + ["".join(f"{value: .8e} " for value in row) for row in rows]) + "\n")
-    fails(capsys, "spectrum floor", "twotone", linear)
+    fails(capsys, "spectrum floor", "twotone", linear, "--pin-dbm", dbm(0.03))
 
 
 # closein
@@ -195,7 +196,7 @@ def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twot
 # 10 us needs ten times fewer points.
 CLOSE_LO = 30e6
 CLOSE_WINDOW = 10e-6
-CLOSE_STOP = 10.2e-6
+CLOSE_STOP = 20.2e-6
 NEAR, FAR = CLOSE_LO + 0.5e6, CLOSE_LO + 0.7e6
 
 
@@ -221,7 +222,7 @@ def close_phasor_file(path, baseband_tones, noise=0.0):
 
 
 def close_args(f1=NEAR, f2=FAR, window=CLOSE_WINDOW):
-    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window]
+    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window, "--pin-dbm", -20]
 
 
 def cubic_for(piip3_dbm, a1=0.02):
@@ -248,7 +249,7 @@ def test_closein_cubic_at_the_bench_frequencies(tmp_path, capsys):
     a1, a3 = cubic_for(10.0)
     amp = peak_for(-20.0)
     path = close_cubic_file(tmp_path / "closein.dat", a1, a3, {300.5e6: amp, 300.7e6: amp}, flo=300e6)
-    results = run(capsys, "closein", path)
+    results = run(capsys, "closein", path, "--pin-dbm", -20)
     im3, gc = cubic_answer(a1, a3, amp, amp)
     assert im3 == pytest.approx(-60.0, abs=0.15)
     assert results["im3_dbc"] == pytest.approx(im3, abs=0.02)
@@ -755,7 +756,7 @@ def test_line_coefficients_keep_a_repeated_time_point():
 def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     # A harmonic of the LO at 71 x 900 MHz + 40 MHz, well resolved by 2 ps steps, sits on
     # -60 MHz when the record is sampled at 64 GS/s. The products here are 80 dB down.
-    time = np.arange(0, 150e-9 + 1e-15, 2e-12)
+    time = np.arange(0, 250e-9 + 1e-15, 2e-12)
     amp = peak_for(-20.0)
     fundamental = 0.02 * amp
     vrf = amp * np.cos(2 * np.pi * F1 * time) + amp * np.cos(2 * np.pi * F2 * time)
@@ -763,6 +764,6 @@ def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     baseband += 1e-4 * fundamental * (np.exp(2j * np.pi * 60e6 * time) + np.exp(-2j * np.pi * 60e6 * time))
     baseband += 0.3 * fundamental * np.cos(2 * np.pi * (71 * FLO + 40e6) * time)
     path = write_wrdata(tmp_path / "twotone.dat", {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
-    results = run(capsys, "twotone", path)
+    results = run(capsys, "twotone", path, "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-80.0, abs=0.5)
     assert results["piip3_dbm"] == pytest.approx(20.0, abs=0.3)
