@@ -24,12 +24,13 @@ save v(rfp) v(rfn) i(vsip) i(vsin) i(vsqp) i(vsqn)
 + @r.xdut.xloops.xwmpa.rw[i]
 + @r.xdut.xloops.xwmpb.rw[i]
 
-* 1 us to settle, then a 10 us window for the spectrum's 0.1 MHz bins. The LO has no
+* 1 us to settle, then two 10 us windows for the spectrum's 0.1 MHz bins, the first to show that
+* the last has settled. The LO has no
 * breakpoints, and with a 10 ps limit nearly every step is the limit, so each LO edge is sampled
 * alike. From 15 ps on, the error control cuts steps at some edges, the sampled edges wander
 * from period to period, and in a 1 us run with the tones 5 and 7 MHz from the LO the spectrum
 * floor came within 20 dB of the products.
-tran 10p 11u 0.99u 10p
+tran 10p 21u 0.99u 10p
 let vrf = v(rfp) - v(rfn)
 let ii = i(vsip) - i(vsin)
 let iq = i(vsqp) - i(vsqn)
@@ -37,11 +38,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata rf.dat vrf ii iq
 
-* battery over the window
-meas tran mpa avg @r.xdut.xloops.xwmpa.rw[i] from=1u to=11u
-meas tran mpb avg @r.xdut.xloops.xwmpb.rw[i] from=1u to=11u
-meas tran mpa_low min @r.xdut.xloops.xwmpa.rw[i] from=1u to=11u
-meas tran mpb_low min @r.xdut.xloops.xwmpb.rw[i] from=1u to=11u
+* battery over the last window
+meas tran mpa avg @r.xdut.xloops.xwmpa.rw[i] from=11u to=21u
+meas tran mpb avg @r.xdut.xloops.xwmpb.rw[i] from=11u to=21u
+meas tran mpa_low min @r.xdut.xloops.xwmpa.rw[i] from=11u to=21u
+meas tran mpb_low min @r.xdut.xloops.xwmpb.rw[i] from=11u to=21u
 let mp_a_ma = mpa*1000
 let mp_b_ma = mpb*1000
 let mp_low_ma = mpa_low lt mpb_low ? mpa_low*1000 : mpb_low*1000

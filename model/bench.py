@@ -309,14 +309,20 @@ def run_model(binary, coefficients_path, record_path, flo, f1, f2, amplitude, se
 def transistor_twotone(environment):
     folder, _ = run_deck(environment, "twotone", TWOTONE_DECK.read_text())
     try:
-        return measure.twotone(measure.read_wrdata(folder / "rf.dat"), F1, F2, FLO, WINDOW, SOURCE_RESISTANCE)
+        return measure.twotone(measure.read_wrdata(folder / "rf.dat"), F1, F2, FLO, WINDOW, SOURCE_RESISTANCE,
+                               measure.dbm(AMPLITUDE, SOURCE_RESISTANCE))
     except measure.MeasureError as error:
         raise BenchError(f"transistors: {error}") from None
 
 
-def model_twotone(binary, coefficients_path, folder, flo, f1, f2, amplitude, settle=SETTLE, window=WINDOW, name="model"):
-    record_path = run_model(binary, coefficients_path, folder / f"{name}.dat", flo, f1, f2, amplitude, settle, window)
-    return model_twotone_record(record_path, f1, f2, flo, window)
+def model_twotone(binary, coefficients_path, folder, flo, f1, f2, amplitude, settle=SETTLE, window=WINDOW, name="model",
+                  pin_dbm=None):
+    """Two-tone figures of the model. The record holds the measured window and the one before it,
+    and the tones must stand within measure.py's level tolerance of pin_dbm, by default the
+    source's own level."""
+    record_path = run_model(binary, coefficients_path, folder / f"{name}.dat", flo, f1, f2, amplitude, settle, 2 * window)
+    level = source_level(amplitude) if pin_dbm is None else pin_dbm
+    return model_twotone_record(record_path, f1, f2, flo, window, level)
 
 
 def agreement_error(model_dbm, transistor_dbm):
@@ -374,18 +380,22 @@ def source_amplitude(pin_dbm):
     return math.sqrt(2 * SOURCE_RESISTANCE * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def closein(record_path, f1, f2, flo, window):
+def source_level(amplitude):
+    return measure.dbm(amplitude, SOURCE_RESISTANCE)
+
+
+def closein(record_path, f1, f2, flo, window, pin_dbm):
     try:
-        return measure.closein(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE)
+        return measure.closein(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm)
     except measure.MeasureError as error:
         raise BenchError(f"model close in: {error}") from None
 
 
-def intercept_levels(record_path, f1, f2, flo, window):
+def intercept_levels(record_path, f1, f2, flo, window, pin_dbm):
     """Baseband fundamental and third-order product, in dB relative to 1 mA peak, on the side
     whose product is larger."""
     try:
-        figures = measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE)
+        figures = measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm)
     except measure.MeasureError as error:
         raise BenchError(f"model intercept: {error}") from None
     fundamental = figures["gc_ms"] * 1e-3 * source_amplitude(figures["pin_dbm"])
@@ -409,17 +419,18 @@ def records(environment, jobs):
         runs.append(("intercept", FLO, F1, F2, source_amplitude(pin), SETTLE, WINDOW))
 
     # longest runs first, so that no long run starts last
-    runs.sort(key=lambda run: -(run[5] + run[6]) * run[1])
+    runs.sort(key=lambda run: -(run[5] + 2 * run[6]) * run[1])
 
     def one(index_run):
         index, (kind, flo, f1, f2, amplitude, settle, window) = index_run
-        path = run_model(binary, coefficients_path, folder / f"{kind}_{index}.dat", flo, f1, f2, amplitude, settle, window)
+        path = run_model(binary, coefficients_path, folder / f"{kind}_{index}.dat", flo, f1, f2, amplitude, settle, 2 * window)
+        level = source_level(amplitude)
         if kind == "closein":
-            figures = closein(path, f1, f2, flo, window)
+            figures = closein(path, f1, f2, flo, window, level)
         elif kind == "band":
-            figures = model_twotone_record(path, f1, f2, flo, window)
+            figures = model_twotone_record(path, f1, f2, flo, window, level)
         else:
-            return kind, flo, intercept_levels(path, f1, f2, flo, window)
+            return kind, flo, intercept_levels(path, f1, f2, flo, window, level)
         path.unlink()
         return kind, flo, figures
 
@@ -443,9 +454,9 @@ def records(environment, jobs):
             "closein_piip3_min_dbm": min(f["piip3_dbm"] for f in close)}
 
 
-def model_twotone_record(record_path, f1, f2, flo, window):
+def model_twotone_record(record_path, f1, f2, flo, window, pin_dbm):
     try:
-        return measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE)
+        return measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm)
     except measure.MeasureError as error:
         raise BenchError(f"model: {error}") from None
 
@@ -457,8 +468,8 @@ def closein_point(environment, flo):
     write_coefficients(result, coefficients_path)
     binary = compile_model(folder)
     f1, f2 = flo + CLOSEIN_OFFSETS[0], flo + CLOSEIN_OFFSETS[1]
-    path = run_model(binary, coefficients_path, folder / "closein.dat", flo, f1, f2, AMPLITUDE, CLOSEIN_SETTLE, CLOSEIN_WINDOW)
-    figures = closein(path, f1, f2, flo, CLOSEIN_WINDOW)
+    path = run_model(binary, coefficients_path, folder / "closein.dat", flo, f1, f2, AMPLITUDE, CLOSEIN_SETTLE, 2 * CLOSEIN_WINDOW)
+    figures = closein(path, f1, f2, flo, CLOSEIN_WINDOW, source_level(AMPLITUDE))
     return {"piip3_model_dbm": figures["piip3_dbm"], "gc_model_ms": figures["gc_ms"], "im3_model_dbc": figures["im3_dbc"]}
 
 
