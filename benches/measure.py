@@ -46,7 +46,11 @@ WINDOW_UNIT = 100e-9
 # floor margin. Beyond that, the record is still settling.
 SETTLE_TOLERANCE_DB = 0.1
 
-DCIIP3_ORDER = 5
+# The DC sweep is fitted at both orders, and PIIP3 is taken at the higher. If the two cubics
+# differ by more than 0.2 dB of PIIP3 (5 % of the cubic), the higher orders of the sweep leak
+# into its cubic and the span is wrong for the circuit.
+DCIIP3_ORDERS = (5, 7)
+DCIIP3_AGREEMENT_DB = 0.2
 DCIIP3_MIN_POINTS = 21
 DCIIP3_SYMMETRY = 0.01
 
@@ -180,7 +184,7 @@ def spectrum_bins(tones, blockers, flo, window):
 
 
 def record_windows(record, names, window, highest_frequency):
-    """The record's window before the last and its last window, each as (time from the window's
+    """The record's window before the last and its last window, each as (start, time from the
     start, values), the interpolant cut at the window's edges."""
     time = record.real("time")
     if np.any(np.diff(time) < 0):
@@ -205,8 +209,18 @@ def record_windows(record, names, window, highest_frequency):
             column = record.real(name)
             edges = np.interp([start, stop], time, column)
             values[name] = np.concatenate(([edges[0]], column[inside], [edges[1]]))
-        windows.append((grid - start, values))
+        windows.append((start, grid - start, values))
     return windows
+
+
+def window_figures(record, window, highest_frequency, measure_window):
+    figures = []
+    for start, time, values in record_windows(record, ["vrf", "ii", "iq"], window, highest_frequency):
+        try:
+            figures.append(measure_window(time, values))
+        except MeasureError as error:
+            raise MeasureError(f"window {start * 1e9:.6g} to {(start + window) * 1e9:.6g} ns: {error}") from None
+    return figures
 
 
 def line_coefficients(offset_time, values, window, bins):
@@ -327,7 +341,8 @@ def third_order_side(coefficients, fundamental_bin, product_bin, known, window):
     product = phasor(coefficients, product_bin)
     floor = local_floor(coefficients, product_bin, known, window)
     if not product > floor * 10 ** (FLOOR_MARGIN_DB / 20):
-        raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor beside it")
+        raise MeasureError(f"third-order product at {where} is within {FLOOR_MARGIN_DB} dB of the spectrum floor beside it "
+                           f"({db20(product / floor) if product > 0 else -math.inf:.1f} dB)")
     if product >= fundamental:
         raise MeasureError(f"third-order product at {where} is not below its fundamental")
     return fundamental, fundamental_floor, product, floor
@@ -397,8 +412,7 @@ def twotone(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
         sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs]
         return intercept(pin, sides, tone1 + tone2)
 
-    windows = record_windows(record, ["vrf", "ii", "iq"], window, max([f1, f2, *blockers]))
-    return settled([measure_window(*segments) for segments in windows], [("piip3", "dbm"), ("gc", "ms")])
+    return settled(window_figures(record, window, max([f1, f2, *blockers]), measure_window), [("piip3", "dbm"), ("gc", "ms")])
 
 
 # closein
@@ -440,8 +454,7 @@ def closein(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
         sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs[sign]]
         return intercept(pin, sides, tone1 + tone2)
 
-    windows = record_windows(record, ["vrf", "ii", "iq"], window, max([f1, f2, *blockers]))
-    return settled([measure_window(*segments) for segments in windows], [("piip3", "dbm"), ("gc", "ms")])
+    return settled(window_figures(record, window, max([f1, f2, *blockers]), measure_window), [("piip3", "dbm"), ("gc", "ms")])
 
 
 # conv
@@ -467,8 +480,7 @@ def conv(record, frf, flo, window, rin, pin_dbm, blockers=()):
         }
         return WindowFigures(figures, {"gc": db20(1 + floor / wanted)})
 
-    windows = record_windows(record, ["vrf", "ii", "iq"], window, max([frf, *blockers]))
-    return settled([measure_window(*segments) for segments in windows], [("gc", "ms")])
+    return settled(window_figures(record, window, max([frf, *blockers]), measure_window), [("gc", "ms")])
 
 
 # dciip3
@@ -484,27 +496,39 @@ def symmetric_span(record):
     return vd, record.real("id"), half_span
 
 
-def polynomial_fit(vd, current, half_span):
-    # fit in vd / half_span for conditioning, then scale back to per-volt coefficients
-    scaled = np.polynomial.polynomial.polyfit(vd / half_span, current, DCIIP3_ORDER)
+def polynomial_fit(vd, current, half_span, order):
+    """Per-volt coefficients of a least-squares polynomial of the given order, and the rms residual."""
+    # fit in vd / half_span for conditioning, then scale back
+    scaled = np.polynomial.polynomial.polyfit(vd / half_span, current, order)
     residual = current - np.polynomial.polynomial.polyval(vd / half_span, scaled)
-    return scaled / half_span ** np.arange(DCIIP3_ORDER + 1), math.sqrt(np.mean(residual**2))
+    return scaled / half_span ** np.arange(order + 1), math.sqrt(np.mean(residual**2))
 
 
-def dc_piip3(record, rin):
-    vd, current, half_span = symmetric_span(record)
-    a, residual = polynomial_fit(vd, current, half_span)
+def cubic_piip3(path, vd, current, half_span, order, rin):
+    a, residual = polynomial_fit(vd, current, half_span, order)
     if a[1] == 0 or a[3] == 0:
-        raise MeasureError(f"{record.path}: linear or cubic coefficient is zero, IIP3 cannot be made")
+        raise MeasureError(f"{path}: linear or cubic coefficient is zero at order {order}, IIP3 cannot be made")
     if abs(a[3]) * half_span**3 < DCIIP3_RESOLUTION * residual:
-        raise MeasureError(f"{record.path}: cubic term {abs(a[3]) * half_span**3:.3g} A at the sweep's edge is within "
-                           f"{DCIIP3_RESOLUTION} times the fit residual {residual:.3g} A")
+        raise MeasureError(f"{path}: cubic term {abs(a[3]) * half_span**3:.3g} A at the sweep's edge is within "
+                           f"{DCIIP3_RESOLUTION} times the fit residual {residual:.3g} A at order {order}")
     viip3 = math.sqrt(4 / 3 * abs(a[1] / a[3]))
-    return dbm(viip3, rin)
+    return a[3], dbm(viip3, rin)
 
 
 def dciip3(path, rin):
-    return {"piip3_dbm": dc_piip3(read_wrdata(path), rin)}
+    record = read_wrdata(path)
+    vd, current, half_span = symmetric_span(record)
+    results = {}
+    for order in DCIIP3_ORDERS:
+        cubic, piip3 = cubic_piip3(record.path, vd, current, half_span, order, rin)
+        results[f"a3_order{order}"] = cubic
+        results[f"piip3_order{order}_dbm"] = piip3
+
+    low, high = (results[f"piip3_order{order}_dbm"] for order in DCIIP3_ORDERS)
+    if abs(high - low) > DCIIP3_AGREEMENT_DB:
+        raise MeasureError(f"{record.path}: PIIP3 is {low:.3f} dBm at order {DCIIP3_ORDERS[0]} and {high:.3f} dBm at order "
+                           f"{DCIIP3_ORDERS[1]}, the orders disagree by more than {DCIIP3_AGREEMENT_DB:g} dB")
+    return {"piip3_dbm": high, **results}
 
 
 # pm

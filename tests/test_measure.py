@@ -190,6 +190,253 @@ def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twot
     fails(capsys, "spectrum floor", "twotone", linear, "--pin-dbm", dbm(0.03))
 
 
+# tone placement, level, floor beside the lines and settling
+
+WINDOW = 100e-9
+STOP = 250e-9
+
+
+def stepped_file(path, rf_tones, baseband_tones, stop=STOP, window=WINDOW, mean_step=8e-12):
+    """A record whose baseband lines change amplitude where the last window starts. Each baseband
+    tone is given as a number or as (amplitude in the window before the last, in the last)."""
+    time = uneven_time(stop, mean_step)
+    last = time >= stop - window
+    vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
+    baseband = np.zeros(len(time), dtype=complex)
+    for freq, amp in baseband_tones.items():
+        early, late = amp if isinstance(amp, tuple) else (amp, amp)
+        baseband += np.where(last, late, early) * np.exp(2j * np.pi * freq * time + 0.2j)
+    return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+
+
+def decaying_file(path, rf_tones, baseband_tones, decaying, depth, tau, stop=STOP):
+    """The line at `decaying` starts depth times above its final amplitude and settles with time constant tau."""
+    time = uneven_time(stop, 8e-12)
+    vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
+    baseband = np.zeros(len(time), dtype=complex)
+    for freq, amp in baseband_tones.items():
+        envelope = 1 + depth * np.exp(-time / tau) if freq == decaying else 1
+        baseband += amp * envelope * np.exp(2j * np.pi * freq * time + 0.2j)
+    return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+
+
+AMP = peak_for(-20.0)
+FUNDAMENTAL = 0.02 * AMP
+TONES = {F1: AMP, F2: AMP}
+
+
+def products_for(piip3_dbm, pin_dbm=-20.0):
+    return FUNDAMENTAL * 10 ** ((pin_dbm - piip3_dbm) / 10)
+
+
+def two_tone_lines(product, **extra):
+    lines = {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: product, 60e6: product}
+    lines.update({float(freq): amp for freq, amp in extra.items()})
+    return lines
+
+
+def test_twotone_passes_a_settled_record(tmp_path, capsys):
+    path = stepped_file(tmp_path / "settled.dat", TONES, two_tone_lines(products_for(15.0)))
+    results = run(capsys, "twotone", path, *TWOTONE_LEVEL)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+    assert results["piip3_early_dbm"] == pytest.approx(15.0, abs=0.01)
+    assert results["gc_ms"] == pytest.approx(20.0, rel=1e-3)
+    assert results["gc_early_ms"] == pytest.approx(20.0, rel=1e-3)
+    assert results["piip3_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("early_higher", [True, False])
+@pytest.mark.parametrize("change_db, settled", [(0.06, True), (0.15, False)])
+def test_twotone_compares_the_last_two_windows(tmp_path, capsys, early_higher, change_db, settled):
+    # Both products step where the last window starts, so that PIIP3 moves by change_db.
+    product = products_for(15.0)
+    early = product * 10 ** ((1 if early_higher else -1) * 2 * change_db / 20)
+    lines = two_tone_lines((early, product))
+    lines.update({-60e6: (early, product), 60e6: (early, product)})
+    path = stepped_file(tmp_path / "drift.dat", TONES, lines)
+    if not settled:
+        fails(capsys, "not settled: piip3_dbm", "twotone", path, *TWOTONE_LEVEL)
+        return
+    results = run(capsys, "twotone", path, *TWOTONE_LEVEL)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.005)
+    assert results["piip3_early_dbm"] == pytest.approx(15.0 + (-change_db if early_higher else change_db), abs=0.005)
+
+
+@pytest.mark.parametrize("early_higher", [True, False])
+@pytest.mark.parametrize("change_db, settled", [(0.06, True), (0.15, False)])
+def test_gain_compares_the_last_two_windows(tmp_path, capsys, early_higher, change_db, settled):
+    scale = 10 ** ((1 if early_higher else -1) * change_db / 20)
+    product = products_for(15.0)
+    lines = {-20e6: (FUNDAMENTAL * scale, FUNDAMENTAL), 20e6: (FUNDAMENTAL * scale, FUNDAMENTAL),
+             -60e6: (product * scale, product), 60e6: (product * scale, product)}
+    twotone_path = stepped_file(tmp_path / "twotone.dat", TONES, lines)
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: peak_for(-30)}, {20e6: (13e-3 * peak_for(-30) * scale, 13e-3 * peak_for(-30)),
+                                                                               -20e6: 1e-3 * peak_for(-30)})
+    if not settled:
+        fails(capsys, "not settled: gc_ms", "twotone", twotone_path, *TWOTONE_LEVEL)
+        fails(capsys, "not settled: gc_ms", "conv", conv_path, "--pin-dbm", -30)
+        return
+    results = run(capsys, "twotone", twotone_path, *TWOTONE_LEVEL)
+    assert results["gc_ms"] == pytest.approx(20.0, rel=1e-3)
+    assert results["gc_early_ms"] == pytest.approx(20.0 * scale, rel=1e-3)
+    results = run(capsys, "conv", conv_path, "--pin-dbm", -30)
+    assert results["gc_ms"] == pytest.approx(13.0, rel=1e-3)
+    assert results["gc_early_ms"] == pytest.approx(13.0 * scale, rel=1e-3)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_decaying_records_are_refused(tmp_path, capsys):
+    # The products start twice their final size and settle with 50 ns, 0.6 dB of PIIP3 apart
+    # between the two windows against a tolerance near 0.3 dB.
+    path = decaying_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)), 60e6, 1.0, 50e-9)
+    fails(capsys, "not settled: piip3_dbm", "twotone", path, *TWOTONE_LEVEL)
+
+    amp = peak_for(-30)
+    path = decaying_file(tmp_path / "conv.dat", {920e6: amp}, {20e6: 13e-3 * amp, -20e6: 1e-3 * amp}, 20e6, 0.5, 50e-9)
+    fails(capsys, "not settled: gc_ms", "conv", path, "--pin-dbm", -30)
+
+
+@pytest.mark.parametrize("worse", [-1, 1])
+@pytest.mark.parametrize("early_floor, last_floor", [(0.05, 0.02), (0.02, 0.05)])
+def test_settle_tolerance_follows_each_window_floor(tmp_path, capsys, worse, early_floor, last_floor):
+    # A line on a free bin beside one product, at early_floor and last_floor of that product in
+    # the two windows, and a smaller one beside the other. A line at 10 MHz, -40 dB from the
+    # fundamentals, lies beside both of them.
+    product = products_for(15.0)
+    lines = two_tone_lines(product)
+    lines[worse * 70e6] = (early_floor * product, last_floor * product)
+    lines[-worse * 70e6] = 0.01 * product
+    lines[10e6] = 0.01 * FUNDAMENTAL
+    results = run(capsys, "twotone", stepped_file(tmp_path / "floor.dat", TONES, lines), *TWOTONE_LEVEL)
+    expected = 0.1 + (20 * math.log10(1 + early_floor) + 20 * math.log10(1 + last_floor)) / 2
+    assert results["piip3_settle_tolerance_db"] == pytest.approx(expected, abs=0.002)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.1 + 2 * 20 * math.log10(1.01), abs=0.002)
+    assert results["floor_margin_db"] == pytest.approx(-20 * math.log10(last_floor), abs=0.02)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_refuses_lines_beside_a_product(tmp_path, capsys):
+    # the record cut before it settles: the bins beside the product are 7 dB below it
+    product = products_for(15.0)
+    lines = two_tone_lines(product, **{str(freq): product * 10 ** (-7 / 20) for freq in (-70e6, -50e6, 50e6, 70e6)})
+    fails(capsys, "product at -60 MHz is within 20 dB of the spectrum floor beside it", "twotone",
+          stepped_file(tmp_path / "cut.dat", TONES, lines), *TWOTONE_LEVEL)
+
+
+@pytest.mark.parametrize("command, rf, baseband, argv", [
+    ("conv", {910e6: peak_for(-30)}, {10e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30]),
+    ("conv", {930e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30]),
+    ("twotone", {870e6: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: products_for(15.0), 60e6: products_for(15.0)},
+     TWOTONE_LEVEL),
+])
+def test_refuses_a_tone_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv):
+    fails(capsys, "carry .*% of the power of vrf", command, stepped_file(tmp_path / "away.dat", rf, baseband), *argv)
+
+
+def test_conv_reads_the_same_tone_where_it_is(tmp_path, capsys):
+    amp = peak_for(-30)
+    path = stepped_file(tmp_path / "away.dat", {910e6: amp}, {10e6: 13e-3 * amp, -10e6: 13e-3 * amp / 100})
+    results = run(capsys, "conv", path, "--frf", 910e6, "--pin-dbm", -30)
+    assert results["gc_ms"] == pytest.approx(13.0, rel=1e-3)
+    assert results["image_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("command, rf, baseband, argv", [
+    ("conv", {920e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--pin-dbm", -30]),
+    ("twotone", TONES, {-30e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -90e6: products_for(15.0), 50e6: products_for(15.0)}, TWOTONE_LEVEL),
+    ("twotone", TONES, {-10e6: FUNDAMENTAL, 30e6: FUNDAMENTAL, -50e6: products_for(15.0), 90e6: products_for(15.0)}, TWOTONE_LEVEL),
+])
+def test_refuses_an_lo_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv):
+    # the tones are where they were told, but the baseband stands 10 MHz off, as from an LO 10 MHz away
+    fails(capsys, "not where it was told", command, stepped_file(tmp_path / "lo.dat", rf, baseband), *argv)
+
+
+@pytest.mark.parametrize("off_db, passes", [(-4, False), (4, False), (-2, True), (2, True)])
+def test_refuses_a_level_away_from_the_deck(tmp_path, capsys, off_db, passes):
+    amp = peak_for(-30 + off_db)
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: amp}, {20e6: 13e-3 * amp, -20e6: 1e-4 * amp})
+    amp = peak_for(-20 + off_db)
+    product = products_for(15.0, -20 + off_db) * amp / AMP
+    twotone_path = stepped_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, {-20e6: 0.02 * amp, 20e6: 0.02 * amp, -60e6: product, 60e6: product})
+    if not passes:
+        fails(capsys, "more than 3 dB from the deck's -30 dBm", "conv", conv_path, "--pin-dbm", -30)
+        fails(capsys, "more than 3 dB from the deck's -20 dBm", "twotone", twotone_path, *TWOTONE_LEVEL)
+        return
+    assert run(capsys, "conv", conv_path, "--pin-dbm", -30)["pin_dbm"] == pytest.approx(-30 + off_db, abs=0.01)
+    results = run(capsys, "twotone", twotone_path, *TWOTONE_LEVEL)
+    assert results["pin_dbm"] == pytest.approx(-20 + off_db, abs=0.01)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+
+
+BLOCKER = 1030e6
+
+
+def blocker_record(path, piip3_dbm, blockers=(BLOCKER,), noise=1e-12):
+    # Two -20 dBm tones and 0 dBm blockers. Each blocker leaves its own line and its mixing
+    # products with the tones on the baseband bins they fall on, 27 dB below the tones' IM3.
+    product = products_for(piip3_dbm)
+    lines = two_tone_lines(product)
+    rf = dict(TONES)
+    for blocker in blockers:
+        rf[blocker] = peak_for(0.0)
+        lines[blocker - FLO] = 0.02 * peak_for(0.0)
+        for orders in ((1, -1, 1), (-1, 1, 1), (2, -2, 1), (-2, 2, 1), (1, 1, -1)):
+            line = orders[0] * F1 + orders[1] * F2 + orders[2] * blocker - FLO
+            lines[line] = lines.get(line, 0) + product * 10 ** (-27 / 20)
+            lines[-line] = lines.get(-line, 0) + product * 10 ** (-27 / 20)
+    path = stepped_file(path, rf, lines)
+    if noise:
+        rows = path.read_text().splitlines()
+        extra = np.random.default_rng(11).normal(0, noise, (len(rows) - 1, 2))
+        body = [np.array(row.split(), dtype=float) + [0, 0, *shift] for row, shift in zip(rows[1:], extra)]
+        path.write_text("\n".join([rows[0]] + ["".join(f"{value: .8e} " for value in row) for row in body]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("piip3", [15.7, 16.2])
+def test_twotone_with_a_cw_blocker(tmp_path, capsys, piip3):
+    # the blocker's products at +-50 and +-90 MHz lie beside the products at +-60 MHz
+    path = blocker_record(tmp_path / "blocker.dat", piip3)
+    results = run(capsys, "twotone", path, *TWOTONE_LEVEL, "--blocker", BLOCKER)
+    assert results["piip3_dbm"] == pytest.approx(piip3, abs=0.1)
+    assert results["piip3_early_dbm"] == pytest.approx(piip3, abs=0.1)
+    fails(capsys, "power of vrf", "twotone", path, *TWOTONE_LEVEL)
+
+
+def test_twotone_refuses_a_product_with_no_free_bin_beside_it(tmp_path, capsys):
+    # With blockers at 680 and 1030 MHz every bin from 30 to 90 MHz carries a known line, and the
+    # fundamentals keep the bins at +-10 MHz.
+    path = blocker_record(tmp_path / "full.dat", 15.7, blockers=(680e6, BLOCKER))
+    fails(capsys, "no free bin within 3 bins of -?60 MHz", "twotone", path, *TWOTONE_LEVEL, "--blocker", 680e6, "--blocker", BLOCKER)
+
+
+def test_known_lines_of_the_bench_tones():
+    # 10 MHz bins: tones at 88 and 92, LO at 90, products at odd multiples of 20 MHz only
+    known = measure.known_lines([88, 92], 90, 12)
+    assert sorted(k for k in known if abs(k) <= 12) == [-10, -6, -2, 0, 2, 6, 10]
+    with_blocker = measure.known_lines([88, 92, 103], 90, 12)
+    assert sorted(k for k in with_blocker if abs(k) <= 12) == [-10, -9, -6, -5, -2, 0, 2, 5, 6, 9, 10]
+
+
+@pytest.mark.parametrize("argv", [
+    ["twotone", "{path}"],
+    ["twotone", "{path}", "--pin-dbm", "loud"],
+    ["twotone", "{path}", "--pin-dbm", "nan"],
+    ["twotone", "{path}", "--pin-dbm", -20, "--blocker", -1030e6],
+    ["conv", "{path}"],
+    ["closein", "{path}", "--pin-dbm"],
+])
+def test_command_line_needs_the_deck_level(tmp_path, argv):
+    path = stepped_file(tmp_path / "settled.dat", TONES, two_tone_lines(products_for(15.0)))
+    words = [str(word).replace("{path}", str(path)) for word in argv]
+    completed = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), *words], capture_output=True, text=True)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "--pin-dbm" in completed.stderr or "--blocker" in completed.stderr
+
+
+
 # closein
 
 # The offsets and window are the bench's. The LO is scaled down to 30 MHz, so that a record of
