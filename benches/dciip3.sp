@@ -66,8 +66,13 @@ xwvbp PDRV VBP 0 tarpon_wire
 * of settling in a pseudo-transient. A failed op leaves its code's error at the starting
 * 1e6 mV, and a failed sweep leaves too few points. Either ends the run with exit status 1.
 *
-* The sweep is +-100 mV in 10 mV steps at the chosen code only. The post script fits a
-* fifth-order polynomial.
+* The sweep is +-200 mV in 20 mV steps at the chosen code only, and the post script fits it at
+* fifth and seventh order. At the edge the cubic is about 3e-3 of the linear term, so the
+* tolerances are tightened well below that. Every point still ends in gmin stepping, as with the
+* default tolerances. A 1e12 ohm rshunt did not change that, and it is left out because it gives
+* a floating node an operating point instead of failing the op.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-10
+
 .control
 optran 1 1 1 0 0 0
 set wr_singlescale
@@ -121,7 +126,7 @@ alterparam t2 = $&b2
 alterparam t1 = $&b1
 alterparam t0 = $&b0
 reset
-dc vsweep -0.1 0.1 0.01
+dc vsweep -0.2 0.2 0.02
 let sweep_points = length(v(vd))
 if sweep_points ne 21
   echo Error: the sweep stopped after $&sweep_points of 21 points

@@ -47,10 +47,10 @@ WINDOW_UNIT = 100e-9
 SETTLE_TOLERANCE_DB = 0.1
 
 # The DC sweep is fitted at both orders, and PIIP3 is taken at the higher. If the two cubics
-# differ by more than 0.2 dB of PIIP3 (5 % of the cubic), the higher orders of the sweep leak
+# differ by more than 0.1 dB of PIIP3 (2.3 % of the cubic), the higher orders of the sweep leak
 # into its cubic and the span is wrong for the circuit.
 DCIIP3_ORDERS = (5, 7)
-DCIIP3_AGREEMENT_DB = 0.2
+DCIIP3_AGREEMENT_DB = 0.1
 DCIIP3_MIN_POINTS = 21
 DCIIP3_SYMMETRY = 0.01
 

@@ -617,7 +617,7 @@ def test_dciip3_known_cubic(tmp_path, capsys, a3):
     results = run(capsys, "dciip3", path)
     assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, a3), abs=0.1)
     assert analytic_piip3(0.034, -0.08) == pytest.approx(4.523, abs=0.001)
-    assert set(results) == {"piip3_dbm"}
+    assert set(results) == {"piip3_dbm", "a3_order5", "piip3_order5_dbm", "a3_order7", "piip3_order7_dbm"}
 
 
 def test_dciip3_fails_on_bad_sweeps(tmp_path, capsys):
@@ -639,6 +639,63 @@ def test_dciip3_fails_on_bad_sweeps(tmp_path, capsys):
     noise = np.random.default_rng(5).normal(0, 3e-9, len(vd))
     noisy = write_wrdata(tmp_path / "noisy.dat", {"vd": vd, "id": 0.034 * vd + 1e-5 * vd**3 + noise})
     fails(capsys, "within 10 times the fit residual", "dciip3", noisy)
+
+
+def seventh_order_sweep(path, a3, a7, span=0.2, points=41, low=None):
+    vd = np.linspace(-span if low is None else low, span, points)
+    current = 1e-4 + 0.034 * vd + 0.002 * vd**2 + a3 * vd**3 - 0.004 * vd**4 - 0.05 * vd**5 + 0.01 * vd**6 + a7 * vd**7
+    return write_wrdata(path, {"v-sweep": vd, "vd": vd, "id": current})
+
+
+def test_seventh_order_fit_gives_back_its_cubic():
+    # with this seventh-order term a fifth-order fit reads the cubic 9 % low
+    vd = np.linspace(-0.2, 0.2, 41)
+    current = 1e-4 + 0.034 * vd + 0.002 * vd**2 + 0.0029 * vd**3 - 0.004 * vd**4 - 0.05 * vd**5 + 0.01 * vd**6 + 0.2 * vd**7
+    seventh, residual = measure.polynomial_fit(vd, current, 0.2, 7)
+    assert seventh[3] == pytest.approx(0.0029, rel=1e-8)
+    assert seventh[1] == pytest.approx(0.034, rel=1e-10)
+    assert seventh[7] == pytest.approx(0.2, rel=1e-6)
+    assert residual < 1e-15
+    fifth, _ = measure.polynomial_fit(vd, current, 0.2, 5)
+    assert fifth[3] == pytest.approx(0.0029 * 0.912, rel=0.01)
+
+
+def test_dciip3_prints_both_orders(tmp_path, capsys):
+    results = run(capsys, "dciip3", seventh_order_sweep(tmp_path / "dciip3.dat", 0.0029, 0.02))
+    assert results["a3_order7"] == pytest.approx(0.0029, rel=2e-5)
+    assert results["piip3_order7_dbm"] == pytest.approx(analytic_piip3(0.034, 0.0029), abs=1e-4)
+    assert results["piip3_dbm"] == results["piip3_order7_dbm"]
+    assert analytic_piip3(0.034, 0.0029) == pytest.approx(18.930, abs=0.001)
+    assert results["a3_order5"] == pytest.approx(0.0029 * 0.991, rel=0.002)
+    assert results["piip3_order5_dbm"] - results["piip3_order7_dbm"] == pytest.approx(0.039, abs=0.005)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dciip3_cubic_twice_as_strong_is_3_db_lower(tmp_path, capsys, sign):
+    weak = run(capsys, "dciip3", seventh_order_sweep(tmp_path / "weak.dat", sign * 0.0029, 0.02))
+    strong = run(capsys, "dciip3", seventh_order_sweep(tmp_path / "strong.dat", sign * 0.0058, 0.02))
+    assert weak["piip3_dbm"] - strong["piip3_dbm"] == pytest.approx(10 * math.log10(2), abs=0.005)
+    assert strong["a3_order7"] == pytest.approx(sign * 0.0058, rel=2e-5)
+
+
+@pytest.mark.parametrize("a7", [0.2, -0.2])
+def test_dciip3_refuses_orders_that_disagree(tmp_path, capsys, a7):
+    # the fifth-order cubic is 9 % off, 0.4 dB of PIIP3
+    fails(capsys, "orders disagree by more than 0.1 dB", "dciip3", seventh_order_sweep(tmp_path / "dciip3.dat", 0.0029, a7))
+
+
+def test_dciip3_fails_on_bad_seventh_order_sweeps(tmp_path, capsys):
+    fails(capsys, "at least 21", "dciip3", seventh_order_sweep(tmp_path / "few.dat", 0.0029, 0.02, points=20))
+    fails(capsys, "not symmetric", "dciip3", seventh_order_sweep(tmp_path / "lopsided.dat", 0.0029, 0.02, low=-0.15))
+    lines = seventh_order_sweep(tmp_path / "good.dat", 0.0029, 0.02).read_text().splitlines()
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:30] + [lines[30].replace(lines[30].split()[2], "1.2e-3x")] + lines[31:]) + "\n")
+    fails(capsys, "unparsable", "dciip3", garbled)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    fails(capsys, "empty file", "dciip3", empty)
+    completed = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), "dciip3"], capture_output=True, text=True)
+    assert completed.returncode != 0 and completed.stdout == ""
 
 
 # dciip3 deck on a stand-in circuit
