@@ -30,7 +30,10 @@ IMAGE_MARGIN_DB = 20
 TONE_POWER_SHARE = 0.5
 
 # Tones whose dB mean at the pins is further than this from the deck's level are not the deck's.
+# One tone of two can be missing while the other still carries half the power, so a tone this far
+# below the deck's level is taken as missing.
 LEVEL_TOLERANCE_DB = 3
+MISSING_TONE_DB = 20
 
 # Known lines are the tones, blockers and LO and their products up to this order. The floor beside
 # a line is the largest bin within FLOOR_BINS of it that carries none of them.
@@ -287,6 +290,10 @@ def rf_tones(time, vrf, window, bins, tones, blockers, pin_dbm, rin):
         raise MeasureError(f"the lines at {listed} MHz carry {100 * share:.3g}% of the power "
                            f"of vrf, at least {100 * TONE_POWER_SHARE:g}% is needed")
     levels = [dbm(nonzero(peak, f"vrf at {frequency / 1e6:g} MHz"), rin) for frequency, peak in zip(tones, peaks)]
+    for frequency, level in zip(tones, levels):
+        if level < pin_dbm - MISSING_TONE_DB:
+            raise MeasureError(f"vrf at {frequency / 1e6:g} MHz stands {pin_dbm - level:.1f} dB below the deck's level, "
+                               "so the tone is not where it was told")
     pin = sum(levels) / len(levels)
     if abs(pin - pin_dbm) > LEVEL_TOLERANCE_DB:
         raise MeasureError(f"the tones stand at {pin:.2f} dBm at the pins, more than {LEVEL_TOLERANCE_DB:g} dB "

@@ -324,14 +324,16 @@ def test_refuses_lines_beside_a_product(tmp_path, capsys):
           stepped_file(tmp_path / "cut.dat", TONES, lines), *TWOTONE_LEVEL)
 
 
-@pytest.mark.parametrize("command, rf, baseband, argv", [
-    ("conv", {910e6: peak_for(-30)}, {10e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30]),
-    ("conv", {930e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30]),
+@pytest.mark.parametrize("command, rf, baseband, argv, message", [
+    ("conv", {910e6: peak_for(-30)}, {10e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
+    ("conv", {930e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
     ("twotone", {870e6: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: products_for(15.0), 60e6: products_for(15.0)},
-     TWOTONE_LEVEL),
+     TWOTONE_LEVEL, "carry .*% of the power of vrf"),
+    ("twotone", {F1: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -50e6: products_for(15.0), 40e6: products_for(15.0)},
+     TWOTONE_LEVEL, "vrf at 920 MHz stands .* below the deck's level"),
 ])
-def test_refuses_a_tone_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv):
-    fails(capsys, "carry .*% of the power of vrf", command, stepped_file(tmp_path / "away.dat", rf, baseband), *argv)
+def test_refuses_a_tone_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv, message):
+    fails(capsys, message, command, stepped_file(tmp_path / "away.dat", rf, baseband), *argv)
 
 
 def test_conv_reads_the_same_tone_where_it_is(tmp_path, capsys):
@@ -597,6 +599,30 @@ def test_closein_fails_on_short_record_or_bad_window(tmp_path, capsys, good_clos
     sparse = tmp_path / "sparse.dat"
     sparse.write_text("\n".join(lines[:1] + lines[1::2]) + "\n")
     fails(capsys, "too coarse", "closein", sparse, *close_args())
+
+
+def test_closein_refuses_a_tone_or_level_away_and_a_drift(tmp_path, capsys):
+    fundamental = 0.02 * peak_for(-20.0)
+    product = fundamental * 1e-3
+    lines = {0.5e6: fundamental, 0.7e6: fundamental, 0.3e6: product, 0.9e6: product}
+
+    def record(name, tones, baseband):
+        return stepped_file(tmp_path / name, tones, baseband, stop=CLOSE_STOP, window=CLOSE_WINDOW, mean_step=1 / (40 * FAR))
+
+    settled = run(capsys, "closein", record("settled.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, lines), *close_args())
+    assert settled["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
+    assert settled["piip3_dbm"] == pytest.approx(settled["pin_dbm"] + 30.0, abs=0.005)
+    assert settled["piip3_early_dbm"] == pytest.approx(settled["pin_dbm"] + 30.0, abs=0.005)
+    assert settled["piip3_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+
+    # one tone of two away still leaves half the power on the named lines
+    fails(capsys, "vrf at 30.8 MHz stands .* below the deck's level, so the tone is not where it was told", "closein",
+          record("away.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, lines), *close_args(NEAR, FAR + 0.1e6))
+    fails(capsys, "more than 3 dB", "closein", record("loud.dat", {NEAR: peak_for(-16), FAR: peak_for(-16)}, lines), *close_args())
+    drift = dict(lines)
+    drift[0.3e6] = drift[0.9e6] = (product * 10 ** (0.3 / 20), product)
+    fails(capsys, "not settled: piip3_dbm", "closein", record("drift.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, drift),
+          *close_args())
 
 
 # dciip3
