@@ -331,6 +331,9 @@ def test_refuses_lines_beside_a_product(tmp_path, capsys):
      TWOTONE_LEVEL, "carry .*% of the power of vrf"),
     ("twotone", {F1: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -50e6: products_for(15.0), 40e6: products_for(15.0)},
      TWOTONE_LEVEL, "vrf at 920 MHz stands .* below the deck's level"),
+    ("twotone", {F1: peak_for(3.0), F2: peak_for(-45.0)}, {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: products_for(15.0),
+                                                          60e6: products_for(15.0)},
+     TWOTONE_LEVEL, "vrf at 920 MHz stands 25.0 dB below the deck's level"),
 ])
 def test_refuses_a_tone_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv, message):
     fails(capsys, message, command, stepped_file(tmp_path / "away.dat", rf, baseband), *argv)
@@ -704,9 +707,9 @@ def test_dciip3_cubic_twice_as_strong_is_3_db_lower(tmp_path, capsys, sign):
     assert strong["a3_order7"] == pytest.approx(sign * 0.0058, rel=2e-5)
 
 
-@pytest.mark.parametrize("a7", [0.2, -0.2])
+@pytest.mark.parametrize("a7", [0.2, -0.2, 0.07])
 def test_dciip3_refuses_orders_that_disagree(tmp_path, capsys, a7):
-    # the fifth-order cubic is 9 % off, 0.4 dB of PIIP3
+    # the fifth-order cubic is 9 % off at 0.2, 0.4 dB of PIIP3, and 0.14 dB off at 0.07
     fails(capsys, "orders disagree by more than 0.1 dB", "dciip3", seventh_order_sweep(tmp_path / "dciip3.dat", 0.0029, a7))
 
 
