@@ -252,7 +252,7 @@ def test_twotone_compares_the_last_two_windows(tmp_path, capsys, early_higher, c
     # Both products step where the last window starts, so that PIIP3 moves by change_db.
     product = products_for(15.0)
     early = product * 10 ** ((1 if early_higher else -1) * 2 * change_db / 20)
-    lines = two_tone_lines((early, product))
+    lines = two_tone_lines(product)
     lines.update({-60e6: (early, product), 60e6: (early, product)})
     path = stepped_file(tmp_path / "drift.dat", TONES, lines)
     if not settled:
