@@ -15,6 +15,7 @@ measure = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(measure)
 
 F1, F2, FLO = 880e6, 920e6, 900e6
+TWOTONE_LEVEL = ["--pin-dbm", -20]
 RIN = 100.0
 
 
@@ -94,14 +95,14 @@ def test_reader_needs_vecnames_and_singlescale(tmp_path):
 # twotone and conv
 
 def two_tone_file(path, a1, a3, amp1, amp2):
-    time = uneven_time(150e-9, 8e-12)
+    time = uneven_time(250e-9, 8e-12)
     vrf = amp1 * np.cos(2 * np.pi * F1 * time + 0.3) + amp2 * np.cos(2 * np.pi * F2 * time - 1.1)
     current = a1 * vrf + a3 * vrf**3
     baseband = 2 * current * np.exp(-2j * np.pi * FLO * time)
     return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
 
 
-def phasor_file(path, rf_tones, baseband_tones, stop=150e-9, mean_step=8e-12):
+def phasor_file(path, rf_tones, baseband_tones, stop=250e-9, mean_step=8e-12):
     time = uneven_time(stop, mean_step)
     vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
     baseband = sum(amp * np.exp(2j * np.pi * freq * time + 0.2j) for freq, amp in baseband_tones.items())
@@ -114,7 +115,7 @@ def test_twotone_cubic(tmp_path, capsys, ratio):
     a3 = -4 / 3 * a1 / peak_for(10.0) ** 2
     amp = peak_for(-20.0)
     path = two_tone_file(tmp_path / "twotone.dat", a1, a3, amp * ratio, amp / ratio)
-    results = run(capsys, "twotone", path)
+    results = run(capsys, "twotone", path, "--pin-dbm", -20)
     assert results["piip3_dbm"] == pytest.approx(10.0, abs=0.2)
     assert results["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
     assert results["gc_ms"] == pytest.approx(20.0, rel=0.01)
@@ -129,7 +130,7 @@ def test_twotone_takes_worst_side(tmp_path, capsys, worse):
     products[worse] = fundamental * 1e-3
     baseband = {-20e6: fundamental, 20e6: fundamental, -60e6: products[-1], 60e6: products[1]}
     path = phasor_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, baseband)
-    results = run(capsys, "twotone", path)
+    results = run(capsys, "twotone", path, "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert results["piip3_dbm"] == pytest.approx(-20.0 + 30.0, abs=0.05)
 
@@ -139,7 +140,7 @@ def test_conv_gain_and_image(tmp_path, capsys, wanted):
     amp = peak_for(-30.0)
     baseband = {wanted: 0.013 * amp, -wanted: 0.013 * amp * 10 ** (-25 / 20)}
     path = phasor_file(tmp_path / "conv.dat", {920e6: amp}, baseband)
-    results = run(capsys, "conv", path, "--frf", 920e6, "--flo", FLO)
+    results = run(capsys, "conv", path, "--frf", 920e6, "--flo", FLO, "--pin-dbm", -30)
     assert results["gc_ms"] == pytest.approx(13.0, rel=0.002)
     assert results["image_dbc"] == pytest.approx(-25.0, abs=0.05)
     assert results["pin_dbm"] == pytest.approx(-30.0, abs=0.05)
@@ -151,42 +152,294 @@ def good_twotone(tmp_path):
 
 
 def test_twotone_fails_on_missing_or_garbled_input(tmp_path, capsys, good_twotone):
-    fails(capsys, "cannot read", "twotone", tmp_path / "absent.dat")
+    fails(capsys, "cannot read", "twotone", tmp_path / "absent.dat", *TWOTONE_LEVEL)
 
     lines = good_twotone.read_text().splitlines()
     no_iq = tmp_path / "no_iq.dat"
     no_iq.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
-    fails(capsys, "no column 'iq'", "twotone", no_iq)
+    fails(capsys, "no column 'iq'", "twotone", no_iq, *TWOTONE_LEVEL)
 
     with_nan = tmp_path / "nan.dat"
     with_nan.write_text("\n".join(lines[:500] + [lines[500].replace(lines[500].split()[2], "nan")] + lines[501:]))
-    fails(capsys, "not finite", "twotone", with_nan)
+    fails(capsys, "not finite", "twotone", with_nan, *TWOTONE_LEVEL)
 
     cut = tmp_path / "cut.dat"
     cut.write_text("\n".join(lines[:-1] + [lines[-1][:30]]))
-    fails(capsys, "fields", "twotone", cut)
+    fails(capsys, "fields", "twotone", cut, *TWOTONE_LEVEL)
 
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("\n".join(lines[:800] + ["Warning: timestep too small"] + lines[801:]))
-    fails(capsys, "unparsable", "twotone", garbled)
+    fails(capsys, "unparsable", "twotone", garbled, *TWOTONE_LEVEL)
 
 
 def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twotone):
     lines = good_twotone.read_text().splitlines()
     short = tmp_path / "short.dat"
     short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    fails(capsys, "shorter than the window", "twotone", short, "--window", 100e-9)
-    fails(capsys, "whole number of periods", "twotone", good_twotone, "--window", 95e-9)
+    fails(capsys, "shorter than the window", "twotone", short, "--window", 100e-9, *TWOTONE_LEVEL)
+    fails(capsys, "whole number of periods", "twotone", good_twotone, "--window", 95e-9, *TWOTONE_LEVEL)
 
     coarse = phasor_file(tmp_path / "coarse.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3, -60e6: 1e-6, 60e6: 1e-6}, mean_step=100e-12)
-    fails(capsys, "too coarse", "twotone", coarse)
+    fails(capsys, "too coarse", "twotone", coarse, *TWOTONE_LEVEL)
 
     linear = phasor_file(tmp_path / "linear.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3})
     lines = linear.read_text().splitlines()
     noise = np.random.default_rng(3).normal(0, 1e-8, (len(lines) - 1, 2))
     rows = [np.array(line.split(), dtype=float) + [0, 0, *extra] for line, extra in zip(lines[1:], noise)]
     linear.write_text("\n".join([lines[0]] + ["".join(f"{value: .8e} " for value in row) for row in rows]) + "\n")
-    fails(capsys, "spectrum floor", "twotone", linear)
+    fails(capsys, "spectrum floor", "twotone", linear, "--pin-dbm", dbm(0.03))
+
+
+# tone placement, level, floor beside the lines and settling
+
+WINDOW = 100e-9
+STOP = 250e-9
+
+
+def stepped_file(path, rf_tones, baseband_tones, stop=STOP, window=WINDOW, mean_step=8e-12):
+    """A record whose baseband lines change amplitude where the last window starts. Each baseband
+    tone is given as a number or as (amplitude in the window before the last, in the last)."""
+    time = uneven_time(stop, mean_step)
+    last = time >= stop - window
+    vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
+    baseband = np.zeros(len(time), dtype=complex)
+    for freq, amp in baseband_tones.items():
+        early, late = amp if isinstance(amp, tuple) else (amp, amp)
+        baseband += np.where(last, late, early) * np.exp(2j * np.pi * freq * time + 0.2j)
+    return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+
+
+def decaying_file(path, rf_tones, baseband_tones, decaying, depth, tau, stop=STOP):
+    """The line at `decaying` starts depth times above its final amplitude and settles with time constant tau."""
+    time = uneven_time(stop, 8e-12)
+    vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
+    baseband = np.zeros(len(time), dtype=complex)
+    for freq, amp in baseband_tones.items():
+        envelope = 1 + depth * np.exp(-time / tau) if freq == decaying else 1
+        baseband += amp * envelope * np.exp(2j * np.pi * freq * time + 0.2j)
+    return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
+
+
+AMP = peak_for(-20.0)
+FUNDAMENTAL = 0.02 * AMP
+TONES = {F1: AMP, F2: AMP}
+
+
+def products_for(piip3_dbm, pin_dbm=-20.0):
+    return FUNDAMENTAL * 10 ** ((pin_dbm - piip3_dbm) / 10)
+
+
+def two_tone_lines(product, **extra):
+    lines = {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: product, 60e6: product}
+    lines.update({float(freq): amp for freq, amp in extra.items()})
+    return lines
+
+
+def test_twotone_passes_a_settled_record(tmp_path, capsys):
+    path = stepped_file(tmp_path / "settled.dat", TONES, two_tone_lines(products_for(15.0)))
+    results = run(capsys, "twotone", path, *TWOTONE_LEVEL)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+    assert results["piip3_early_dbm"] == pytest.approx(15.0, abs=0.01)
+    assert results["gc_ms"] == pytest.approx(20.0, rel=1e-3)
+    assert results["gc_early_ms"] == pytest.approx(20.0, rel=1e-3)
+    assert results["piip3_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("early_higher", [True, False])
+@pytest.mark.parametrize("change_db, settled", [(0.06, True), (0.15, False)])
+def test_twotone_compares_the_last_two_windows(tmp_path, capsys, early_higher, change_db, settled):
+    # Both products step where the last window starts, so that PIIP3 moves by change_db.
+    product = products_for(15.0)
+    early = product * 10 ** ((1 if early_higher else -1) * 2 * change_db / 20)
+    lines = two_tone_lines(product)
+    lines.update({-60e6: (early, product), 60e6: (early, product)})
+    path = stepped_file(tmp_path / "drift.dat", TONES, lines)
+    if not settled:
+        fails(capsys, "not settled: piip3_dbm", "twotone", path, *TWOTONE_LEVEL)
+        return
+    results = run(capsys, "twotone", path, *TWOTONE_LEVEL)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.005)
+    assert results["piip3_early_dbm"] == pytest.approx(15.0 + (-change_db if early_higher else change_db), abs=0.005)
+
+
+@pytest.mark.parametrize("early_higher", [True, False])
+@pytest.mark.parametrize("change_db, settled", [(0.06, True), (0.15, False)])
+def test_gain_compares_the_last_two_windows(tmp_path, capsys, early_higher, change_db, settled):
+    scale = 10 ** ((1 if early_higher else -1) * change_db / 20)
+    product = products_for(15.0)
+    lines = {-20e6: (FUNDAMENTAL * scale, FUNDAMENTAL), 20e6: (FUNDAMENTAL * scale, FUNDAMENTAL),
+             -60e6: (product * scale, product), 60e6: (product * scale, product)}
+    twotone_path = stepped_file(tmp_path / "twotone.dat", TONES, lines)
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: peak_for(-30)}, {20e6: (13e-3 * peak_for(-30) * scale, 13e-3 * peak_for(-30)),
+                                                                               -20e6: 1e-3 * peak_for(-30)})
+    if not settled:
+        fails(capsys, "not settled: gc_ms", "twotone", twotone_path, *TWOTONE_LEVEL)
+        fails(capsys, "not settled: gc_ms", "conv", conv_path, "--pin-dbm", -30)
+        return
+    results = run(capsys, "twotone", twotone_path, *TWOTONE_LEVEL)
+    assert results["gc_ms"] == pytest.approx(20.0, rel=1e-3)
+    assert results["gc_early_ms"] == pytest.approx(20.0 * scale, rel=1e-3)
+    results = run(capsys, "conv", conv_path, "--pin-dbm", -30)
+    assert results["gc_ms"] == pytest.approx(13.0, rel=1e-3)
+    assert results["gc_early_ms"] == pytest.approx(13.0 * scale, rel=1e-3)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_decaying_records_are_refused(tmp_path, capsys):
+    # The products start twice their final size and settle with 50 ns, 0.6 dB of PIIP3 apart
+    # between the two windows against a tolerance near 0.3 dB.
+    path = decaying_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)), 60e6, 1.0, 50e-9)
+    fails(capsys, "not settled: piip3_dbm", "twotone", path, *TWOTONE_LEVEL)
+
+    amp = peak_for(-30)
+    path = decaying_file(tmp_path / "conv.dat", {920e6: amp}, {20e6: 13e-3 * amp, -20e6: 1e-3 * amp}, 20e6, 0.5, 50e-9)
+    fails(capsys, "not settled: gc_ms", "conv", path, "--pin-dbm", -30)
+
+
+@pytest.mark.parametrize("worse", [-1, 1])
+@pytest.mark.parametrize("early_floor, last_floor", [(0.05, 0.02), (0.02, 0.05)])
+def test_settle_tolerance_follows_each_window_floor(tmp_path, capsys, worse, early_floor, last_floor):
+    # A line on a free bin beside one product, at early_floor and last_floor of that product in
+    # the two windows, and a smaller one beside the other. A line at 10 MHz, -40 dB from the
+    # fundamentals, lies beside both of them.
+    product = products_for(15.0)
+    lines = two_tone_lines(product)
+    lines[worse * 70e6] = (early_floor * product, last_floor * product)
+    lines[-worse * 70e6] = 0.01 * product
+    lines[10e6] = 0.01 * FUNDAMENTAL
+    results = run(capsys, "twotone", stepped_file(tmp_path / "floor.dat", TONES, lines), *TWOTONE_LEVEL)
+    expected = 0.1 + (20 * math.log10(1 + early_floor) + 20 * math.log10(1 + last_floor)) / 2
+    assert results["piip3_settle_tolerance_db"] == pytest.approx(expected, abs=0.002)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.1 + 2 * 20 * math.log10(1.01), abs=0.002)
+    assert results["floor_margin_db"] == pytest.approx(-20 * math.log10(last_floor), abs=0.02)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_refuses_lines_beside_a_product(tmp_path, capsys):
+    # the record cut before it settles: the bins beside the product are 7 dB below it
+    product = products_for(15.0)
+    lines = two_tone_lines(product, **{str(freq): product * 10 ** (-7 / 20) for freq in (-70e6, -50e6, 50e6, 70e6)})
+    fails(capsys, "product at -60 MHz is within 20 dB of the spectrum floor beside it", "twotone",
+          stepped_file(tmp_path / "cut.dat", TONES, lines), *TWOTONE_LEVEL)
+
+
+@pytest.mark.parametrize("command, rf, baseband, argv, message", [
+    ("conv", {910e6: peak_for(-30)}, {10e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
+    ("conv", {930e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
+    ("twotone", {870e6: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: products_for(15.0), 60e6: products_for(15.0)},
+     TWOTONE_LEVEL, "carry .*% of the power of vrf"),
+    ("twotone", {F1: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -50e6: products_for(15.0), 40e6: products_for(15.0)},
+     TWOTONE_LEVEL, "vrf at 920 MHz stands .* below the deck's level"),
+    ("twotone", {F1: peak_for(3.0), F2: peak_for(-45.0)}, {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: products_for(15.0),
+                                                          60e6: products_for(15.0)},
+     TWOTONE_LEVEL, "vrf at 920 MHz stands 25.0 dB below the deck's level"),
+])
+def test_refuses_a_tone_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv, message):
+    fails(capsys, message, command, stepped_file(tmp_path / "away.dat", rf, baseband), *argv)
+
+
+def test_conv_reads_the_same_tone_where_it_is(tmp_path, capsys):
+    amp = peak_for(-30)
+    path = stepped_file(tmp_path / "away.dat", {910e6: amp}, {10e6: 13e-3 * amp, -10e6: 13e-3 * amp / 100})
+    results = run(capsys, "conv", path, "--frf", 910e6, "--pin-dbm", -30)
+    assert results["gc_ms"] == pytest.approx(13.0, rel=1e-3)
+    assert results["image_dbc"] == pytest.approx(-40.0, abs=0.01)
+
+
+@pytest.mark.parametrize("command, rf, baseband, argv", [
+    ("conv", {920e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--pin-dbm", -30]),
+    ("twotone", TONES, {-30e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -90e6: products_for(15.0), 50e6: products_for(15.0)}, TWOTONE_LEVEL),
+    ("twotone", TONES, {-10e6: FUNDAMENTAL, 30e6: FUNDAMENTAL, -50e6: products_for(15.0), 90e6: products_for(15.0)}, TWOTONE_LEVEL),
+])
+def test_refuses_an_lo_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv):
+    # the tones are where they were told, but the baseband stands 10 MHz off, as from an LO 10 MHz away
+    fails(capsys, "not where it was told", command, stepped_file(tmp_path / "lo.dat", rf, baseband), *argv)
+
+
+@pytest.mark.parametrize("off_db, passes", [(-4, False), (4, False), (-2, True), (2, True)])
+def test_refuses_a_level_away_from_the_deck(tmp_path, capsys, off_db, passes):
+    amp = peak_for(-30 + off_db)
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: amp}, {20e6: 13e-3 * amp, -20e6: 1e-4 * amp})
+    amp = peak_for(-20 + off_db)
+    product = products_for(15.0, -20 + off_db) * amp / AMP
+    twotone_path = stepped_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, {-20e6: 0.02 * amp, 20e6: 0.02 * amp, -60e6: product, 60e6: product})
+    if not passes:
+        fails(capsys, "more than 3 dB from the deck's -30 dBm", "conv", conv_path, "--pin-dbm", -30)
+        fails(capsys, "more than 3 dB from the deck's -20 dBm", "twotone", twotone_path, *TWOTONE_LEVEL)
+        return
+    assert run(capsys, "conv", conv_path, "--pin-dbm", -30)["pin_dbm"] == pytest.approx(-30 + off_db, abs=0.01)
+    results = run(capsys, "twotone", twotone_path, *TWOTONE_LEVEL)
+    assert results["pin_dbm"] == pytest.approx(-20 + off_db, abs=0.01)
+    assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+
+
+BLOCKER = 1030e6
+
+
+def blocker_record(path, piip3_dbm, blockers=(BLOCKER,), noise=1e-12):
+    # Two -20 dBm tones and 0 dBm blockers. Each blocker leaves its own line and its mixing
+    # products with the tones on the baseband bins they fall on, 27 dB below the tones' IM3.
+    product = products_for(piip3_dbm)
+    lines = two_tone_lines(product)
+    rf = dict(TONES)
+    for blocker in blockers:
+        rf[blocker] = peak_for(0.0)
+        lines[blocker - FLO] = 0.02 * peak_for(0.0)
+        for orders in ((1, -1, 1), (-1, 1, 1), (2, -2, 1), (-2, 2, 1), (1, 1, -1)):
+            line = orders[0] * F1 + orders[1] * F2 + orders[2] * blocker - FLO
+            lines[line] = lines.get(line, 0) + product * 10 ** (-27 / 20)
+            lines[-line] = lines.get(-line, 0) + product * 10 ** (-27 / 20)
+    path = stepped_file(path, rf, lines)
+    if noise:
+        rows = path.read_text().splitlines()
+        extra = np.random.default_rng(11).normal(0, noise, (len(rows) - 1, 2))
+        body = [np.array(row.split(), dtype=float) + [0, 0, *shift] for row, shift in zip(rows[1:], extra)]
+        path.write_text("\n".join([rows[0]] + ["".join(f"{value: .8e} " for value in row) for row in body]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("piip3", [15.7, 16.2])
+def test_twotone_with_a_cw_blocker(tmp_path, capsys, piip3):
+    # the blocker's products at +-50 and +-90 MHz lie beside the products at +-60 MHz
+    path = blocker_record(tmp_path / "blocker.dat", piip3)
+    results = run(capsys, "twotone", path, *TWOTONE_LEVEL, "--blocker", BLOCKER)
+    assert results["piip3_dbm"] == pytest.approx(piip3, abs=0.1)
+    assert results["piip3_early_dbm"] == pytest.approx(piip3, abs=0.1)
+    fails(capsys, "power of vrf", "twotone", path, *TWOTONE_LEVEL)
+
+
+def test_twotone_refuses_a_product_with_no_free_bin_beside_it(tmp_path, capsys):
+    # With blockers at 680 and 1030 MHz every bin from 30 to 90 MHz carries a known line, and the
+    # fundamentals keep the bins at +-10 MHz.
+    path = blocker_record(tmp_path / "full.dat", 15.7, blockers=(680e6, BLOCKER))
+    fails(capsys, "no free bin within 3 bins of -?60 MHz", "twotone", path, *TWOTONE_LEVEL, "--blocker", 680e6, "--blocker", BLOCKER)
+
+
+def test_known_lines_of_the_bench_tones():
+    # 10 MHz bins: tones at 88 and 92, LO at 90, products at odd multiples of 20 MHz only
+    known = measure.known_lines([88, 92], 90, 12)
+    assert sorted(k for k in known if abs(k) <= 12) == [-10, -6, -2, 0, 2, 6, 10]
+    with_blocker = measure.known_lines([88, 92, 103], 90, 12)
+    assert sorted(k for k in with_blocker if abs(k) <= 12) == [-10, -9, -6, -5, -2, 0, 2, 5, 6, 9, 10]
+
+
+@pytest.mark.parametrize("argv", [
+    ["twotone", "{path}"],
+    ["twotone", "{path}", "--pin-dbm", "loud"],
+    ["twotone", "{path}", "--pin-dbm", "nan"],
+    ["twotone", "{path}", "--pin-dbm", -20, "--blocker", -1030e6],
+    ["conv", "{path}"],
+    ["closein", "{path}", "--pin-dbm"],
+])
+def test_command_line_needs_the_deck_level(tmp_path, argv):
+    path = stepped_file(tmp_path / "settled.dat", TONES, two_tone_lines(products_for(15.0)))
+    words = [str(word).replace("{path}", str(path)) for word in argv]
+    completed = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), *words], capture_output=True, text=True)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "--pin-dbm" in completed.stderr or "--blocker" in completed.stderr
+
 
 
 # closein
@@ -195,7 +448,7 @@ def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twot
 # 10 us needs ten times fewer points.
 CLOSE_LO = 30e6
 CLOSE_WINDOW = 10e-6
-CLOSE_STOP = 10.2e-6
+CLOSE_STOP = 20.2e-6
 NEAR, FAR = CLOSE_LO + 0.5e6, CLOSE_LO + 0.7e6
 
 
@@ -221,7 +474,7 @@ def close_phasor_file(path, baseband_tones, noise=0.0):
 
 
 def close_args(f1=NEAR, f2=FAR, window=CLOSE_WINDOW):
-    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window]
+    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window, "--pin-dbm", -20]
 
 
 def cubic_for(piip3_dbm, a1=0.02):
@@ -248,7 +501,7 @@ def test_closein_cubic_at_the_bench_frequencies(tmp_path, capsys):
     a1, a3 = cubic_for(10.0)
     amp = peak_for(-20.0)
     path = close_cubic_file(tmp_path / "closein.dat", a1, a3, {300.5e6: amp, 300.7e6: amp}, flo=300e6)
-    results = run(capsys, "closein", path)
+    results = run(capsys, "closein", path, "--pin-dbm", -20)
     im3, gc = cubic_answer(a1, a3, amp, amp)
     assert im3 == pytest.approx(-60.0, abs=0.15)
     assert results["im3_dbc"] == pytest.approx(im3, abs=0.02)
@@ -351,6 +604,30 @@ def test_closein_fails_on_short_record_or_bad_window(tmp_path, capsys, good_clos
     fails(capsys, "too coarse", "closein", sparse, *close_args())
 
 
+def test_closein_refuses_a_tone_or_level_away_and_a_drift(tmp_path, capsys):
+    fundamental = 0.02 * peak_for(-20.0)
+    product = fundamental * 1e-3
+    lines = {0.5e6: fundamental, 0.7e6: fundamental, 0.3e6: product, 0.9e6: product}
+
+    def record(name, tones, baseband):
+        return stepped_file(tmp_path / name, tones, baseband, stop=CLOSE_STOP, window=CLOSE_WINDOW, mean_step=1 / (40 * FAR))
+
+    settled = run(capsys, "closein", record("settled.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, lines), *close_args())
+    assert settled["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
+    assert settled["piip3_dbm"] == pytest.approx(settled["pin_dbm"] + 30.0, abs=0.005)
+    assert settled["piip3_early_dbm"] == pytest.approx(settled["pin_dbm"] + 30.0, abs=0.005)
+    assert settled["piip3_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
+
+    # one tone of two away still leaves half the power on the named lines
+    fails(capsys, "vrf at 30.8 MHz stands .* below the deck's level, so the tone is not where it was told", "closein",
+          record("away.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, lines), *close_args(NEAR, FAR + 0.1e6))
+    fails(capsys, "more than 3 dB", "closein", record("loud.dat", {NEAR: peak_for(-16), FAR: peak_for(-16)}, lines), *close_args())
+    drift = dict(lines)
+    drift[0.3e6] = drift[0.9e6] = (product * 10 ** (0.3 / 20), product)
+    fails(capsys, "not settled: piip3_dbm", "closein", record("drift.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, drift),
+          *close_args())
+
+
 # dciip3
 
 def cubic_sweep(path, a1, a3, span=0.4, points=41, low=None):
@@ -369,7 +646,7 @@ def test_dciip3_known_cubic(tmp_path, capsys, a3):
     results = run(capsys, "dciip3", path)
     assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, a3), abs=0.1)
     assert analytic_piip3(0.034, -0.08) == pytest.approx(4.523, abs=0.001)
-    assert set(results) == {"piip3_dbm"}
+    assert set(results) == {"piip3_dbm", "a3_order5", "piip3_order5_dbm", "a3_order7", "piip3_order7_dbm"}
 
 
 def test_dciip3_fails_on_bad_sweeps(tmp_path, capsys):
@@ -391,6 +668,63 @@ def test_dciip3_fails_on_bad_sweeps(tmp_path, capsys):
     noise = np.random.default_rng(5).normal(0, 3e-9, len(vd))
     noisy = write_wrdata(tmp_path / "noisy.dat", {"vd": vd, "id": 0.034 * vd + 1e-5 * vd**3 + noise})
     fails(capsys, "within 10 times the fit residual", "dciip3", noisy)
+
+
+def seventh_order_sweep(path, a3, a7, span=0.2, points=41, low=None):
+    vd = np.linspace(-span if low is None else low, span, points)
+    current = 1e-4 + 0.034 * vd + 0.002 * vd**2 + a3 * vd**3 - 0.004 * vd**4 - 0.05 * vd**5 + 0.01 * vd**6 + a7 * vd**7
+    return write_wrdata(path, {"v-sweep": vd, "vd": vd, "id": current})
+
+
+def test_seventh_order_fit_gives_back_its_cubic():
+    # with this seventh-order term a fifth-order fit reads the cubic 9 % low
+    vd = np.linspace(-0.2, 0.2, 41)
+    current = 1e-4 + 0.034 * vd + 0.002 * vd**2 + 0.0029 * vd**3 - 0.004 * vd**4 - 0.05 * vd**5 + 0.01 * vd**6 + 0.2 * vd**7
+    seventh, residual = measure.polynomial_fit(vd, current, 0.2, 7)
+    assert seventh[3] == pytest.approx(0.0029, rel=1e-8)
+    assert seventh[1] == pytest.approx(0.034, rel=1e-10)
+    assert seventh[7] == pytest.approx(0.2, rel=1e-6)
+    assert residual < 1e-15
+    fifth, _ = measure.polynomial_fit(vd, current, 0.2, 5)
+    assert fifth[3] == pytest.approx(0.0029 * 0.912, rel=0.01)
+
+
+def test_dciip3_prints_both_orders(tmp_path, capsys):
+    results = run(capsys, "dciip3", seventh_order_sweep(tmp_path / "dciip3.dat", 0.0029, 0.02))
+    assert results["a3_order7"] == pytest.approx(0.0029, rel=2e-5)
+    assert results["piip3_order7_dbm"] == pytest.approx(analytic_piip3(0.034, 0.0029), abs=1e-4)
+    assert results["piip3_dbm"] == results["piip3_order7_dbm"]
+    assert analytic_piip3(0.034, 0.0029) == pytest.approx(18.930, abs=0.001)
+    assert results["a3_order5"] == pytest.approx(0.0029 * 0.991, rel=0.002)
+    assert results["piip3_order5_dbm"] - results["piip3_order7_dbm"] == pytest.approx(0.039, abs=0.005)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_dciip3_cubic_twice_as_strong_is_3_db_lower(tmp_path, capsys, sign):
+    weak = run(capsys, "dciip3", seventh_order_sweep(tmp_path / "weak.dat", sign * 0.0029, 0.02))
+    strong = run(capsys, "dciip3", seventh_order_sweep(tmp_path / "strong.dat", sign * 0.0058, 0.02))
+    assert weak["piip3_dbm"] - strong["piip3_dbm"] == pytest.approx(10 * math.log10(2), abs=0.005)
+    assert strong["a3_order7"] == pytest.approx(sign * 0.0058, rel=2e-5)
+
+
+@pytest.mark.parametrize("a7", [0.2, -0.2, 0.07])
+def test_dciip3_refuses_orders_that_disagree(tmp_path, capsys, a7):
+    # the fifth-order cubic is 9 % off at 0.2, 0.4 dB of PIIP3, and 0.14 dB off at 0.07
+    fails(capsys, "orders disagree by more than 0.1 dB", "dciip3", seventh_order_sweep(tmp_path / "dciip3.dat", 0.0029, a7))
+
+
+def test_dciip3_fails_on_bad_seventh_order_sweeps(tmp_path, capsys):
+    fails(capsys, "at least 21", "dciip3", seventh_order_sweep(tmp_path / "few.dat", 0.0029, 0.02, points=20))
+    fails(capsys, "not symmetric", "dciip3", seventh_order_sweep(tmp_path / "lopsided.dat", 0.0029, 0.02, low=-0.15))
+    lines = seventh_order_sweep(tmp_path / "good.dat", 0.0029, 0.02).read_text().splitlines()
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:30] + [lines[30].replace(lines[30].split()[2], "1.2e-3x")] + lines[31:]) + "\n")
+    fails(capsys, "unparsable", "dciip3", garbled)
+    empty = tmp_path / "empty.dat"
+    empty.write_text("")
+    fails(capsys, "empty file", "dciip3", empty)
+    completed = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), "dciip3"], capture_output=True, text=True)
+    assert completed.returncode != 0 and completed.stdout == ""
 
 
 # dciip3 deck on a stand-in circuit
@@ -755,7 +1089,7 @@ def test_line_coefficients_keep_a_repeated_time_point():
 def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     # A harmonic of the LO at 71 x 900 MHz + 40 MHz, well resolved by 2 ps steps, sits on
     # -60 MHz when the record is sampled at 64 GS/s. The products here are 80 dB down.
-    time = np.arange(0, 150e-9 + 1e-15, 2e-12)
+    time = np.arange(0, 250e-9 + 1e-15, 2e-12)
     amp = peak_for(-20.0)
     fundamental = 0.02 * amp
     vrf = amp * np.cos(2 * np.pi * F1 * time) + amp * np.cos(2 * np.pi * F2 * time)
@@ -763,6 +1097,6 @@ def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     baseband += 1e-4 * fundamental * (np.exp(2j * np.pi * 60e6 * time) + np.exp(-2j * np.pi * 60e6 * time))
     baseband += 0.3 * fundamental * np.cos(2 * np.pi * (71 * FLO + 40e6) * time)
     path = write_wrdata(tmp_path / "twotone.dat", {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
-    results = run(capsys, "twotone", path)
+    results = run(capsys, "twotone", path, "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-80.0, abs=0.5)
     assert results["piip3_dbm"] == pytest.approx(20.0, abs=0.3)
