@@ -15,5 +15,6 @@ vrfn2 RFN1 0 sin(0 -70.7m 920meg)
 rsp RFPS RFP 50
 rsn RFNS RFN 50
 
+.param record_end=400n
 .include $ROOT/benches/rf_run.inc
 .end

@@ -13,5 +13,7 @@ vrfn RFNS 0 sin(0 -7.07m 920meg)
 rsp RFPS RFP 50
 rsn RFNS RFN 50
 
+* The fundamental settles within 0.01 dB by 200 ns, two windows of the record.
+.param record_end=200n
 .include $ROOT/benches/rf_run.inc
 .end

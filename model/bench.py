@@ -48,7 +48,6 @@ RATIONAL_ERROR = 0.02
 CAPACITANCE_FREQUENCY = 600e6
 
 STEPS_PER_PERIOD = 64
-SETTLE = 300e-9
 WINDOW = 100e-9
 SOURCE_RESISTANCE = 100.0
 
@@ -62,6 +61,22 @@ AMPLITUDE = 44.8e-3
 
 class BenchError(Exception):
     pass
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def deck_record_end(path):
+    """The record length that a transient deck sets with .param record_end, so that the model
+    runs exactly as long as the transistors it is compared with."""
+    text = Path(path).read_text()
+    match = re.search(r"^\.param\s+record_end\s*=\s*([0-9.eE+-]+)(meg|[fpnumkg])?s?\s*$", text, re.M | re.I)
+    if not match:
+        raise BenchError(f"{path}: no '.param record_end=' line")
+    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not value > 2 * WINDOW:
+        raise BenchError(f"{path}: record_end {value:g} s leaves no settling ahead of two {WINDOW:g} s windows")
+    return value
 
 
 # environment
@@ -293,7 +308,7 @@ def compile_model(folder):
     return binary
 
 
-def run_model(binary, coefficients_path, record_path, flo, f1, f2, amplitude, settle=SETTLE, window=WINDOW):
+def run_model(binary, coefficients_path, record_path, flo, f1, f2, amplitude, settle, window):
     arguments = [f"+coefficients={coefficients_path}", f"+record={record_path}", f"+flo={flo:.12g}",
                  f"+f1={f1:.12g}", f"+f2={f2:.12g}", f"+amplitude={amplitude:.12g}",
                  f"+settle={settle:.12g}", f"+window={window:.12g}"]
@@ -315,14 +330,23 @@ def transistor_twotone(environment):
         raise BenchError(f"transistors: {error}") from None
 
 
-def model_twotone(binary, coefficients_path, folder, flo, f1, f2, amplitude, settle=SETTLE, window=WINDOW, name="model",
+def model_twotone(binary, coefficients_path, folder, flo, f1, f2, amplitude, settle=None, written=None, name="model",
                   pin_dbm=None):
     """Two-tone figures of the model. The record holds the measured window and the one before it,
     and the tones must stand within measure.py's level tolerance of pin_dbm, by default the
     source's own level."""
-    record_path = run_model(binary, coefficients_path, folder / f"{name}.dat", flo, f1, f2, amplitude, settle, 2 * window)
+    if settle is None or written is None:
+        settle, written = record_span()
+    record_path = run_model(binary, coefficients_path, folder / f"{name}.dat", flo, f1, f2, amplitude, settle, written)
     level = source_level(amplitude) if pin_dbm is None else pin_dbm
-    return model_twotone_record(record_path, f1, f2, flo, window, level)
+    return model_twotone_record(record_path, f1, f2, flo, WINDOW, level)
+
+
+def record_span():
+    """Time before the written part of a model record, and its length: the model runs as long
+    as the transistors' twotone deck and writes the two windows at its end."""
+    written = 2 * WINDOW
+    return deck_record_end(TWOTONE_DECK) - written, written
 
 
 def agreement_error(model_dbm, transistor_dbm):
@@ -411,19 +435,21 @@ def records(environment, jobs):
     binary = compile_model(folder)
 
     runs = []
+    settle, written = record_span()
     for flo in BAND_LO:
-        runs.append(("band", flo, flo - BAND_OFFSET, flo + BAND_OFFSET, AMPLITUDE, SETTLE, WINDOW))
+        runs.append(("band", flo, flo - BAND_OFFSET, flo + BAND_OFFSET, AMPLITUDE, settle, written, WINDOW))
     for flo in CLOSEIN_LO:
-        runs.append(("closein", flo, flo + CLOSEIN_OFFSETS[0], flo + CLOSEIN_OFFSETS[1], AMPLITUDE, CLOSEIN_SETTLE, CLOSEIN_WINDOW))
+        runs.append(("closein", flo, flo + CLOSEIN_OFFSETS[0], flo + CLOSEIN_OFFSETS[1], AMPLITUDE, CLOSEIN_SETTLE,
+                     2 * CLOSEIN_WINDOW, CLOSEIN_WINDOW))
     for pin in INTERCEPT_PIN_DBM:
-        runs.append(("intercept", FLO, F1, F2, source_amplitude(pin), SETTLE, WINDOW))
+        runs.append(("intercept", FLO, F1, F2, source_amplitude(pin), settle, written, WINDOW))
 
     # longest runs first, so that no long run starts last
-    runs.sort(key=lambda run: -(run[5] + 2 * run[6]) * run[1])
+    runs.sort(key=lambda run: -(run[5] + run[6]) * run[1])
 
     def one(index_run):
-        index, (kind, flo, f1, f2, amplitude, settle, window) = index_run
-        path = run_model(binary, coefficients_path, folder / f"{kind}_{index}.dat", flo, f1, f2, amplitude, settle, 2 * window)
+        index, (kind, flo, f1, f2, amplitude, settle, written, window) = index_run
+        path = run_model(binary, coefficients_path, folder / f"{kind}_{index}.dat", flo, f1, f2, amplitude, settle, written)
         level = source_level(amplitude)
         if kind == "closein":
             figures = closein(path, f1, f2, flo, window, level)
@@ -468,7 +494,8 @@ def closein_point(environment, flo):
     write_coefficients(result, coefficients_path)
     binary = compile_model(folder)
     f1, f2 = flo + CLOSEIN_OFFSETS[0], flo + CLOSEIN_OFFSETS[1]
-    path = run_model(binary, coefficients_path, folder / "closein.dat", flo, f1, f2, AMPLITUDE, CLOSEIN_SETTLE, 2 * CLOSEIN_WINDOW)
+    path = run_model(binary, coefficients_path, folder / "closein.dat", flo, f1, f2, AMPLITUDE, CLOSEIN_SETTLE,
+                     2 * CLOSEIN_WINDOW)
     figures = closein(path, f1, f2, flo, CLOSEIN_WINDOW, source_level(AMPLITUDE))
     return {"piip3_model_dbm": figures["piip3_dbm"], "gc_model_ms": figures["gc_ms"], "im3_model_dbc": figures["im3_dbc"]}
 

@@ -168,7 +168,7 @@ def model_run(tmp_path, result, amplitude, pin_dbm=None):
     coefficients = tmp_path / "coefficients.txt"
     bench.write_coefficients(result, coefficients)
     binary = bench.compile_model(tmp_path)
-    return bench.model_twotone(binary, coefficients, tmp_path, FLO, F1, F2, amplitude, settle=20e-9, window=100e-9,
+    return bench.model_twotone(binary, coefficients, tmp_path, FLO, F1, F2, amplitude, settle=20e-9, written=200e-9,
                                pin_dbm=pin_dbm)
 
 
@@ -277,3 +277,25 @@ def test_closein_check_records_both_and_fails_without_a_run(tmp_path):
     assert (tmp_path / "check.csv").read_text().splitlines()[3].startswith("tt,300,13.904,12.900,1.004")
     with pytest.raises(bench.BenchError):
         bench.closein_check(tmp_path / "none.log", model, tmp_path / "check.csv", "tt", 300e6)
+
+
+@pytest.mark.parametrize("line, seconds", [(".param record_end=400n", 400e-9), (".PARAM record_end = 0.25u", 250e-9),
+                                           (".param record_end=3.5e-7", 350e-9)])
+def test_record_end_is_read_from_the_deck(tmp_path, line, seconds):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* deck\nvdd VDD 0 1.8\n{line}\n.end\n")
+    assert bench.deck_record_end(deck) == pytest.approx(seconds, rel=1e-12)
+
+
+@pytest.mark.parametrize("line", ["* no record length", ".param record_end=150n", ".param record_end=four"])
+def test_record_end_missing_or_too_short_fails(tmp_path, line):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* deck\n{line}\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.deck_record_end(deck)
+
+
+def test_model_runs_as_long_as_the_transistor_deck():
+    settle, written = bench.record_span()
+    assert written == pytest.approx(2 * bench.WINDOW)
+    assert settle + written == pytest.approx(bench.deck_record_end(bench.TWOTONE_DECK))
