@@ -164,3 +164,25 @@ $(CLOSEIN_DIR)/transistors.log:
 
 $(CLOSEIN_DIR)/model.log:
 	$(SIGNOFF) sim $(RECORDS_CONFIG) closein_model --corner tt --samples 0 -j 1 --out $(CLOSEIN_DIR)/model > $@ 2>&1
+
+# the two-tone at 4 and 2 ps steps at every corner, outside CI, recorded in doc/records/step_check.csv
+.PHONY: step-check
+STEP_DIR := build/step
+STEP_CORNERS := tt ss_hot ss_cold ff_cold fs_hot
+SOURCE_COMMIT = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with uncommitted changes')
+
+step-check: extract
+	@rm -rf $(STEP_DIR)
+	@mkdir -p $(STEP_DIR)
+	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(STEP_CORNERS:%=$(STEP_DIR)/4ps/%.log) $(STEP_CORNERS:%=$(STEP_DIR)/2ps/%.log) \
+		|| touch $(STEP_DIR)/failed
+	python3 doc/records.py step $(STEP_DIR) --source "$(SOURCE_COMMIT)"
+	@[ ! -f $(STEP_DIR)/failed ]
+
+$(STEP_DIR)/4ps/%.log:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) twotone --corner $* --samples 0 -j 1 --out $(STEP_DIR)/4ps/$* > $@ 2>&1
+
+$(STEP_DIR)/2ps/%.log:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim benches/step.toml twotone_fine --corner $* --samples 0 -j 1 --out $(STEP_DIR)/2ps/$* > $@ 2>&1

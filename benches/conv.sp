@@ -15,5 +15,6 @@ rsn RFNS RFN 50
 
 * The fundamental settles within 0.01 dB by 200 ns, two windows of the record.
 .param record_end=200n
+.param tran_step=4p
 .include $ROOT/benches/rf_run.inc
 .end

@@ -1,7 +1,8 @@
-* whole circuit with the LO running, recorded up to record_end: its last two 100 ns windows
+* whole circuit with the LO running, recorded up to record_end at steps of tran_step: its last two 100 ns windows
 * give the spectrum and show that it has settled, and the last gives the bias figures
 
 .csparam record_end={record_end}
+.csparam tran_step={tran_step}
 .csparam window_start={record_end - 100n}
 
 xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 tarpon_lnta
@@ -10,7 +11,7 @@ xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 t
 save v(rfp) v(rfn) i(vsip) i(vsin) i(vsqp) i(vsqn) v(xdut.eaout) i(vdd) v(vdd)
 + @r.xdut.xloops.xwmpa.rw[i]
 + @r.xdut.xloops.xwmpb.rw[i]
-tran 4p $&record_end 0 4p
+tran $&tran_step $&record_end 0 $&tran_step
 let vrf = v(rfp) - v(rfn)
 let ii = i(vsip) - i(vsin)
 let iq = i(vsqp) - i(vsqn)

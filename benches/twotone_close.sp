@@ -18,6 +18,7 @@ vrfn2 RFN1 0 sin(0 {-side} 910meg)
 rsp RFPS RFP 50
 rsn RFNS RFN 50
 
-.param record_end=400n
+.param record_end=500n
+.param tran_step=4p
 .include $ROOT/benches/rf_run.inc
 .end

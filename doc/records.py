@@ -26,6 +26,7 @@ FORMATS = {
     "loop_gain": ["corner", "frequency_hz", "gain_db", "phase_deg"],
     "signoff_values": ["row", "where", "value", "unit", "netlist"],
     "lnta_core_values": ["row", "where", "value", "unit", "netlist"],
+    "step_check": ["corner", "piip3_4ps_dbm", "piip3_2ps_dbm", "piip3_move_db", "gc_4ps_ms", "gc_2ps_ms", "gc_move_pct"],
 }
 TEXT_COLUMNS = {"corner", "row", "where", "unit", "netlist"}
 
@@ -291,6 +292,56 @@ def signoff_records(rundir, root, records):
         print(f"{records / name}.csv: {len(text.splitlines()) - 2} rows")
 
 
+# time step of the two-tone
+
+STEP_RUNS = {"4ps": "twotone", "2ps": "twotone_fine"}
+STEP_FIGURES = ["piip3_dbm", "gc_ms"]
+
+
+def printed_figures(path, names):
+    """Figures printed as 'name = number' in a run's post log."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in names:
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise RecordError(f"{path}: {name.strip()} '{value.strip()}' is not a number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RecordError(f"{path}: {', '.join(missing)} not printed")
+    return figures
+
+
+def step_lines(rundir, corners):
+    lines = [",".join(FORMATS["step_check"])]
+    for corner in corners:
+        runs = {}
+        for step, bench in STEP_RUNS.items():
+            post = Path(rundir) / step / corner / "spec" / bench / corner / "post.log"
+            runs[step] = printed_figures(post, STEP_FIGURES)
+        coarse, fine = runs["4ps"], runs["2ps"]
+        lines.append(f"{corner},{coarse['piip3_dbm']:.3f},{fine['piip3_dbm']:.3f},{fine['piip3_dbm'] - coarse['piip3_dbm']:.3f},"
+                     f"{coarse['gc_ms']:.4f},{fine['gc_ms']:.4f},{100 * (fine['gc_ms'] / coarse['gc_ms'] - 1):.3f}")
+    return lines
+
+
+def step_record(rundir, root, records, source):
+    corners = tarpon_corners(root)
+    lines = step_lines(rundir, corners)
+    comment = (f"# {SCRIPT} step, written by make step-check at {source}: twotone at 4 ps and twotone_fine at 2 ps, "
+               "500 ns records, extracted core")
+    records = Path(records)
+    records.mkdir(parents=True, exist_ok=True)
+    (records / "step_check.csv").write_text("\n".join([comment] + lines) + "\n")
+    print(f"{records / 'step_check.csv'}: {len(lines) - 1} rows")
+
+
 # check
 
 def check_records(records, root):
@@ -318,6 +369,10 @@ def parser():
     command = commands.add_parser("signoff", help="values and loop gain records from a signoff run")
     command.add_argument("rundir", type=Path, help="folder of the run's configurations, as build/signoff")
 
+    command = commands.add_parser("step", help="two-tone figures at 4 and 2 ps steps from make step-check")
+    command.add_argument("rundir", type=Path, help="folder holding 4ps/CORNER and 2ps/CORNER runs")
+    command.add_argument("--source", default="an unnamed commit", help="the commit the runs were made at")
+
     commands.add_parser("check", help="read every record and check its format")
     return top
 
@@ -328,6 +383,9 @@ def main(argv=None):
     try:
         if arguments.command == "signoff":
             signoff_records(arguments.rundir, arguments.root, records)
+            return 0
+        if arguments.command == "step":
+            step_record(arguments.rundir, arguments.root, records, arguments.source)
             return 0
         return 1 if check_records(records, arguments.root) else 0
     except RecordError as error:
