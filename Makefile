@@ -129,7 +129,7 @@ records: extract
 	@mkdir -p $(RECORDS_DIR)
 	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(RECORDS_CORNERS:%=$(RECORDS_DIR)/%.log) || touch $(RECORDS_DIR)/failed
 	@[ ! -f $(RECORDS_DIR)/failed ]
-	python3 model/bench.py collect $(RECORDS_DIR) doc/records
+	python3 model/bench.py collect $(RECORDS_DIR) doc/records --source "commit $(COMMIT)"
 
 $(RECORDS_DIR)/%.log:
 	@echo "records at $*"
@@ -139,7 +139,7 @@ $(RECORDS_DIR)/%.log:
 # datasheet records from the last whole sign-off run, its table and its plots (plots need matplotlib)
 .PHONY: records-signoff datasheet-table plots
 records-signoff:
-	python3 doc/records.py signoff build/signoff
+	python3 doc/records.py signoff build/signoff --source "commit $(COMMIT)"
 
 datasheet-table:
 	python3 doc/datasheet_table.py
@@ -157,7 +157,7 @@ closein-check: extract
 	@mkdir -p $(CLOSEIN_DIR)
 	@$(MAKE) --no-print-directory -k -j 2 $(CLOSEIN_DIR)/transistors.log $(CLOSEIN_DIR)/model.log
 	python3 model/bench.py check $(CLOSEIN_DIR)/transistors/spec/closein/tt/post.log \
-		$(CLOSEIN_DIR)/model/spec/closein_model/tt/command.log doc/records/closein_check.csv
+		$(CLOSEIN_DIR)/model/spec/closein_model/tt/command.log doc/records/closein_check.csv --source "commit $(COMMIT)"
 
 $(CLOSEIN_DIR)/transistors.log:
 	$(SIGNOFF) sim model/closein.toml closein --corner tt --samples 0 -j 1 --out $(CLOSEIN_DIR)/transistors > $@ 2>&1
@@ -169,14 +169,13 @@ $(CLOSEIN_DIR)/model.log:
 .PHONY: step-check
 STEP_DIR := build/step
 STEP_CORNERS := tt ss_hot ss_cold ff_cold fs_hot
-SOURCE_COMMIT = commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . || echo ' with uncommitted changes')
 
 step-check: extract
 	@rm -rf $(STEP_DIR)
 	@mkdir -p $(STEP_DIR)
 	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(STEP_CORNERS:%=$(STEP_DIR)/4ps/%.log) $(STEP_CORNERS:%=$(STEP_DIR)/2ps/%.log) \
 		|| touch $(STEP_DIR)/failed
-	python3 doc/records.py step $(STEP_DIR) --source "$(SOURCE_COMMIT)"
+	python3 doc/records.py step $(STEP_DIR) --source "commit $(COMMIT)"
 	@[ ! -f $(STEP_DIR)/failed ]
 
 $(STEP_DIR)/4ps/%.log:

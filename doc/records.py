@@ -268,7 +268,7 @@ def loop_gain_lines(folder, corners):
     return lines
 
 
-def signoff_records(rundir, root, records):
+def signoff_records(rundir, root, records, source):
     rundir = Path(rundir)
     corners = tarpon_corners(root)
     texts = {}
@@ -277,11 +277,12 @@ def signoff_records(rundir, root, records):
         folder = rundir / config
         verdicts[config] = run_verdict(folder, config)
         path, text = values_text(folder, record)
-        texts[record] = f"# {SCRIPT} signoff, from {path}, signoff verdict {verdicts[config]}\n" + text
+        texts[record] = f"# {SCRIPT} signoff, made by make records-signoff at {source}, from {path}, signoff verdict {verdicts[config]}\n" + text
 
     folder = rundir / CONFIGS["signoff_values"]
-    source = folder / "spec" / LOOP_BENCH / "CORNER" / LOOP_FILE
-    comment = f"# {SCRIPT} signoff, Tian's double injection in {source}, signoff verdict {verdicts['tarpon']}"
+    loop_source = folder / "spec" / LOOP_BENCH / "CORNER" / LOOP_FILE
+    comment = (f"# {SCRIPT} signoff, made by make records-signoff at {source}, Tian's double injection in {loop_source}, "
+               f"signoff verdict {verdicts['tarpon']}")
     texts["loop_gain"] = "\n".join([comment] + loop_gain_lines(folder, corners)) + "\n"
 
     # every file is checked before any is written, so a failed run leaves the old records whole
@@ -334,7 +335,7 @@ def step_lines(rundir, corners):
 def step_record(rundir, root, records, source):
     corners = tarpon_corners(root)
     lines = step_lines(rundir, corners)
-    comment = (f"# {SCRIPT} step, written by make step-check at {source}: twotone at 4 ps and twotone_fine at 2 ps, "
+    comment = (f"# {SCRIPT} step, made by make step-check at {source}, twotone at 4 ps and twotone_fine at 2 ps, "
                "500 ns records, extracted core")
     records = Path(records)
     records.mkdir(parents=True, exist_ok=True)
@@ -368,6 +369,7 @@ def parser():
 
     command = commands.add_parser("signoff", help="values and loop gain records from a signoff run")
     command.add_argument("rundir", type=Path, help="folder of the run's configurations, as build/signoff")
+    command.add_argument("--source", default="an unnamed commit", help="the commit the run was made at")
 
     command = commands.add_parser("step", help="two-tone figures at 4 and 2 ps steps from make step-check")
     command.add_argument("rundir", type=Path, help="folder holding 4ps/CORNER and 2ps/CORNER runs")
@@ -382,7 +384,7 @@ def main(argv=None):
     records = arguments.records or arguments.root / RECORDS
     try:
         if arguments.command == "signoff":
-            signoff_records(arguments.rundir, arguments.root, records)
+            signoff_records(arguments.rundir, arguments.root, records, arguments.source)
             return 0
         if arguments.command == "step":
             step_record(arguments.rundir, arguments.root, records, arguments.source)

@@ -507,12 +507,12 @@ def printed_figures(path, names):
     return printed_values(str(path), path.read_text(), names)
 
 
-def closein_check(transistors_log, model_log, output, corner, flo):
+def closein_check(transistors_log, model_log, output, corner, flo, source="an unnamed commit"):
     """The close-in point on the transistors beside the model, as one committed record."""
     transistors = printed_figures(transistors_log, ["piip3_dbm", "gc_ms", "im3_dbc"])
     model = printed_figures(model_log, ["piip3_model_dbm", "gc_model_ms", "im3_model_dbc"])
     error = agreement_error(model["piip3_model_dbm"], transistors["piip3_dbm"])
-    text = ("# written by make closein-check (model/bench.py check), close-in PIIP3 of the real-number\n"
+    text = (f"# written by make closein-check (model/bench.py check) at {source}, close-in PIIP3 of the real-number\n"
             "# model beside the transistors with the extracted core, tones 0.5 and 0.7 MHz above the LO\n"
             "corner,flo_mhz,piip3_transistors_dbm,piip3_model_dbm,piip3_error_db,gc_transistors_ms,gc_model_ms\n"
             f"{corner},{flo / 1e6:g},{transistors['piip3_dbm']:.3f},{model['piip3_model_dbm']:.3f},{error:.3f},"
@@ -530,7 +530,7 @@ RECORD_HEADERS = {
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "fs_hot"]
 
 
-def collect(runs, output):
+def collect(runs, output, source="an unnamed commit"):
     """Joins the corners' records of `make records` into the committed records. The intercept
     record keeps the corner whose PIIP3 at 900 MHz is lowest."""
     rows = {kind: {} for kind in RECORD_HEADERS}
@@ -551,7 +551,8 @@ def collect(runs, output):
     for kind, (name, header) in RECORD_HEADERS.items():
         corners = [worst] if kind == "intercept" else CORNERS
         body = [line for corner in corners for line in rows[kind][corner]]
-        text = f"# written by make records (model/bench.py collect), real-number model, do not edit{misses(kind, body)}\n"
+        text = (f"# written by make records (model/bench.py collect) at {source}, real-number model, do not edit"
+                f"{misses(kind, body)}\n")
         (output / name).write_text(text + f"{header}\n" + "\n".join(body) + "\n")
     return worst
 
@@ -582,13 +583,16 @@ def main(argv=None):
     command.add_argument("output")
     command.add_argument("--corner", default="tt")
     command.add_argument("--flo", type=float, default=300e6)
+    command.add_argument("--source", default="an unnamed commit")
     command = commands.add_parser("collect", help="join the corners' records into the committed ones")
     command.add_argument("runs")
     command.add_argument("output")
+    command.add_argument("--source", default="an unnamed commit")
     arguments = top.parse_args(argv)
     if arguments.command == "check":
         try:
-            error = closein_check(arguments.transistors, arguments.model, arguments.output, arguments.corner, arguments.flo)
+            error = closein_check(arguments.transistors, arguments.model, arguments.output, arguments.corner, arguments.flo,
+                                  arguments.source)
         except (BenchError, OSError) as failure:
             print(f"model: {failure}", file=sys.stderr)
             return 1
@@ -596,7 +600,7 @@ def main(argv=None):
         return 0
     if arguments.command == "collect":
         try:
-            worst = collect(arguments.runs, arguments.output)
+            worst = collect(arguments.runs, arguments.output, arguments.source)
         except (BenchError, OSError, ValueError, StopIteration) as error:
             print(f"model: {error}", file=sys.stderr)
             return 1
