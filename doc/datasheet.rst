@@ -200,19 +200,25 @@ figure is judged at the corners below, which are those of the sign-off configura
 Electrical characteristics
 --------------------------
 
+One block of the IP is drawn so far. ``lnta_core``, the two inverter halves with the
+battery, its error amplifier and the compensation, is drawn and signed off on its own (DRC,
+LVS and extraction). ``lnta_input``, ``mixer_4ph``, ``battery_div`` and ``replica_bias`` are
+schematics, simulated with junction areas and estimated wire loads.
+
 The table is generated from the records in ``doc/records`` by ``doc/datasheet_table.py``.
-Each figure is marked with its source.
+Each figure is marked with the views of the run that made it, as its record names them, or as
+coming from the model.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Netlist
-   * - extracted core
+   * - schematic, lnta_core extracted
      - The whole circuit on transistors, with ``lnta_core`` simulated from its extracted layout
-       and the other four blocks from their schematics, with junction areas and estimated wire
-       loads. signoff's own tables call this mixed netlist the schematic.
-   * - extracted
+       (capacitance only, fingers merged) and the other four blocks from their schematics.
+       signoff's own tables call this mixed netlist the schematic.
+   * - lnta_core extracted
      - ``lnta_core`` alone, from its extracted layout
    * - model
      - The real-number model of the whole IP, with its coefficients from block simulations at
@@ -226,9 +232,10 @@ Model results
 The model records PIIP3 against LO frequency across the band and close-in PIIP3, which are
 too long to simulate on the transistors in CI.
 
-The model's records come from one ``make records`` of these sources, with the model's
-coefficients from block runs at each corner on the extracted core. The table gives the lowest
-PIIP3 across the band, and close-in PIIP3 with the tones 0.5 and 0.7 MHz above the LO.
+The model's records come from one ``make records`` of the sources committed as 4d75983, before
+the core was redrawn from half-slices, with the model's coefficients from block runs at each
+corner on the extracted core of that time. They were not made again with the present layout.
+The table gives the lowest PIIP3 across the band, and close-in PIIP3 with the tones 0.5 and 0.7 MHz above the LO.
 
 .. list-table::
    :header-rows: 1
@@ -331,19 +338,20 @@ Curves
 
 .. figure:: lnta_core_layout.png
 
-   Layout of ``lnta_core``, 245.8 x 276.1 um, drawn by ``layout/lnta_core_draw.tcl`` with the
-   kit's device generators (``make layout-png``).
+   Layout of ``lnta_core``, 273.2 x 276.1 um, drawn by ``layout/lnta_core_draw.tcl`` with the
+   kit's device generators (``make layout-png``). Sixteen half-slices stand in two rows, row 1
+   the reverse of row 0, so that every width code is common-centroid.
 
 .. figure:: plots/corners.png
 
    PIIP3 (tones at 880 and 920 MHz, 900 MHz LO) and conversion transconductance (920 MHz tone)
-   at each corner, from the transistors with the extracted core. Record
+   at each corner, from the transistors (schematic, lnta_core extracted). Record
    ``signoff_values.csv``, rows ``piip3`` and ``conversion_gm``, with their limits.
 
 .. figure:: plots/loop_gain.png
 
    Loop gain T of the floating-battery bypass loop at each corner, from Tian's probe between
-   EAOUT and MPGATE on the transistors with the extracted core. Record ``loop_gain.csv``. The
+   EAOUT and MPGATE on the transistors (schematic, lnta_core extracted). Record ``loop_gain.csv``. The
    phase margin is 180 degrees plus the phase where the magnitude crosses 0 dB.
 
 .. figure:: plots/piip3_band.png

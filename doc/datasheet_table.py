@@ -63,20 +63,10 @@ class Source:
 
 # configurations
 
-def core_source(config, path):
-    """The whole circuit's source, which follows whether the core is simulated from its extraction."""
-    for cell in config.get("cell", []):
-        if cell.get("name") == "lnta_core":
-            return "extracted core" if cell.get("extracted") else "schematic"
-    raise RecordError(f"{path}: no [[cell]] entry for lnta_core")
-
-
-def sources(root):
-    tarpon = "signoff/tarpon.toml"
-    core = "signoff/lnta_core.toml"
+def sources():
     return [
-        Source(tarpon, "signoff_values", core_source(records.load_config(tarpon, root), tarpon), "schematic"),
-        Source(core, "lnta_core_values", "extracted", "layout"),
+        Source("signoff/tarpon.toml", "signoff_values", "", "schematic"),
+        Source("signoff/lnta_core.toml", "lnta_core_values", "", "layout"),
     ]
 
 
@@ -252,10 +242,11 @@ def table(root, folder):
     all_corners = records.tarpon_corners(root)
     rows = []
     used = []
-    for source in sources(root):
+    for source in sources():
         config = records.load_config(source.config, root)
-        source_rows = spec_rows(config, source.config, source, all_corners)
         record = records.read_record(folder, source.record)
+        source.label = records.record_views(record)
+        source_rows = spec_rows(config, source.config, source, all_corners)
         attach_values(source_rows, record, source)
         rows += source_rows
         used.append(record)

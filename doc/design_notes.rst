@@ -223,3 +223,64 @@ each) still going. The runs now start longest first and the bench may take 150 m
 second run, tt, ff_cold and fs_hot finished, but at ss_hot and ss_cold the third-order product
 at -35 dBm a tone lay within 20 dB of the model's numerical floor, and the intercept measurement
 refused it. The intercept sweep now starts at -25 dBm, and those two corners were run again.
+
+Battery wiring hidden from the benches
+--------------------------------------
+CI extracts capacitance only, so the 5 to 15 ohm between the battery plates and the slices,
+unequal between the halves, showed in no figure. Each half's plates joined one row only and
+reached the other through 2 um buses, and half B's link crossed column A. We now link each half
+to both rows with m5 links of one length and measure the wiring from a one-off RC extraction by
+nodal analysis (``make battery-wiring``). Note that Magic adds about 2.8 ohm for the contacts of
+each 5.73 um resistor head, which the kit's resistor model already holds in its contact
+resistance. So about 3.5 ohm a slice is measured, while the metal gives about 0.7 ohm.
+
+Guard rings set the half-slice pitch
+------------------------------------
+At a 7.2 um pitch the generator's guard rings of neighbouring 12-finger devices came 0.13 um
+apart, which broke difftap.3, li.3 and licon.2, and the tail wells stood out of the row-end
+cells, which broke nwell.2a. A 7.6 um pitch fixed both.
+
+Gate load of nets in both rows
+------------------------------
+Once every gate net ran in both rows of half-slices, its wire capacitance roughly doubled (98
+against 44 fF for GNA0), a divider against the 0.7 pF coupling capacitor. Stopping each track at
+its net's last strip brought it to 62 fF. Conversion transconductance at tt is 11.75 mS against
+11.8 mS before (one ``conv`` run at tt on each extraction).
+
+Bus ends and links over the plates
+----------------------------------
+The last gate bus before the array had no neighbour on one side and put GNA0/GNB0 4.2 % apart.
+With the two enable buses at the ends every gate pair is within 1.7 %. An m5 link over one plate
+column couples to that column's top plate, and links that stopped at B's tab gave SPA about
+100 fF more than SPB. Every link now runs over both columns, and SPA/SPB is 1.86 % apart.
+
+Spectrum floor from the whole band
+----------------------------------
+The floor was the median of every baseband bin within 15 tone offsets. A record cut at 250 ns
+passed with the bins beside its product only 7 dB below it, and a record with a 0 dBm blocker
+at 1030 MHz was refused because the blocker's own products lifted the median. The floor is now
+the largest free bin within three bins of each line, and the last window is compared with the
+one before it. At tt the 400 ns two-tone record read 17.61 dBm in its 200 to 300 ns window, its
+product only 17 dB above the floor beside it, against 17.84 dBm in the last window. A 600 ns
+record read 17.856 and 17.857 dBm in its last two windows.
+
+Two-tone settling
+-----------------
+The slow part of the two-tone's start is a differential mode of the baseband nodes, 400 pF
+against about 100 ohm, which decays with about 40 ns. The tones start at full amplitude, so the
+20 MHz baseband current steps on and excites it. Three tries to shorten the record were run at
+tt, 300 ns each. With the 920 MHz tone's phase moved by 180 degrees the first 50 ns carried
+about five times the differential DC, as the phase of the next stage's impedance at 20 MHz
+predicts. With the phase moved by 22 degrees either way the DC fell or rose, but the bins beside
+the product stayed high up to 300 ns in both. The records therefore run to 500 ns, where both
+windows agree at tt, and ``conv``, whose fundamental settles within 0.01 dB by 200 ns, runs to
+200 ns.
+
+DC-derived IIP3 at two fit orders
+---------------------------------
+With +-100 mV and default tolerances the cubic at the sweep's edge was only 1e-3 of the linear
+term. The sweep is now +-200 mV at reltol 1e-6 and is fitted at fifth and seventh order. On a
++-600 mV sweep at tt the seventh-order PIIP3 holds at 18.30 dBm within 0.005 dB up to +-250 mV,
+and beyond +-350 mV the fits diverge. At tt the two orders read 18.316 and 18.304 dBm, and
+17.04 and 17.019 dBm at ss_cold. A 1e12 ohm rshunt did not stop the gmin stepping at each point
+here, and it gave a floating node an operating point instead of failing, so it is left out.

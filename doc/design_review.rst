@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through the plan by hand, and the plan was fixed for every finding. A second
-review later added the cases S1 to S5, which were checked against the circuit as built. No
-limit of the specification was eased for any of them.
+review later added the cases S1 to S5, which were checked against the circuit as built. The
+first cut, the change of the baseband common mode and the signed-off design were each reviewed
+again (F, C and G below). No limit of the specification was eased for any of them.
 
 First review
 ------------
@@ -102,17 +103,20 @@ Second review
      - serious
      - The blocker level for the project's own case is two -10 dBm tones. Mp carries about
        0.7 to 0.9 mA, since the divider current adds to the replica's reference.
-     - ``blocker`` at every corner (rows ``blocker_mp``, lowest instantaneous Mp current at
-       least 0.1 mA, and ``blocker_piip3``). Two -5 dBm tones were run once at tt outside CI
-       (lowest Mp 0.14 mA, PIIP3 16.6 dBm). They are not a row and no other corner was run.
+     - ``blocker`` at ss_cold (rows ``blocker_mp``, lowest instantaneous Mp current at least
+       0.1 mA, and ``blocker_piip3``). It ran at ss_cold and fs_hot until the CPU time was cut,
+       and fs_hot gave the larger figures (0.55 mA, 17.6 dBm). Two -5 dBm tones were run once at
+       tt outside CI (lowest Mp 0.14 mA, PIIP3 16.6 dBm). They are not a row and no other
+       corner was run.
    * - S3
      - The model's device currents ignore Vds, so it cannot show the output compression that
        limits close-in PIIP3, where each baseband node is about 194 ohm.
      - serious
-     - Not built yet. The rule (currents depending on Vds, output node solved with the mixer
-       and baseband impedance, one close-in point checked against the transistors) is in the
-       model's entry of ``signoff/pending``.
-     - Not built yet.
+     - The device currents are polynomials of both voltages, and OUT of each half is solved
+       with the switch that is on and the next stage's R and C behind it.
+     - ``model`` at every corner (row ``model_agreement``), and ``make closein-check``, one
+       close-in point on the transistors at tt with a 300 MHz LO beside the model (13.90
+       against 14.85 dBm, outside CI, ``doc/records/closein_check.csv``).
    * - S4
      - At DC the next stage's capacitors are open, so a DC sweep into 200 ohm measures an
        output compression that the RF signal never sees.
@@ -246,3 +250,90 @@ reviewer with no part in it, by hand and without simulation.
        mode 30 mV off 0.4 VDD is recorded in the design notes. A reference pin for the next
        stage's common-mode loop was not added.
      - One ``twotone`` run each at tt and ss_cold with VCM at 0.4 VDD +- 30 mV, outside CI.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read again, layout, benches, model and documents, by a reviewer with
+no part in it, who also reran the two-tone with a spectrum code of its own (17.84 dBm at tt, as
+``measure.py`` gives). G5 and G7 come with the drawn mixer and are open. The model's findings
+M1 to M6 are taken up with the model's next revision and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A one-off RC extraction gave 5.0 to 13.7 ohm (half A) and 6.5 to 15.0 ohm (half B)
+       from the battery plates to the slices' Rp and Rn ends. Each half's plates reached only
+       one row, and half B's link was 94 um long against 38 um for A. The capacitance-only
+       extraction that the benches simulate sees none of it.
+     - serious
+     - Each half's plates join both rows through m5 links of one length that run over both
+       plate columns. Every slice now measures 3.44 to 3.54 ohm, A and B within 3 %. The aim
+       of 2 ohm is missed because about 2.8 ohm of it lies in the contacts of the resistor
+       heads, which the kit's resistor model already holds. The metal is about 0.7 ohm.
+     - ``make battery-wiring`` (``doc/records/battery_wiring.csv``, before and after, by nodal
+       analysis of the RC extraction). The two-tone on the RC extraction was not run, because
+       the finger merge cannot reduce an RC netlist (listed in ``signoff/pending``).
+   * - G2
+     - At width code 00 the active A and B slices sat side by side, their centroids 14.4 um
+       apart, and at code 01 both A slices sat at the row ends.
+     - moderate
+     - The slice is drawn as a half-slice, sixteen of them in two rows,
+       A2 B1 A0 B2 A2 B0 A1 B2 over its reverse. Every group of each half is point-symmetric
+       about the array's centre, so every width code is common-centroid.
+     - LVS of ``lnta_core`` against the half-slice schematic, and the layout picture.
+   * - G3
+     - The row-end dummy was a 5 um cell of 4-finger devices, and the resistors had no
+       dummies. The averaging row was SPA SPB SNA SNB.
+     - moderate
+     - Each row ends in a tied-off half-slice with its Rp and Rn poly. The averaging row is
+       dummy, SPA, SNA, SNB, SPB, dummy.
+     - The layout picture and DRC and LVS of ``lnta_core``.
+   * - G4
+     - GNA1 to OUTA was 10.2 fF against 4.3 fF for GNB1 to OUTB, GNA2 totalled 52.0 fF
+       against 57.3 fF for GNB2, and the two Mp devices sat side by side with no dummies.
+     - moderate
+     - One track stack serves both rows with the halves exchanged in row 1, the gate buses are
+       placed in A and B pairs, and Mp is drawn A B B A between dummies. Every matched pair is
+       now within 1.9 % except X/Y at 2.39 % (listed in ``signoff/pending``).
+     - ``make matched-nets`` (``doc/records/matched_nets.csv``).
+   * - G5
+     - With phase 0 held, ``noise`` refers the output through about 28.5 mS while the
+       running mixer converts at 11.8 mS, and the core's noise folds from the LO's odd
+       harmonics. A first estimate gives about 2.0 nV/rtHz at ss_hot against 1.75 printed.
+     - serious
+     - Open. It comes with the drawn mixer.
+     - Open.
+   * - G6
+     - A 910 MHz record read as 920 MHz gave 1.35 mS with no error. A record cut at 250 ns,
+       not yet settled, passed at 17.09 against 17.84 dBm, and a record with a 0 dBm blocker
+       at 1030 MHz was refused, because the floor was the median of every bin.
+     - moderate
+     - Each measurement checks that the tones carry the record's power and stand within 3 dB
+       of the deck's level, takes the floor from the bins beside each line that carry no known
+       line, and compares the last window with the one before it. The two-tone records grew
+       to 500 ns, because at 400 ns the window before the last was not settled.
+     - ``tests/test_measure.py`` (misplaced tone and LO, level, unsettled and settled records,
+       blocker), and ``make step-check`` for the 2 ps step at every corner
+       (``doc/records/step_check.csv``).
+   * - G7
+     - The mixer fault is on phase 0, the one phase that ``noise`` parks, and the coupling
+       fault fails only at the two hot corners.
+     - moderate
+     - Open. It comes with the drawn mixer.
+     - Open.
+   * - G8
+     - The DC sweep spanned +-100 mV against an intercept near 3.7 V with default tolerances,
+       so the cubic was about 1e-3 of the linear term at the sweep's edge.
+     - moderate
+     - The sweep is +-200 mV at reltol 1e-6, fitted at fifth and seventh order, whose PIIP3
+       must agree within 0.1 dB. The seventh-order fit gives the figure.
+     - ``dciip3`` at every corner and over the 30 samples (rows ``iip3_mismatch`` and
+       ``dciip3_corner``), and the tests of ``measure.py dciip3``.

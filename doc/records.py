@@ -268,16 +268,41 @@ def loop_gain_lines(folder, corners):
     return lines
 
 
+def views(config, path):
+    """The views a run simulated, from its configuration: every block a schematic except those
+    that a [[cell]] entry gives an extraction."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("extracted")]
+    if config.get("kind") == "analog":
+        cells = config.get("library", {}).get("cells") or [cell["name"] for cell in config.get("cell", [])]
+        if not cells:
+            raise RecordError(f"{path}: no cells, so the run's views are not known")
+        return ", ".join(f"{name} extracted" for name in cells)
+    if not drawn:
+        return "schematic"
+    return "schematic, " + ", ".join(drawn) + " extracted"
+
+
+def record_views(record):
+    """The views named in a record's first line, as signoff_records writes them."""
+    _, found, text = record.generator.partition("views: ")
+    if not found or not text.split(";")[0].strip():
+        raise RecordError(f"{record.path}: the first line does not name the views of its run")
+    return text.split(";")[0].strip()
+
+
 def signoff_records(rundir, root, records, source):
     rundir = Path(rundir)
     corners = tarpon_corners(root)
+    run_views = {record: views(load_config(f"signoff/{config}.toml", root), f"signoff/{config}.toml")
+                 for record, config in CONFIGS.items()}
     texts = {}
     verdicts = {}
     for record, config in CONFIGS.items():
         folder = rundir / config
         verdicts[config] = run_verdict(folder, config)
         path, text = values_text(folder, record)
-        texts[record] = f"# {SCRIPT} signoff, made by make records-signoff at {source}, from {path}, signoff verdict {verdicts[config]}\n" + text
+        texts[record] = (f"# {SCRIPT} signoff, made by make records-signoff at {source}, from {path}, "
+                         f"signoff verdict {verdicts[config]}; views: {run_views[record]}\n") + text
 
     folder = rundir / CONFIGS["signoff_values"]
     loop_source = folder / "spec" / LOOP_BENCH / "CORNER" / LOOP_FILE

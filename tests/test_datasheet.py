@@ -104,6 +104,9 @@ about = "Margin at the width codes"
 """
 
 CORE = 'kind = "analog"\n' + TT + """
+[library]
+cells = ["lnta_core"]
+
 [[spec]]
 name = "ea_gain"
 figure = "core_ea.ea_gain_db"
@@ -144,14 +147,19 @@ def root(tmp_path):
     return folder
 
 
-def write_record(folder, name, lines, header=None):
+RUN_VIEWS = {"signoff_values": "schematic, lnta_core extracted", "lnta_core_values": "lnta_core extracted"}
+
+
+def write_record(folder, name, lines, header=None, views=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = header or ",".join(records.FORMATS[name])
-    (folder / f"{name}.csv").write_text("\n".join([f"# test record of {name}", header] + lines) + "\n")
+    views = RUN_VIEWS.get(name) if views is None else views
+    comment = f"# test record of {name}" + (f"; views: {views}" if views else "")
+    (folder / f"{name}.csv").write_text("\n".join([comment, header] + lines) + "\n")
 
 
-def value_records(folder, tarpon=TARPON_VALUES, core=CORE_VALUES):
-    write_record(folder, "signoff_values", tarpon)
+def value_records(folder, tarpon=TARPON_VALUES, core=CORE_VALUES, views=None):
+    write_record(folder, "signoff_values", tarpon, views=views)
     write_record(folder, "lnta_core_values", core)
     return folder
 
@@ -285,19 +293,41 @@ def row_of(text, name):
 
 def test_table_marks_each_source(root, tmp_path):
     text = datasheet_table.table(root, value_records(tmp_path / "records"))
-    assert row_of(text, "conversion_gm")[3] == "extracted core"
-    assert row_of(text, "trim_room")[3] == "extracted core"
-    assert row_of(text, "ea_gain")[3] == "extracted"
-    assert row_of(text, "model_agreement")[3] == "model and extracted core"
+    assert row_of(text, "conversion_gm")[3] == "schematic, lnta_core extracted"
+    assert row_of(text, "trim_room")[3] == "schematic, lnta_core extracted"
+    assert row_of(text, "ea_gain")[3] == "lnta_core extracted"
+    assert row_of(text, "model_agreement")[3] == "model and schematic, lnta_core extracted"
     assert row_of(text, "band_piip3")[3] == "model"
     assert row_of(text, "closein_piip3")[3] == "model"
 
 
-def test_core_from_its_schematic_is_marked_schematic(root, tmp_path):
-    config = root / "signoff" / "tarpon.toml"
-    config.write_text(config.read_text().replace('extracted = "build/layout/lnta_core.pex.spice"\n', ""))
-    text = datasheet_table.table(root, value_records(tmp_path / "records"))
+def test_views_come_from_the_record_not_the_configuration(root, tmp_path):
+    text = datasheet_table.table(root, value_records(tmp_path / "records", views="schematic"))
     assert row_of(text, "conversion_gm")[3] == "schematic"
+
+
+def test_record_without_its_views_fails(root, tmp_path):
+    folder = value_records(tmp_path / "records")
+    write_record(folder, "signoff_values", TARPON_VALUES, views="")
+    with pytest.raises(records.RecordError, match="views"):
+        datasheet_table.table(root, folder)
+
+
+def test_views_follow_the_extracted_cells(root):
+    config = records.load_config("signoff/tarpon.toml", root)
+    assert records.views(config, "tarpon") == "schematic, lnta_core extracted"
+    for cell in config["cell"]:
+        cell.pop("extracted")
+    assert records.views(config, "tarpon") == "schematic"
+    core = records.load_config("signoff/lnta_core.toml", root)
+    assert records.views(core, "core") == "lnta_core extracted"
+
+
+def test_signoff_records_name_their_views(root, rundir, tmp_path, capsys):
+    code, captured = make_records(root, rundir, tmp_path, capsys)
+    assert code == 0, captured.err
+    assert records.record_views(records.read_record(tmp_path / "records", "signoff_values")) == "schematic, lnta_core extracted"
+    assert records.record_views(records.read_record(tmp_path / "records", "lnta_core_values")) == "lnta_core extracted"
 
 
 def test_rows_without_figures_say_not_run(root, tmp_path):
