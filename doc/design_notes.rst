@@ -284,3 +284,13 @@ term. The sweep is now +-200 mV at reltol 1e-6 and is fitted at fifth and sevent
 and beyond +-350 mV the fits diverge. At tt the two orders read 18.316 and 18.304 dBm, and
 17.04 and 17.019 dBm at ss_cold. A 1e12 ohm rshunt did not stop the gmin stepping at each point
 here, and it gave a floating node an operating point instead of failing, so it is left out.
+
+Two-tone at a 2 ps step
+-----------------------
+``make step-check`` ran ``twotone`` at 4 ps and ``twotone_fine`` at 2 ps at every corner. Every
+2 ps run stopped at 481.7 ns with 'Timestep too small', the PULSE breakpoint fault that the tool
+notes describe for long LO runs, so ``measure.py`` read those records up to that point, where
+both of their windows agreed. PIIP3 moved by -0.04 (tt), +0.38 (ss_hot), +0.02 (ss_cold), +0.13
+(ff_cold) and -0.06 dB (fs_hot) from 4 to 2 ps, and gc by less than 0.01 %
+(``doc/records/step_check.csv``). The model's 1.5 dB row therefore rests on transistor figures
+that are within 0.4 dB of the 2 ps ones.

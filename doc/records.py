@@ -360,8 +360,7 @@ def step_lines(rundir, corners):
 def step_record(rundir, root, records, source):
     corners = tarpon_corners(root)
     lines = step_lines(rundir, corners)
-    comment = (f"# {SCRIPT} step, made by make step-check at {source}, twotone at 4 ps and twotone_fine at 2 ps, "
-               "500 ns records, extracted core")
+    comment = f"# {SCRIPT} step, made by make step-check at {source}; twotone at 4 ps and twotone_fine at 2 ps, extracted core"
     records = Path(records)
     records.mkdir(parents=True, exist_ok=True)
     (records / "step_check.csv").write_text("\n".join([comment] + lines) + "\n")

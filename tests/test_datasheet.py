@@ -430,3 +430,38 @@ def test_intercept_refuses_a_wrong_slope(im3_slope, message):
 def test_intercept_needs_enough_points():
     with pytest.raises(records.RecordError, match="3 input powers"):
         plots.intercept([-30, -20, -10], [-20, -10, 0], [-110, -80, -50])
+
+
+# time step record
+
+def write_post(folder, step, corner, piip3, gc):
+    bench = records.STEP_RUNS[step]
+    path = folder / step / corner / "spec" / bench / corner / "post.log"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"piip3_dbm = {piip3}\ngc_ms = {gc}\nim3_dbc = -76\n")
+    return path
+
+
+@pytest.mark.parametrize("coarse, fine", [(17.0, 17.4), (17.4, 17.0)])
+def test_step_record_gives_the_move_from_4_to_2_ps(root, tmp_path, coarse, fine):
+    runs = tmp_path / "step"
+    for corner in ("tt", "ss_hot"):
+        write_post(runs, "4ps", corner, coarse, 10.0)
+        write_post(runs, "2ps", corner, fine, 10.1)
+    lines = records.step_lines(runs, ["tt", "ss_hot"])
+    tt = dict(zip(records.FORMATS["step_check"], lines[1].split(",")))
+    assert float(tt["piip3_move_db"]) == pytest.approx(fine - coarse, abs=1e-3)
+    assert float(tt["gc_move_pct"]) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("spoil", ["missing", "garbled"])
+def test_step_record_fails_on_a_missing_or_garbled_run(tmp_path, spoil):
+    runs = tmp_path / "step"
+    write_post(runs, "4ps", "tt", 17.0, 10.0)
+    path = write_post(runs, "2ps", "tt", 17.1, 10.0)
+    if spoil == "missing":
+        path.unlink()
+    else:
+        path.write_text("piip3_dbm = seventeen\ngc_ms = 10\n")
+    with pytest.raises(records.RecordError):
+        records.step_lines(runs, ["tt"])

@@ -135,7 +135,8 @@ bypass loop from the mean battery voltage of both halves to the pass device gate
 SN, SP and OUT of each half are solved by Newton's method, with the switch of the phase that is on
 and the next stage's R || C behind it. A step is 1/64 of the LO period, and the switches change
 phase at once on a step boundary. `model/tarpon_bench.sv` drives the two tones through the source
-and writes the record that `benches/measure.py` reads, as it reads the transistors'.
+and writes the record that `benches/measure.py` reads, as it reads the transistors'. A model
+run lasts as long as the `twotone` deck's `record_end` and writes its last two windows.
 
 The coefficients come from block runs that `model/bench.py` makes at the same corner, through
 signoff's header and netlist, so the core's device currents and capacitances are those of its
@@ -255,12 +256,23 @@ tests. Spectra are the Fourier coefficients of the record's linear interpolant o
 whole periods, integrated segment by segment. Sampling the record on a uniform grid instead folds
 the LO harmonics of the switching edges onto the baseband bins.
 
+Every spectrum measurement is given the deck's level a tone at the pins (`--pin-dbm`) and any CW
+blocker (`--blocker`). A record is refused when the named tones and blockers carry less than half
+the power of `vrf`, when the tones stand more than 3 dB from the deck's level, or when a baseband
+fundamental or third-order product stands less than 20 dB above the floor beside it. That floor
+is the largest bin within three bins of the line that carries no known line. Known lines are DC,
+the LO harmonics and every product of the tones and blockers up to fifth order, as the LO's odd
+harmonics take them down to the baseband. The last 100 ns window and the one before it are
+measured alike, and their PIIP3 and gc must agree within 0.1 dB plus the most that each
+window's floor could move them. The bench prints the last window's figures, with
+`piip3_early_dbm`, `gc_early_ms` and the tolerances beside them.
+
 | Bench | Prints | Circuit |
 |---|---|---|
-| `conv` | `gc_ms` | Whole circuit, 900 MHz LO, one tone at 920 MHz, -30 dBm |
-| `twotone` | `piip3_dbm` | Whole circuit, tones at 880 and 920 MHz, -20 dBm each, FFT of I + jQ |
-| `blocker` | `piip3_dbm`, `mp_low_ma` | As `twotone` with two -10 dBm tones, at ss_cold and fs_hot |
-| `dciip3` | `piip3_dbm`, `trim_code`, `trim_error_mv`, `trim_error_lo_mv`, `trim_error_hi_mv`, `trim_room_mv` | Whole circuit, mixer held in phase 0, baseband nodes returned to VCM through 20 ohm, the trim rule above, then a DC sweep of the per-half gate bias over +-100 mV at the chosen code with a fifth-order fit |
+| `conv` | `gc_ms` | Whole circuit, 900 MHz LO, one tone at 920 MHz, -30 dBm, a 200 ns record |
+| `twotone` | `piip3_dbm` | Whole circuit, tones at 880 and 920 MHz, -20 dBm each, FFT of I + jQ, a 500 ns record |
+| `blocker` | `piip3_dbm`, `mp_low_ma` | As `twotone` with two -10 dBm tones, at ss_cold |
+| `dciip3` | `piip3_dbm`, `a3_order5`, `a3_order7`, `trim_code`, `trim_error_mv`, `trim_error_lo_mv`, `trim_error_hi_mv`, `trim_room_mv` | Whole circuit, mixer held in phase 0, baseband nodes returned to VCM through 20 ohm, the trim rule above, then a DC sweep of the per-half gate bias over +-200 mV at reltol 1e-6 at the chosen code, fitted at fifth and seventh order (the two must give PIIP3 within 0.1 dB, and the seventh gives the figure) |
 | `noise` | `vn_nv`, `vn_next_nv` | Whole circuit, .noise at 900 MHz with LO0 held high, source resistors noiseless |
 | `loop` | `pm_deg`, `mp_min_ma`, `ea_margin_v`, `zbatt_40m_ohm` | Tian's probe between EAOUT and MPGATE |
 | `loopw` | `pm_deg`, `mp_min_ma` | The `loop` deck at the width codes 00, 01 and 10 |
@@ -270,6 +282,13 @@ the LO harmonics of the switching edges onto the baseband bins.
 | `lnmode` | `mp_min_ma`, `idd_ma` | LIN = 0 at tt, ss_hot and ff_cold |
 | `core_ea` | `ea_gain_db` | `lnta_core` alone (configuration `signoff/lnta_core.toml`), error amplifier gain at 100 Hz with the slices off |
 | `twotone_close` | `piip3_dbm` | As `blocker` with the tones at 890 and 910 MHz, outside CI (`make tone-spacing`) |
+| `twotone_fine` | `piip3_dbm` | `twotone` at a 2 ps step, outside CI (`make step-check`) |
+
+The records' length is `record_end` in each deck and the time step `tran_step`. The two-tone's
+start excites a differential mode of the baseband nodes that decays with about 40 ns, and at
+400 ns the window before the last was not yet settled (17.61 against 17.84 dBm at tt), so the
+two-tone records run to 500 ns. The fundamental alone settles within 0.01 dB by 200 ns, so
+`conv` runs to 200 ns.
 
 Start-up counts as settled when VBN, VBP, SP - SN of each half and both Mp currents stay within
 5 mV, 5 mV, 10 mV and 60 uA of their values at the operating point of the same corner. The
@@ -284,13 +303,30 @@ kit's device generators and wires them by fixed coordinates. `make layout` write
 
 ![lnta_core layout](doc/lnta_core_layout.png)
 
-The slice is drawn once as a cell and placed eight times in two rows, A0 B0 B1 A1 above B2 A2 A3 B3,
-so that each polarity is common-centroid across the two halves. A dummy cell with the slice's transistors,
-its terminals on the rails, closes each row end. The resistors have no dummies. The input PMOS devices and the two Mp devices sit in n-wells of
-their own, tied to SPA or SPB. The error amplifier's input pair is split into four halves placed
-A B B A, the two Mp devices and the four averaging resistors are placed side by side in the same
-orientation, and the eight 5 pF battery plates stand in two columns beside the array. The cell is
-245.8 x 276.1 um and every port is labelled on metal in the top cell.
+The core is drawn from one half-slice cell, half of every device of a slice with one Rp and one
+Rn, 7.6 um wide because the kit's guard rings of a 12-finger device span 7.07 um. Sixteen
+half-slices sit in two rows between tied-off half-slice dummies, with their Rp and Rn poly, so
+that every resistor row has dummies at its ends. Row 0 is A2 B1 A0 B2 A2 B0 A1 B2 and row 1 is
+its reverse, so every group of each half is point-symmetric about the array's centre and every
+width code is common-centroid. Both rows carry the same track stack with the halves exchanged in
+row 1, so each net of half A sees in one row what its partner in B sees in the other. Gate and
+enable nets are joined across the rows by m3 buses left of the array, placed in A and B pairs.
+
+The battery plates stand in two columns right of the battery column, with column A mirrored so
+that both columns take their links on tabs in a channel between them. Each half's SP and SN reach
+both rows through m5 links of one length that run over both columns. Mp is drawn A B B A with a
+dummy at each end, and the averaging resistors as dummy, SPA, SNA, SNB, SPB, dummy. The error
+amplifier's input pair is split into four halves placed A B B A. The cell is 273.2 x 276.1 um
+and every port is labelled on metal in the top cell.
+
+Two generated records describe the drawn core. `make battery-wiring` extracts this layout and
+that of commit d0f9c34 with wire resistance, outside CI, and `layout/battery_wiring.py` solves
+the resistor network from the battery plates to each half-slice by nodal analysis
+(`doc/records/battery_wiring.csv`). Each slice now measures 3.44 to 3.54 ohm, A and B within 3 %,
+against 5.0 to 15.0 ohm before. About 2.8 ohm of that is the contacts of the resistor heads,
+which the kit's resistor model already holds, so the 2 ohm aim is missed and listed in
+`signoff/pending`. `make matched-nets` writes the extracted capacitance of each matched pair
+of nets (`doc/records/matched_nets.csv`). Every pair is within 1.9 % except X/Y at 2.39 %.
 
 Magic extracts each gate finger as a device of its own, which made an extracted transient several
 times slower than the schematic. `make extract` takes Magic's extraction through
@@ -327,19 +363,26 @@ one job a bench on every core and ends with their table. On a clean clone with 8
 |---|---|---|
 | `make layout`, `make extract` | The core's GDS, and Magic's extraction with its fingers merged, under `build/` | none |
 | `make layout-png` | The picture of the layout | `doc/lnta_core_layout.png` |
+| `make battery-wiring` | RC extractions of the core as drawn and at d0f9c34, outside CI | `doc/records/battery_wiring.csv` |
+| `make matched-nets` | Extracted capacitance of the matched nets | `doc/records/matched_nets.csv` |
+| `make step-check` | `twotone` at 4 ps and `twotone_fine` at 2 ps at every corner, outside CI | `doc/records/step_check.csv` |
 | `make crossings` | `conv`, `startup`, `loop` and `biasloop` at nine crossings, outside CI, 44 minutes of CPU | `doc/crossings.rst` |
 | `make tone-spacing` | `twotone_close` and `blocker` at ss_hot, outside CI | quoted above and in `doc/design_review.rst` |
 | `make records` | The model at every corner across the band, close in and against input power (configuration `model/records.toml`), outside CI | `doc/records/piip3_band.csv`, `closein.csv`, `intercept.csv` |
-| `make closein-check` | The close-in two-tone on the transistors at tt with a 300 MHz LO (`benches/closein.sp`, configuration `model/closein.toml`) beside the model at the same point, outside CI | `doc/records/closein_check.csv` |
+| `make closein-check` | The close-in two-tone on the transistors at tt with a 300 MHz LO (`benches/closein.sp`, configuration `model/closein.toml`) beside the model at the same point, outside CI, now with two 10 us windows | `doc/records/closein_check.csv` |
 | `make records-signoff` | Copies the values and loop gains of the last `make signoff` into records | `doc/records/signoff_values.csv`, `lnta_core_values.csv`, `loop_gain.csv` |
 | `make datasheet-table`, `make plots` | The datasheet's table and plots from the committed records (plots need matplotlib) | `doc/datasheet_table.rst`, `doc/plots/*.png` |
+
+Every committed record's first line names its generator, the commit of the sources that made it
+and the command. The model's records and the close-in check were made before the core was
+redrawn, and say so.
 
 The planted faults are patches applied by signoff to a copy of the project, each with a first
 paragraph that says that it is a deliberate test bug.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| A1's PMOS gate wired to half B's group 1 in the layout script | `tests/faults/lnta_core_gate_half.patch` | LVS of `lnta_core` |
+| Both half-slices of A1 with their PMOS gate on half B's group 1 in the layout script | `tests/faults/lnta_core_gate_half.patch` | LVS of `lnta_core` |
 | Phase 0 switch of OUTA driven by LO2 | `tests/faults/mixer_lo_phase.patch` | row `noise` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core before it was drawn) |
 | Every NMOS coupling capacitor of `lnta_input` drawn at the size of its gate (5.87 um square, 70 fF) | `tests/faults/lnta_input_coupling.patch` | row `noise` (2.20 nV/rtHz at ss_hot and 2.26 at fs_hot, one run of `noise` at each corner on a patched copy) |
 
