@@ -40,8 +40,12 @@ SWITCH_DEGREES = (3, 7)
 
 # Fits of the linear networks: the band each is taken on, and its orders.
 INPUT_BAND = (20e6, 3e9)
-LOOP_BAND = (1e5, 2e9)
-ORDERS = [(1, 1), (2, 2), (3, 3), (4, 4)]
+ORDERS = [(1, 1), (2, 2), (3, 3), (4, 4), (5, 5)]
+
+# The loop crosses over near 60 MHz. On the half-slice layout its response at ss_cold has a
+# feature near 2 GHz that no fit of up to fifth order meets within 2%, so the band stops at
+# 1.5 GHz, where the loop gain is far below 1.
+LOOP_BAND = (1e5, 1.5e9)
 RATIONAL_ERROR = 0.02
 
 # core's capacitances, taken at the middle of the band

@@ -7,7 +7,7 @@
 // bypass loop of the whole circuit about its operating point).
 
 module tarpon_model #(
-  parameter int MAX_ORDER = 4,
+  parameter int MAX_ORDER = 5,
   parameter int MAX_DEGREE = 9
 ) (
   input  logic       tick,
