@@ -224,6 +224,10 @@ coming from the model.
      - The real-number model of the whole IP, with its coefficients from block simulations at
        the same corner
 
+In the run that made the record, the model bench stopped at ss_cold on its fit of the bypass
+loop, so the model's row reads not run below. The fit was widened after that run, and one
+``model`` run a corner on the changed sources gave the errors that the README lists.
+
 .. include:: datasheet_table.rst
 
 Model results

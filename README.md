@@ -58,72 +58,73 @@ range can be read.
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a clean clone of the sources as committed here
-(the run that the CPU figures under Sign-off name). Every figure of `signoff/tarpon.toml` is from
-the whole circuit with `lnta_core` simulated from its extracted layout (capacitance only, fingers
-merged) and the other four blocks from their schematics, with junction areas and estimated wire
-loads. signoff's own tables call such a mixed netlist the schematic. The model's figures are
-marked as such, and `make records-signoff` copied this run's values into `doc/records`.
+The figures below come from one `bash .ci/run` on a clean clone of commit b847f31, with the
+core drawn from half-slices, except the model's row, which comes from one `model` run a corner
+on commit MODELCOMMIT after the loop fit was widened (see below). Every figure of
+`signoff/tarpon.toml` is from the whole circuit with `lnta_core` simulated from its extracted
+layout (capacitance only, fingers merged) and the other four blocks from their schematics, with
+junction areas and estimated wire loads. signoff's own tables call such a mixed netlist the
+schematic. `make records-signoff` copied this run's values into `doc/records`.
 
 | Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.8 | 10.0 | 12.1 | 13.5 | 10.4 |
-| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.8 | 17.3 | 17.4 | 18.0 | 18.7 |
-| Core DC-derived PIIP3 at the trimmed code, dBm (`dciip3.piip3_dbm`) | at least 0 | 18.3 | 17.3 | 17.0 | 18.4 | 17.3 |
-| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.37 | 1.75 | 1.16 | 1.13 | 1.73 |
-| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 78 | 78 | 72 | 81 | 85 |
-| Bypass loop crossover, MHz (`loop.ugf_mhz`), no limit | | 62 | 50 | 78 | 74 | 43 |
-| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 18.2 | 23.9 | 16.3 | 14.6 | 23.5 |
+| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.7 | 10.1 | 12.1 | 13.2 | 10.3 |
+| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.5 | 17.0 | 16.9 | 17.9 | 18.5 |
+| Core DC-derived PIIP3 at the trimmed code, dBm (`dciip3.piip3_dbm`) | at least 0 | 18.3 | 17.3 | 17.0 | 18.4 | 17.2 |
+| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.40 | 1.77 | 1.17 | 1.16 | 1.77 |
+| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 79 | 78 | 73 | 81 | 85 |
+| Bypass loop crossover, MHz (`loop.ugf_mhz`), no limit | | 59 | 47 | 75 | 70 | 41 |
+| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 18.4 | 24.3 | 16.5 | 14.7 | 23.9 |
 | Replica servo loops, worst phase margin, deg (`biasloop.pm_deg`) | at least 50 | 88 | 88 | 90 | 87 | 87 |
-| Start-up settling after the ramp, us (`startup.settle_us`) | at most 10 | 3.1 | 3.6 | 2.4 | 2.9 | 3.9 |
+| Start-up settling after the ramp, us (`startup.settle_us`) | at most 10 | 3.2 | 3.6 | 2.4 | 2.9 | 3.9 |
 | Supply power, mW (`power.p_mw`) | at most 28 (tt) | 17.2 | | | | |
 | Mp current of the weaker half, mA (`loop.mp_min_ma`) | at least 0.3 | 0.81 | 0.73 | 0.75 | 0.93 | 0.80 |
 | Error amplifier distance from its range, V (`loop.ea_margin_v`) | at least 0.1 | 0.50 | 0.42 | 0.24 | 0.48 | 0.29 |
-| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 75 | 70 | 76 | 79 |
+| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 75 | 71 | 76 | 79 |
 | Mp at width codes 00, 01, 10, weakest, mA (`loopw.mp_min_ma`) | at least 0.3 | 0.65 | 0.63 | 0.63 | 0.68 | 0.65 |
-| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | 0.55 |
-| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.4 | | 17.6 |
+| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | |
+| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.0 | | |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
-| Model PIIP3 against the transistors, dB (`model.piip3_error_db`) | at most 1.5 | 0.02 | 0.89 | 0.51 | 0.85 | 0.63 |
+| Model PIIP3 against the transistors, dB (`model.piip3_error_db`) | at most 1.5 | MODELROW |
 
-The same sources were run once more, whole, with the core simulated from its schematic (the
-`[[cell]]` entry of `lnta_core` left out of a copy of `signoff/tarpon.toml`). Every row was met
-there too. The figures that moved are these.
+On a fresh machine, from the project's root:
 
-| Figure | Netlist of the core | tt | ss_hot | ss_cold | ff_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| Conversion transconductance, mS | schematic | 12.3 | 10.3 | 12.4 | 14.1 | 10.7 |
-| | extracted | 11.8 | 10.0 | 12.1 | 13.5 | 10.4 |
-| PIIP3, dBm | schematic | 18.2 | 17.3 | 17.9 | 18.2 | 17.7 |
-| | extracted | 17.8 | 17.3 | 17.4 | 18.0 | 18.7 |
-| Noise, nV/rtHz | schematic | 1.32 | 1.68 | 1.12 | 1.08 | 1.66 |
-| | extracted | 1.37 | 1.75 | 1.16 | 1.13 | 1.73 |
-| Bypass loop phase margin, deg | schematic | 75 | 74 | 67 | 77 | 82 |
-| | extracted | 78 | 78 | 72 | 81 | 85 |
-| Bypass loop crossover, MHz | schematic | 83 | 65 | 104 | 101 | 57 |
-| | extracted | 62 | 50 | 78 | 74 | 43 |
+```
+python3 -m pip install numpy && make sim    # whole circuit at typical, nominal devices, with a results table
+bash .ci/run                                # installs what is missing, then make test
+```
 
 Over 30 fixed-seed mismatch samples at tt, the DC-derived PIIP3 at the code that the trim rule
-chooses (`dciip3.piip3_dbm`) lies between 18.1 and 18.5 dBm (limit at least -2 dBm), and the
-trim range leaves 5.0 to 14.4 mV of room beyond the battery error (`dciip3.trim_room_mv`, at
+chooses (`dciip3.piip3_dbm`) lies between 18.15 and 18.49 dBm (limit at least -2 dBm), and the
+trim range leaves 4.9 to 14.5 mV of room beyond the battery error (`dciip3.trim_room_mv`, at
 least 4 mV, one trim step).
 
-Both stretch rows are met. PIIP3 at the worst corner is 17.3 dBm at ss_hot against +6 dBm, and
-the spread across the corners is 1.3 dB against 3 dB. Both configurations end in SIGNOFF PASS.
-`signoff/lnta_core.toml` has zero DRC errors in the kit's KLayout deck and in Magic's full rules,
-an LVS match of 120 devices and 35 ports, and the error amplifier's gain of the core alone
-(`core_ea.ea_gain_db`, at least 44 dB) at 48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at
-ff_cold on the extraction. `signoff/pending` lists nothing: every row is met, none is out of
-reach, and every part of the specification is built. The model's goal of 0.5 dB is missed at four
-corners, as the section on the model says.
+Both stretch rows are met. PIIP3 at the worst corner is 16.9 dBm at ss_cold against +6 dBm, and
+the spread across the corners is 1.6 dB against 3 dB. `signoff/lnta_core.toml` ends in SIGNOFF
+PASS with zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and
+the error amplifier's gain of the core alone (`core_ea.ea_gain_db`, at least 44 dB) at 48.97 dB
+at tt, 49.25 dB at ss_cold and 47.52 dB at ff_cold on the extraction.
 
-The battery stays above its planned 10 ohm at 40 MHz. With two -10 dBm tones at ss_hot, tones 20
-MHz apart gave 18.1 dBm and tones 40 MHz apart 17.7 dBm (`make tone-spacing`, once, outside CI),
-so the battery does not limit PIIP3 and the loop was not widened.
+In that CI run `signoff/tarpon.toml` ended in SIGNOFF FAIL on one row: the model bench at ss_cold
+stopped because no rational fit of up to fourth order met 2% on the bypass loop of the new
+layout over 0.1 MHz to 2 GHz (3.4% at third and fourth order). The fit now takes up to fifth
+order over 0.1 MHz to 1.5 GHz, which meets 0.3% at ss_cold and keeps the order that each other
+corner had. The model row above comes from one `model` run a corner after that change. The whole
+configuration was not run again after it.
+
+Against the whole-slice core of commit d0f9c34, the half-slice core moved conversion
+transconductance by -0.3 to +0.1 mS, PIIP3 by -0.5 to -0.1 dBm, and noise by +0.01 to +0.04
+nV/rtHz. Part of the PIIP3 move is the measurement, since the two-tone records grew from 400 to
+500 ns (17.84 dBm at 400 ns against 17.86 at 600 ns on the old core at tt).
+
+The battery stays above its planned 10 ohm at 40 MHz. With two -10 dBm tones at ss_hot on the
+whole-slice core, tones 20 MHz apart gave 18.1 dBm and tones 40 MHz apart 17.7 dBm
+(`make tone-spacing`, once, outside CI), so the battery does not limit PIIP3 and the loop was not
+widened. That run and the crossings below were not repeated on the half-slice core.
 
 The blocks' shortest benches (`conv`, `startup`, `loop`, `biasloop`) were also run once, outside
-CI, at nine crossings of the ranges that the locked corners leave out (`make crossings`). Every
-row was met there, and `doc/crossings.rst` is the generated record.
+CI, at nine crossings of the ranges that the locked corners leave out (`make crossings`), on the
+whole-slice core. Every row was met there, and `doc/crossings.rst` is the generated record.
 
 ## Real-number model
 
@@ -347,13 +348,6 @@ in `signoff/pending` with its reason, and the run then ends in SIGNOFF OPEN.
 | `signoff/lnta_core.toml` | analog | DRC, LVS and extraction of the drawn core, the row `ea_gain` on the core alone at tt, ss_cold and ff_cold, and the planted layout fault |
 | `signoff/tarpon.toml` | models | Every locked row of `signoff/tarpon.limits.toml` (a copy of the locked limits) and the project's own rows on the whole circuit at every corner, and the planted circuit fault |
 
-On a fresh machine, from the project's root:
-
-```
-python3 -m pip install numpy && make sim    # whole circuit at typical, nominal devices, with a results table
-bash .ci/run                                # installs what is missing, then make test
-```
-
 `make test` runs the tests of the measurement and layout scripts, draws and extracts the core,
 and then runs `signoff run` on both configurations, whole. `make sim` runs the typical benches as
 one job a bench on every core and ends with their table. On a clean clone with 8 cores it took
@@ -386,26 +380,29 @@ paragraph that says that it is a deliberate test bug.
 | Phase 0 switch of OUTA driven by LO2 | `tests/faults/mixer_lo_phase.patch` | row `noise` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core before it was drawn) |
 | Every NMOS coupling capacitor of `lnta_input` drawn at the size of its gate (5.87 um square, 70 fF) | `tests/faults/lnta_input_coupling.patch` | row `noise` (2.20 nV/rtHz at ss_hot and 2.26 at fs_hot, one run of `noise` at each corner on a patched copy) |
 
-Three clean-clone CI runs of these sources passed. The first (commit ca25029, the figures above)
-took 43.4 minutes of wall time and 119.5 minutes of CPU on 8 cores, and the second (commit
-1837af4, which changed only the records' run order, records and documents) took 40.5 minutes and
-101.8 minutes of CPU. `make records` ran beside both and took most of the cores. A third run, of
-commit 4d75983 with the records and documents in, ran with one other single-threaded run beside
-it and took 14.5 minutes of wall time and 89.1 minutes of CPU on 8 cores, so by estimate a 2-core
-machine needs about 50 minutes. The bench times below are from the last CI run before
-the model was added (15.0 minutes of wall time and 77.5 minutes of CPU), each run on one core. The
-model bench takes about 7.5 minutes a corner on a
-quiet core (one run at tt), 5.5 of them in the transistors' two-tone, and its planted fault reruns
-`noise` for about 1.3 minutes.
+CI's CPU time is counted in yardsticks, the user time of a clean-clone `.ci/run` over that of one
+`conv` run at tt of commit d0f9c34 on the same machine. On this machine that `conv` run took
+494 s of user time on a quiet machine. The clean-clone run of commit b847f31 took 77 minutes of
+wall time and 19,650 s of user time on 8 cores, 39.8 yardsticks, but ten `make step-check`
+simulations ran beside it on the same cores for most of that time, so it is not a quiet figure.
 
-| Bench | Runs | Minutes |
+By estimate a quiet run needs about 30 yardsticks, which is over the ceiling of 16 and listed in
+`signoff/pending`. The two-tone records grew from 400 to 500 ns for the settling test, and the
+half-slice core costs about 1.38 times as much per time step, measured on two 20 ns runs of the
+old and new `conv` netlists side by side (19.2 and 26.5 s). Its 16 half-slices add 32 tail and
+low-noise devices that the finger merge cannot join, because each half-slice has its own tail
+nodes. `conv` at 200 ns and `blocker` at one corner take back about a fifth of what that adds.
+A 2-core machine of the speed measured for the last review would take about 2.5 hours.
+
+| Bench | Runs | Record or sweep |
 |---|---|---|
-| `conv` | 5 | 27.1 |
-| `twotone` | 5 | 26.8 |
-| `dciip3` | 30 samples and 5 corners | 10.9 |
-| `blocker` | 2 | 10.2 |
-| `startup` | 5 | 3.4 |
-| `power` | 1 | 2.0 |
-| `loopw` | 15 | 0.8 |
-| `biasloop`, `loop`, `noise`, `lnmode` | 18 | 0.8 |
-| `signoff/lnta_core.toml`, whole, with DRC, LVS, extraction and its fault | | about 1 |
+| `conv` | 5 | 200 ns at 4 ps |
+| `twotone` | 5 | 500 ns at 4 ps |
+| `model` | 5 | block runs, a 500 ns model run, and `twotone` again |
+| `blocker` | 1 | 500 ns at 4 ps |
+| `dciip3` | 30 samples and 5 corners | 8 operating points and a 21-point DC sweep |
+| `startup` | 5 | 16 us at 1 ns |
+| `power` | 1 | 150 ns at 4 ps |
+| `loopw` | 15 | AC |
+| `biasloop`, `loop`, `noise`, `lnmode` | 18 | AC and operating points |
+| `signoff/lnta_core.toml`, whole, with DRC, LVS, extraction and its fault | | |
