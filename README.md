@@ -60,7 +60,7 @@ range can be read.
 
 The figures below come from one `bash .ci/run` on a clean clone of commit b847f31, with the
 core drawn from half-slices, except the model's row, which comes from one `model` run a corner
-on commit MODELCOMMIT after the loop fit was widened (see below). Every figure of
+on commit 81e0259 after the loop fit was widened (see below). Every figure of
 `signoff/tarpon.toml` is from the whole circuit with `lnta_core` simulated from its extracted
 layout (capacitance only, fingers merged) and the other four blocks from their schematics, with
 junction areas and estimated wire loads. signoff's own tables call such a mixed netlist the
@@ -85,7 +85,7 @@ schematic. `make records-signoff` copied this run's values into `doc/records`.
 | Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | |
 | PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.0 | | |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
-| Model PIIP3 against the transistors, dB (`model.piip3_error_db`) | at most 1.5 | MODELROW |
+| Model PIIP3 against the transistors, dB (`model.piip3_error_db`) | at most 1.5 | 0.39 | 1.30 | 1.04 | 0.66 | 0.24 |
 
 On a fresh machine, from the project's root:
 
@@ -150,28 +150,29 @@ extraction. None is taken from a two-tone run.
 | AC at 600 MHz of the same core, one port driven at a time | `model/decks/devices.sp` | Capacitances among SN, SP and OUT and from the gates |
 | DC sweep and AC of one mixer switch | `model/decks/mixer.sp` | Switch current against its drain-source voltage and baseband level, OUT capacitance of the switches |
 | AC of one next stage | `model/decks/next_stage.sp` | R and C |
-| AC of the whole circuit, from the source to the pins and gates, and from a battery test current to the pass device gates | `model/decks/ac.sp` | Rational fits of the input network (20 MHz to 3 GHz) and of the bypass loop (100 kHz to 2 GHz), each of the lowest order up to four poles that meets 2% |
+| AC of the whole circuit, from the source to the pins and gates, and from a battery test current to the pass device gates | `model/decks/ac.sp` | Rational fits of the input network (20 MHz to 3 GHz) and of the bypass loop (100 kHz to 1.5 GHz), each of the lowest order up to five poles that meets 2% |
 
 The model bench (`model`, `python3 model/bench.py agreement`) makes the block runs, fits the
 coefficients, runs the model with tones at 880 and 920 MHz (-20 dBm each) and a 900 MHz LO, runs
 the transistors' `twotone` deck again in the same folder (benches share no results), measures
 both records with the same `measure.py` code, and prints `piip3_error_db`, the absolute
-difference. It fails when a block run, a fit, Icarus or a measurement fails. In the CI run above:
+difference. It fails when a block run, a fit, Icarus or a measurement fails. One run a corner of
+81e0259, on the half-slice core, gave:
 
 | Corner | Model PIIP3, dBm | Transistors, dBm | Error, dB | Model gc, mS | Transistors gc (two-tone), mS |
 |---|---|---|---|---|---|
-| tt | 17.82 | 17.84 | 0.02 | 12.86 | 12.60 |
-| ss_hot | 18.21 | 17.32 | 0.89 | 10.89 | 10.70 |
-| ss_cold | 17.94 | 17.44 | 0.51 | 13.16 | 12.82 |
-| ff_cold | 17.18 | 18.03 | 0.85 | 14.61 | 14.31 |
-| fs_hot | 18.03 | 18.65 | 0.63 | 11.38 | 11.10 |
+| tt | 17.89 | 17.50 | 0.39 | 12.55 | 12.52 |
+| ss_hot | 18.32 | 17.01 | 1.30 | 10.68 | 10.76 |
+| ss_cold | 17.91 | 16.87 | 1.04 | 12.87 | 12.87 |
+| ff_cold | 17.28 | 17.94 | 0.66 | 14.25 | 14.08 |
+| fs_hot | 18.25 | 18.49 | 0.24 | 11.10 | 11.03 |
 
-The row (at most 1.5 dB) is met at every corner. The goal of 0.5 dB is missed at four corners.
-The model's conversion transconductance is 1.5 to 2.7% above the transistors'. Its switches change
-phase at once, while the transistors' LO reaches each switch gate through 50 ohm and about 1.3 pF.
-The LO edges alone move the transistors' PIIP3 by more than the model's error (see
-`doc/design_notes.rst`, "Model PIIP3 and the LO edges"), and a switch conductance that follows the
-LO at the gate would be the model's next step.
+The row (at most 1.5 dB) is met at every corner in these runs, with the least room at ss_hot
+(1.30 dB). The goal of 0.5 dB is met at tt and fs_hot only. The transistors' PIIP3 fell by 0.3 to 0.5 dB at
+the slow corners with the half-slice core and the longer records, while the model, whose
+switches change phase at once, did not follow. The LO edges alone move the transistors' PIIP3 by
+more than the model's error (see `doc/design_notes.rst`, "Model PIIP3 and the LO edges"), and a
+switch conductance that follows the LO at the gate would be the model's next step.
 
 The planted fault in `lnta_input` moves a figure of the model. With every NMOS coupling capacitor
 at 70 fF, the fitted transfer from the differential source to an NMOS gate at 900 MHz
