@@ -185,3 +185,32 @@ $(STEP_DIR)/4ps/%.log:
 $(STEP_DIR)/2ps/%.log:
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim benches/step.toml twotone_fine --corner $* --samples 0 -j 1 --out $(STEP_DIR)/2ps/$* > $@ 2>&1
+
+# every transient bench with and without KLU at each corner where its rows are judged, outside CI,
+# recorded in doc/records/klu_check.csv; the runs without it are made in a copy of the committed
+# tree with its '.options klu' lines taken out
+.PHONY: klu-check
+KLU_DIR := build/klu
+KLU_CONFIG := benches/step.toml
+KLU_CORNERS := tt ss_hot ss_cold ff_cold fs_hot
+KLU_RUNS := blocker/ss_cold $(foreach bench,twotone_deck conv startup,$(KLU_CORNERS:%=$(bench)/%)) power/tt
+
+klu-check: extract
+	@rm -rf $(KLU_DIR)
+	@mkdir -p $(KLU_DIR)/tree/build
+	git archive HEAD | tar -x -C $(KLU_DIR)/tree
+	grep -rl '^\.options klu' $(KLU_DIR)/tree/benches | xargs sed -i '/^\.options klu/d'
+	! grep -rqi '^\.options.*klu' $(KLU_DIR)/tree
+	cp -r build/layout $(KLU_DIR)/tree/build/
+	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(foreach run,$(KLU_RUNS),$(KLU_DIR)/klu/$(run).log $(KLU_DIR)/sparse/$(run).log) \
+		|| touch $(KLU_DIR)/failed
+	python3 doc/klu_check.py $(KLU_DIR) $(KLU_RUNS) --output doc/records/klu_check.csv --source "commit $(COMMIT)"
+	@[ ! -f $(KLU_DIR)/failed ]
+
+$(KLU_DIR)/klu/%.log:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out $(KLU_DIR)/klu/$* > $@ 2>&1
+
+$(KLU_DIR)/sparse/%.log:
+	@mkdir -p $(@D)
+	cd $(KLU_DIR)/tree && $(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out ../sparse/$* > ../sparse/$*.log 2>&1

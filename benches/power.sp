@@ -11,6 +11,9 @@ iref VDD IREF 50u
 rsp RFP 0 50
 rsn RFN 0 50
 
+* KLU: see rf_run.inc
+.options klu
+
 xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 tarpon_lnta
 
 * The bias does not wait for the baseband poles, so 100 ns settle and a 50 ns window of

@@ -10,6 +10,9 @@ iref VDD IREF dc 50u pwl(0 0 1u 50u)
 rsp RFP 0 50
 rsn RFN 0 50
 
+* KLU: see rf_run.inc
+.options klu
+
 xdut VDD 0 RFP RFN LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN IREF LIN W1 W0 T2 T1 T0 tarpon_lnta
 
 .control

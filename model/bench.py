@@ -104,6 +104,10 @@ def signoff_environment():
 
 # ngspice
 
+# An error, a stopped run, or a measure or vector that failed; a failed meas prints "meas ... failed!".
+FAILURE = re.compile(r"\berror\b|aborted|singular|timestep too small|^\s*meas\b.*\bfailed|checkvalid", re.I)
+
+
 def run_deck(environment, name, body, values=None):
     """Writes NAME.sp from a deck body, the corner's header and the cells, runs ngspice in
     a folder of its own and returns that folder and the log."""
@@ -121,7 +125,7 @@ def run_deck(environment, name, body, values=None):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|aborted|singular|timestep too small", line, re.I)]
+    errors = [line for line in log.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or errors:
         shown = "; ".join(errors[:5]) or f"exit {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({shown}), see {folder / (name + '.log')}")
@@ -326,10 +330,11 @@ def run_model(binary, coefficients_path, record_path, flo, f1, f2, amplitude, se
 # transistors
 
 def transistor_twotone(environment):
+    """The transistors' two-tone deck as it stands, measured from the records that it writes."""
     folder, _ = run_deck(environment, "twotone", TWOTONE_DECK.read_text())
     try:
-        return measure.twotone(measure.read_wrdata(folder / "rf.dat"), F1, F2, FLO, WINDOW, SOURCE_RESISTANCE,
-                               measure.dbm(AMPLITUDE, SOURCE_RESISTANCE))
+        return measure.twotone_records(folder / "rf.dat", folder / "bias.dat", TWOTONE_DECK, F1, F2, FLO, WINDOW,
+                                       SOURCE_RESISTANCE, measure.dbm(AMPLITUDE, SOURCE_RESISTANCE))
     except measure.MeasureError as error:
         raise BenchError(f"transistors: {error}") from None
 
@@ -373,22 +378,25 @@ def network_figures(result):
     return figures
 
 
-def agreement(environment):
+def twotone(environment):
+    """The two-tone bench: the transistors' deck and the model at the same corner, so that one
+    transistor run gives PIIP3 and the model's agreement with it."""
     folder = environment["dir"]
+    transistors = transistor_twotone(environment)
+
     result = coefficients(environment)
     coefficients_path = folder / "coefficients.txt"
     write_coefficients(result, coefficients_path)
     binary = compile_model(folder)
     model = model_twotone(binary, coefficients_path, folder, FLO, F1, F2, AMPLITUDE)
-    transistors = transistor_twotone(environment)
-    figures = network_figures(result)
+
+    figures = dict(transistors)
     figures.update({
         "piip3_model_dbm": model["piip3_dbm"],
-        "piip3_transistors_dbm": transistors["piip3_dbm"],
-        "piip3_error_db": agreement_error(model["piip3_dbm"], transistors["piip3_dbm"]),
         "gc_model_ms": model["gc_ms"],
-        "gc_transistors_ms": transistors["gc_ms"],
+        "piip3_error_db": agreement_error(model["piip3_dbm"], transistors["piip3_dbm"]),
     })
+    figures.update(network_figures(result))
     return figures
 
 
@@ -575,7 +583,7 @@ def misses(kind, lines):
 def main(argv=None):
     top = argparse.ArgumentParser(prog="bench.py", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
-    commands.add_parser("agreement", help="model against the transistors at 880 and 920 MHz (the model bench)")
+    commands.add_parser("twotone", help="transistors and model with tones at 880 and 920 MHz (the twotone bench)")
     commands.add_parser("coefficients", help="block runs and coefficients only, with the network figures")
     command = commands.add_parser("records", help="PIIP3 across the band, close in and against input power")
     command.add_argument("--jobs", type=int, default=1)
@@ -612,8 +620,8 @@ def main(argv=None):
         return 0
     try:
         environment = signoff_environment()
-        if arguments.command == "agreement":
-            figures = agreement(environment)
+        if arguments.command == "twotone":
+            figures = twotone(environment)
         elif arguments.command == "records":
             figures = records(environment, arguments.jobs)
         elif arguments.command == "closein":
