@@ -209,8 +209,10 @@ klu-check: extract
 
 $(KLU_DIR)/klu/%.log:
 	@mkdir -p $(@D)
-	$(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out $(KLU_DIR)/klu/$* > $@ 2>&1
+	/usr/bin/time -f "%U %S" -o $(KLU_DIR)/klu/$*.time \
+		$(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out $(KLU_DIR)/klu/$* > $@ 2>&1
 
 $(KLU_DIR)/sparse/%.log:
 	@mkdir -p $(@D)
-	cd $(KLU_DIR)/tree && $(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out ../sparse/$* > ../sparse/$*.log 2>&1
+	cd $(KLU_DIR)/tree && /usr/bin/time -f "%U %S" -o ../sparse/$*.time \
+		$(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out ../sparse/$* > ../sparse/$*.log 2>&1
