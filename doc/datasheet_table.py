@@ -19,6 +19,10 @@ ROW_WIDTH = 30
 CORNER_WIDTH = 9
 TYPICAL_PROCESS = "tt"
 
+# The model's rows against the transistors. The two-tone bench prints their figure beside the
+# transistors' own, so the row's name marks them and not the figure.
+MODEL_AGAINST_TRANSISTORS = {"model_agreement"}
+
 
 @dataclass
 class Row:
@@ -102,9 +106,7 @@ def spec_rows(config, path, source, all_corners):
         for values in entry.get("at", {}).values():
             points *= len(values) if isinstance(values, list) else 1
 
-        label = source.label
-        if entry["figure"].startswith("model."):
-            label = f"model and {source.label}"
+        label = f"model and {source.label}" if name in MODEL_AGAINST_TRANSISTORS else source.label
         rows.append(Row(
             name=name, about=entry.get("about", name), unit=entry.get("unit", ""), limit=limit_text(entry, path),
             source=label, corners=row_corners, samples=samples, points=points,

@@ -54,7 +54,7 @@ about = "Power"
 
 [[spec]]
 name = "model_agreement"
-figure = "model.piip3_error_db"
+figure = "twotone.piip3_error_db"
 max = 1.5
 unit = "dB"
 about = "Model agreement"
@@ -297,6 +297,7 @@ def test_table_marks_each_source(root, tmp_path):
     assert row_of(text, "trim_room")[3] == "schematic, lnta_core extracted"
     assert row_of(text, "ea_gain")[3] == "lnta_core extracted"
     assert row_of(text, "model_agreement")[3] == "model and schematic, lnta_core extracted"
+    assert row_of(text, "piip3")[3] == "schematic, lnta_core extracted"
     assert row_of(text, "band_piip3")[3] == "model"
     assert row_of(text, "closein_piip3")[3] == "model"
 
