@@ -5,6 +5,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -320,51 +321,137 @@ def signoff_records(rundir, root, records, source):
 
 # time step of the two-tone
 
-STEP_RUNS = {"4ps": "twotone", "2ps": "twotone_fine"}
+@dataclass
+class StepBench:
+    step: str
+    config: str
+    bench: str
+
+
+@dataclass
+class StepRun:
+    step: str
+    bench: str
+    corner: str
+    log: Path
+    figures: dict = None
+    failure: str = ""
+
+
+STEP_BENCHES = [StepBench("4ps", "signoff/tarpon.toml", "twotone"), StepBench("2ps", "benches/step.toml", "twotone_fine")]
 STEP_FIGURES = ["piip3_dbm", "gc_ms"]
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+FAILURE_LINE = re.compile(r"\berror\b|aborted|singular|timestep too small", re.I)
 
 
-def printed_figures(path, names):
-    """Figures printed as 'name = number' in a run's post log."""
+def bench_log(config, path, name):
+    """The log that holds a bench's figures: command.log for a command bench, post.log for a deck."""
+    entries = [bench for bench in config.get("bench", []) if bench.get("name") == name]
+    if len(entries) != 1:
+        raise RecordError(f"{path}: bench {name} is defined {len(entries)} times, once is expected")
+    if "command" in entries[0]:
+        return "command.log"
+    if "post" in entries[0]:
+        return "post.log"
+    raise RecordError(f"{path}: bench {name} has neither a command nor a post script, so no log holds its figures")
+
+
+def read_run(run, names):
+    """The run's figures, or in run.failure why it has none."""
     try:
-        text = Path(path).read_text()
+        text = run.log.read_text()
+    except FileNotFoundError:
+        run.failure = "no log, so the run did not finish"
+        return run
     except OSError as error:
-        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+        run.failure = f"cannot read its log ({error.strerror})"
+        return run
+
     figures = {}
+    errors = []
+    garbled = []
     for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and name.strip() in names:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise RecordError(f"{path}: {name.strip()} '{value.strip()}' is not a number") from None
+        match = FIGURE_LINE.match(line)
+        if not match:
+            if FAILURE_LINE.search(line):
+                errors.append(line.strip())
+            continue
+        name, value = match.group(1), match.group(2).strip()
+        if name not in names:
+            continue
+        try:
+            number = float(value)
+        except ValueError:
+            garbled.append(f"{name} '{value}' is not a number")
+            continue
+        if not math.isfinite(number):
+            garbled.append(f"{name} is {value}")
+        elif figures.setdefault(name, number) != number:
+            garbled.append(f"{name} is printed twice, as {figures[name]:g} and {number:g}")
+
+    # A log that names an error gives no figure, even where the run printed some before it stopped.
     missing = [name for name in names if name not in figures]
-    if missing:
-        raise RecordError(f"{path}: {', '.join(missing)} not printed")
-    return figures
+    if errors:
+        run.failure = "; ".join(errors[:3])
+    elif garbled:
+        run.failure = "; ".join(garbled)
+    elif missing:
+        last = next((line.strip() for line in reversed(text.splitlines()) if line.strip()), None)
+        run.failure = f"{', '.join(missing)} not printed, " + (f"last line '{last}'" if last else "the log is empty")
+    else:
+        run.figures = figures
+    return run
 
 
-def step_lines(rundir, corners):
+def step_runs(rundir, corners, root):
+    runs = []
+    for bench in STEP_BENCHES:
+        log = bench_log(load_config(bench.config, root), bench.config, bench.bench)
+        for corner in corners:
+            path = Path(rundir) / bench.step / corner / "spec" / bench.bench / corner / log
+            runs.append(read_run(StepRun(bench.step, bench.bench, corner, path), STEP_FIGURES))
+    return runs
+
+
+def step_lines(runs, corners):
+    """A row for each corner whose runs at both steps gave their figures."""
+    by_key = {(run.step, run.corner): run for run in runs}
     lines = [",".join(FORMATS["step_check"])]
     for corner in corners:
-        runs = {}
-        for step, bench in STEP_RUNS.items():
-            post = Path(rundir) / step / corner / "spec" / bench / corner / "post.log"
-            runs[step] = printed_figures(post, STEP_FIGURES)
-        coarse, fine = runs["4ps"], runs["2ps"]
+        coarse, fine = by_key[("4ps", corner)].figures, by_key[("2ps", corner)].figures
+        if coarse is None or fine is None:
+            continue
         lines.append(f"{corner},{coarse['piip3_dbm']:.3f},{fine['piip3_dbm']:.3f},{fine['piip3_dbm'] - coarse['piip3_dbm']:.3f},"
                      f"{coarse['gc_ms']:.4f},{fine['gc_ms']:.4f},{100 * (fine['gc_ms'] / coarse['gc_ms'] - 1):.3f}")
     return lines
 
 
+def failure_text(run):
+    return f"{run.bench} ({run.step[:-2]} ps) at {run.corner}, {run.failure} ({run.log})"
+
+
 def step_record(rundir, root, records, source):
     corners = tarpon_corners(root)
-    lines = step_lines(rundir, corners)
+    runs = step_runs(rundir, corners, root)
+    failed = [run for run in runs if run.figures is None]
+    for run in failed:
+        print(f"records.py step: {failure_text(run)}", file=sys.stderr)
+
+    lines = step_lines(runs, corners)
+    if len(lines) == 1:
+        raise RecordError(f"every corner has a run that stopped or failed, so {Path(records) / 'step_check.csv'} "
+                          "is left as it was")
     comment = f"# {SCRIPT} step, made by make step-check at {source}; twotone at 4 ps and twotone_fine at 2 ps, extracted core"
+    if failed:
+        comment += ("; runs that stopped or failed, whose corners have no row: "
+                    + "; ".join(failure_text(run) for run in failed))
     records = Path(records)
     records.mkdir(parents=True, exist_ok=True)
     (records / "step_check.csv").write_text("\n".join([comment] + lines) + "\n")
     print(f"{records / 'step_check.csv'}: {len(lines) - 1} rows")
+    if failed:
+        raise RecordError(f"{len(failed)} of {len(runs)} runs stopped or failed, so "
+                          f"{len(corners) - len(lines) + 1} of {len(corners)} corners have no row")
 
 
 # check

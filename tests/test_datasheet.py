@@ -435,34 +435,152 @@ def test_intercept_needs_enough_points():
 
 # time step record
 
-def write_post(folder, step, corner, piip3, gc):
-    bench = records.STEP_RUNS[step]
-    path = folder / step / corner / "spec" / bench / corner / "post.log"
+STEP_CONFIG = """include = "signoff/tarpon.toml"
+
+[[bench]]
+name = "twotone_fine"
+deck = "benches/twotone_fine.sp"
+post = "python3 benches/measure.py twotone $SIGNOFF_DIR/rf.dat --pin-dbm -20"
+"""
+
+TWOTONE_BENCHES = {
+    "command": '[[bench]]\nname = "twotone"\ncommand = "python3 model/bench.py twotone"\ncell = ["lnta_core"]\n',
+    "deck": '[[bench]]\nname = "twotone"\ndeck = "benches/twotone.sp"\npost = "python3 benches/measure.py twotone"\n',
+}
+SHORT_RECORD = "measure.py twotone: error: the record ends at 481.7 ns, before the deck's record_end of 500 ns"
+
+
+@pytest.fixture(params=["command"])
+def step_root(root, request):
+    (root / "signoff" / "tarpon.toml").write_text(TARPON + "\n" + TWOTONE_BENCHES[request.param])
+    (root / "benches").mkdir()
+    (root / "benches" / "step.toml").write_text(STEP_CONFIG)
+    return root
+
+
+def write_log(folder, step, corner, text, log=None):
+    bench = {"4ps": "twotone", "2ps": "twotone_fine"}[step]
+    log = log or {"4ps": "command.log", "2ps": "post.log"}[step]
+    path = folder / step / corner / "spec" / bench / corner / log
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"piip3_dbm = {piip3}\ngc_ms = {gc}\nim3_dbc = -76\n")
+    path.write_text(text)
     return path
 
 
+def write_post(folder, step, corner, piip3, gc, log=None):
+    return write_log(folder, step, corner, f"piip3_dbm = {piip3}\ngc_ms = {gc}\nim3_dbc = -76\n", log)
+
+
+def write_step_runs(folder, corners=("tt", "ss_hot"), coarse=17.0, fine=17.1):
+    for corner in corners:
+        write_post(folder, "4ps", corner, coarse, 10.0)
+        write_post(folder, "2ps", corner, fine, 10.1)
+    return folder
+
+
+def make_step_record(root, runs, tmp_path, capsys):
+    code = records.main(["--root", str(root), "--records", str(tmp_path / "records"), "step", str(runs)])
+    return code, capsys.readouterr()
+
+
+def step_rows(tmp_path):
+    record = records.read_record(tmp_path / "records", "step_check")
+    return record, {row["corner"]: row for row in record.rows}
+
+
 @pytest.mark.parametrize("coarse, fine", [(17.0, 17.4), (17.4, 17.0)])
-def test_step_record_gives_the_move_from_4_to_2_ps(root, tmp_path, coarse, fine):
+def test_step_record_gives_the_move_from_4_to_2_ps(step_root, tmp_path, capsys, coarse, fine):
+    runs = write_step_runs(tmp_path / "step", coarse=coarse, fine=fine)
+    code, captured = make_step_record(step_root, runs, tmp_path, capsys)
+    assert code == 0, captured.err
+    record, rows = step_rows(tmp_path)
+    assert rows["tt"]["piip3_4ps_dbm"] == pytest.approx(coarse)
+    assert rows["tt"]["piip3_2ps_dbm"] == pytest.approx(fine)
+    assert rows["tt"]["piip3_move_db"] == pytest.approx(fine - coarse, abs=1e-3)
+    assert rows["ss_hot"]["gc_move_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert "stopped or failed" not in record.generator
+
+
+@pytest.mark.parametrize("step_root, log", [("command", "command.log"), ("deck", "post.log")], indirect=["step_root"])
+def test_step_record_reads_the_log_of_the_bench_kind(step_root, tmp_path, capsys, log):
     runs = tmp_path / "step"
     for corner in ("tt", "ss_hot"):
-        write_post(runs, "4ps", corner, coarse, 10.0)
-        write_post(runs, "2ps", corner, fine, 10.1)
-    lines = records.step_lines(runs, ["tt", "ss_hot"])
-    tt = dict(zip(records.FORMATS["step_check"], lines[1].split(",")))
-    assert float(tt["piip3_move_db"]) == pytest.approx(fine - coarse, abs=1e-3)
-    assert float(tt["gc_move_pct"]) == pytest.approx(1.0, abs=1e-3)
+        write_post(runs, "4ps", corner, 16.5, 10.0, log=log)
+        write_post(runs, "2ps", corner, 16.8, 10.0)
+    code, captured = make_step_record(step_root, runs, tmp_path, capsys)
+    assert code == 0, captured.err
+    assert step_rows(tmp_path)[1]["tt"]["piip3_4ps_dbm"] == pytest.approx(16.5)
 
 
-@pytest.mark.parametrize("spoil", ["missing", "garbled"])
-def test_step_record_fails_on_a_missing_or_garbled_run(tmp_path, spoil):
-    runs = tmp_path / "step"
-    write_post(runs, "4ps", "tt", 17.0, 10.0)
+def test_step_record_ignores_a_post_log_beside_a_command_bench(step_root, tmp_path, capsys):
+    runs = write_step_runs(tmp_path / "step")
+    path = write_post(runs, "4ps", "ss_hot", 12.0, 9.0, log="post.log")
+    path.with_name("command.log").unlink()
+    code, captured = make_step_record(step_root, runs, tmp_path, capsys)
+    assert code == 1
+    assert "twotone (4 ps) at ss_hot, no log" in captured.err
+    record, rows = step_rows(tmp_path)
+    assert list(rows) == ["tt"]
+
+
+def test_a_short_record_gives_no_figure_and_names_its_end(step_root, tmp_path, capsys):
+    runs = write_step_runs(tmp_path / "step")
+    write_log(runs, "2ps", "ss_hot", f"piip3_dbm = 17.4\ngc_ms = 10.1\n{SHORT_RECORD}\n")
+    code, captured = make_step_record(step_root, runs, tmp_path, capsys)
+    assert code == 1
+    assert "1 of 4 runs stopped or failed" in captured.err
+    record, rows = step_rows(tmp_path)
+    assert list(rows) == ["tt"]
+    assert "twotone_fine (2 ps) at ss_hot" in record.generator
+    assert "record ends at 481.7 ns" in record.generator
+    assert "17.4" not in record.path.read_text()
+
+
+@pytest.mark.parametrize("spoil, message", [
+    ("missing", "no log, so the run did not finish"),
+    ("garbled", "piip3_dbm 'seventeen' is not a number"),
+    ("infinite", "piip3_dbm is inf"),
+    ("twice", "piip3_dbm is printed twice, as 17.1 and 17.3"),
+    ("silent", "gc_ms not printed, last line 'twotone: transistors: the record stops at 481.7 ns'"),
+    ("empty", "piip3_dbm, gc_ms not printed, the log is empty"),
+])
+def test_step_record_names_a_missing_or_garbled_run(step_root, tmp_path, capsys, spoil, message):
+    runs = write_step_runs(tmp_path / "step")
     path = write_post(runs, "2ps", "tt", 17.1, 10.0)
+    logs = {
+        "garbled": "piip3_dbm = seventeen\ngc_ms = 10\n",
+        "infinite": "piip3_dbm = inf\ngc_ms = 10\n",
+        "twice": "piip3_dbm = 17.1\ngc_ms = 10\npiip3_dbm = 17.3\n",
+        "silent": "piip3_dbm = 17.1\ntwotone: transistors: the record stops at 481.7 ns\n",
+        "empty": "",
+    }
     if spoil == "missing":
         path.unlink()
     else:
-        path.write_text("piip3_dbm = seventeen\ngc_ms = 10\n")
-    with pytest.raises(records.RecordError):
-        records.step_lines(runs, ["tt"])
+        path.write_text(logs[spoil])
+    code, captured = make_step_record(step_root, runs, tmp_path, capsys)
+    assert code == 1
+    assert f"twotone_fine (2 ps) at tt, {message}" in captured.err
+    record, rows = step_rows(tmp_path)
+    assert list(rows) == ["ss_hot"]
+    assert message in record.generator
+
+
+def test_step_record_with_no_whole_corner_writes_nothing(step_root, tmp_path, capsys):
+    runs = write_step_runs(tmp_path / "step")
+    write_log(runs, "4ps", "tt", SHORT_RECORD + "\n")
+    write_log(runs, "2ps", "ss_hot", "ngspice stopped: timestep too small\n")
+    code, captured = make_step_record(step_root, runs, tmp_path, capsys)
+    assert code == 1
+    assert "twotone (4 ps) at tt, " + SHORT_RECORD in captured.err
+    assert "twotone_fine (2 ps) at ss_hot, ngspice stopped: timestep too small" in captured.err
+    assert "left as it was" in captured.err
+    assert not (tmp_path / "records" / "step_check.csv").exists()
+
+
+def test_step_bench_without_a_log_of_figures_fails(step_root, tmp_path, capsys):
+    (step_root / "benches" / "step.toml").write_text(
+        'include = "signoff/tarpon.toml"\n\n[[bench]]\nname = "twotone_fine"\ndeck = "benches/twotone_fine.sp"\n')
+    code, captured = make_step_record(step_root, write_step_runs(tmp_path / "step"), tmp_path, capsys)
+    assert code == 1
+    assert "bench twotone_fine has neither a command nor a post script" in captured.err
