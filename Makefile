@@ -4,7 +4,28 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/tarpon.toml
 TYPICAL_BENCHES := conv twotone power noise loop biasloop startup dciip3 lnmode
 
-.PHONY: sim test unit signoff crossings clean
+.PHONY: sim test unit signoff crossings clean venv
+
+# Python environment under build/, made on demand. Its bin goes first on PATH, so that signoff's
+# post scripts and commands, which call python3 from the project's root, run in it too.
+VENV := build/venv
+VENV_BIN := $(CURDIR)/$(VENV)/bin
+PYTHON := $(VENV)/bin/python3
+PYTHON_PACKAGES := numpy pytest
+ifeq ($(filter $(VENV_BIN),$(subst :, ,$(PATH))),)
+export PATH := $(VENV_BIN):$(PATH)
+endif
+
+venv: $(VENV)/ready
+
+# A distribution's python3 refuses pip installs of its own (PEP 668), so we install into the venv only.
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
+	touch $@
+
+unit extract records-signoff datasheet-table plots battery-wiring: venv
 
 # whole circuit at the typical corner with nominal devices, one job a bench on every core;
 # the mismatch samples are left to the sign-off run
@@ -60,7 +81,7 @@ $(CROSSINGS_DIR)/%.log:
 test: unit signoff
 
 unit:
-	python3 -m pytest -q tests crossings
+	$(PYTHON) -m pytest -q tests crossings
 
 # every configuration under signoff/, the drawn core first
 signoff: extract
