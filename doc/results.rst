@@ -1,0 +1,61 @@
+Results of the CI run
+=====================
+
+The results table of the README comes from one ``bash .ci/run`` on a clean clone of commit
+b847f31, with the core drawn from half-slices, except the model's row. Every figure of
+``signoff/tarpon.toml`` there is from the whole circuit with ``lnta_core`` simulated from its
+extracted layout and the other four blocks from their schematics.
+
+Verdicts
+--------
+
+In that CI run ``signoff/tarpon.toml`` ended in SIGNOFF FAIL on one row. The model bench at
+ss_cold stopped because no rational fit of up to fourth order met 2% on the bypass loop of the
+new layout over 0.1 MHz to 2 GHz (3.4% at third and fourth order). The fit now takes up to fifth
+order over 0.1 MHz to 1.5 GHz, which meets 0.3% at ss_cold and keeps the order that each other
+corner had. The model row of the table comes from one ``model`` run a corner after that change
+(see "Real-number model"). The whole configuration was not run again after it.
+
+``signoff/lnta_core.toml`` ends in SIGNOFF PASS with zero DRC errors in the kit's KLayout deck
+and in Magic's full rules, and an LVS match. The error amplifier's gain of the core alone
+(``core_ea.ea_gain_db``, at least 44 dB) is 48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at
+ff_cold on the extraction.
+
+Mismatch and trim
+-----------------
+
+Over 30 fixed-seed mismatch samples at tt, the DC-derived PIIP3 at the code that the trim rule
+chooses (``dciip3.piip3_dbm``) lies between 18.15 and 18.49 dBm (limit at least -2 dBm). The
+trim range leaves 4.9 to 14.5 mV of room beyond the battery error (``dciip3.trim_room_mv``, at
+least 4 mV, one trim step).
+
+Stretch rows
+------------
+
+Both stretch rows are met. PIIP3 at the worst corner is 16.9 dBm at ss_cold against +6 dBm, and
+the spread across the corners is 1.6 dB against 3 dB.
+
+Half-slice against whole-slice core
+-----------------------------------
+
+Against the whole-slice core of commit d0f9c34, the half-slice core moved conversion
+transconductance by -0.3 to +0.1 mS, PIIP3 by -0.5 to -0.1 dBm, and noise by +0.01 to +0.04
+nV/rtHz. Part of the PIIP3 move is the measurement, since the two-tone records grew from 400 to
+500 ns (17.84 dBm at 400 ns against 17.86 at 600 ns on the old core at tt).
+
+Battery at the tone spacing
+---------------------------
+
+The battery stays above its planned 10 ohm at 40 MHz. With two -10 dBm tones at ss_hot on the
+whole-slice core, tones 20 MHz apart gave 18.1 dBm and tones 40 MHz apart 17.7 dBm
+(``make tone-spacing``, once, outside CI). The battery therefore does not limit PIIP3, and the
+loop was not widened. That run and the crossings below were not repeated on the half-slice
+core.
+
+Crossings
+---------
+
+The blocks' shortest benches (``conv``, ``startup``, ``loop``, ``biasloop``) were also run
+once, outside CI, at nine crossings of the ranges that the locked corners leave out
+(``make crossings``), on the whole-slice core. Every row was met there, and
+``doc/crossings.rst`` is the generated record.

@@ -1,0 +1,133 @@
+Sign-off
+========
+
+Two configurations of ``signoff`` judge the project. A row or part that is not met yet stands in
+``signoff/pending`` with its reason, and the run then ends in SIGNOFF OPEN. Only a last line of
+SIGNOFF PASS is signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Configuration
+     - Kind
+     - What it judges
+   * - ``signoff/lnta_core.toml``
+     - analog
+     - DRC, LVS and extraction of the drawn core, the row ``ea_gain`` on the core alone at tt,
+       ss_cold and ff_cold, and the planted layout fault
+   * - ``signoff/tarpon.toml``
+     - models
+     - Every locked row of ``signoff/tarpon.limits.toml`` (a copy of the locked limits) and the
+       project's own rows on the whole circuit at every corner, and the planted circuit fault
+
+Python environment
+------------------
+
+The measurement scripts, the model's bench and the tests run in a virtual environment,
+``build/venv``, which make creates on demand with ``python3 -m venv`` and fills with NumPy and
+pytest from the package index (``make venv``). The Makefile puts ``build/venv/bin`` first on
+``PATH``, so the post scripts and commands that signoff starts as ``python3 ...`` from the
+project's root run in it too. A distribution's own ``python3`` (``/usr/bin/python3`` on Debian)
+refuses pip installs under PEP 668, so nothing is installed into it. On Debian,
+``python3 -m venv`` needs the package python3-venv, which ``.ci/run`` installs where it is
+missing. ``make clean`` removes the environment with the rest of ``build/``.
+
+Make targets
+------------
+
+``make test`` runs the tests of the measurement and layout scripts, draws and extracts the core,
+and then runs ``signoff run`` on both configurations, whole. ``make sim`` runs the typical
+benches as one job a bench on every core and ends with their table. On a clean clone with 8
+cores it took 5.3 minutes of wall time and 14.5 minutes of CPU, layout and extraction included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Target
+     - Runs
+     - Committed result
+   * - ``make venv``
+     - The Python environment ``build/venv`` with NumPy and pytest, made by every target that
+       needs it
+     - none
+   * - ``make unit``
+     - ``python3 -m pytest -q tests crossings`` in ``build/venv``
+     - none
+   * - ``make layout``, ``make extract``
+     - The core's GDS, and Magic's extraction with its fingers merged, under ``build/``
+     - none
+   * - ``make layout-png``
+     - The picture of the layout
+     - ``doc/lnta_core_layout.png``
+   * - ``make battery-wiring``
+     - RC extractions of the core as drawn and at d0f9c34, outside CI
+     - ``doc/records/battery_wiring.csv``
+   * - ``make matched-nets``
+     - Extracted capacitance of the matched nets
+     - ``doc/records/matched_nets.csv``
+   * - ``make step-check``
+     - ``twotone`` at 4 ps and ``twotone_fine`` at 2 ps at every corner, outside CI
+     - ``doc/records/step_check.csv``
+   * - ``make crossings``
+     - ``conv``, ``startup``, ``loop`` and ``biasloop`` at nine crossings, outside CI,
+       44 minutes of CPU
+     - ``doc/crossings.rst``
+   * - ``make tone-spacing``
+     - ``twotone_close`` and ``blocker`` at ss_hot, outside CI
+     - Quoted in "Results of the CI run" and in the design review
+   * - ``make records``
+     - The model at every corner across the band, close in and against input power
+       (configuration ``model/records.toml``), outside CI
+     - ``doc/records/piip3_band.csv``, ``closein.csv``, ``intercept.csv``
+   * - ``make closein-check``
+     - The close-in two-tone on the transistors at tt with a 300 MHz LO
+       (``benches/closein.sp``, configuration ``model/closein.toml``) beside the model at the
+       same point, outside CI, now with two 10 us windows
+     - ``doc/records/closein_check.csv``
+   * - ``make records-signoff``
+     - Copies the values and loop gains of the last ``make signoff`` into records
+     - ``doc/records/signoff_values.csv``, ``lnta_core_values.csv``, ``loop_gain.csv``
+   * - ``make datasheet-table``, ``make plots``
+     - The datasheet's table and plots from the committed records. The plots also need
+       matplotlib in ``build/venv``.
+     - ``doc/datasheet_table.rst``, ``doc/plots/*.png``
+
+Every committed record's first line names its generator, the commit of the sources that made it
+and the command. The model's records and the close-in check were made before the core was
+redrawn, and say so.
+
+The step record (``make step-check``) reads the figures of each run from the log of its bench,
+``spec/BENCH/CORNER/command.log`` for a command bench and ``spec/BENCH/CORNER/post.log`` for a
+deck with a post script, as the bench's configuration gives it. A run whose log names an error
+(a record that stops before the deck's ``record_end``, for example) or lacks a figure gives no
+figure. Its corner then has no row, the record's first line names the run with the error read
+from its log, and ``records.py step`` exits with an error. When no corner has both runs, the
+record is left as it was.
+
+Planted faults
+--------------
+
+The planted faults are patches applied by signoff to a copy of the project, each with a first
+paragraph that says that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - Both half-slices of A1 with their PMOS gate on half B's group 1 in the layout script
+     - ``tests/faults/lnta_core_gate_half.patch``
+     - LVS of ``lnta_core``
+   * - Phase 0 switch of OUTA driven by LO2
+     - ``tests/faults/mixer_lo_phase.patch``
+     - Row ``noise`` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core
+       before it was drawn)
+   * - Every NMOS coupling capacitor of ``lnta_input`` drawn at the size of its gate (5.87 um
+       square, 70 fF)
+     - ``tests/faults/lnta_input_coupling.patch``
+     - Row ``noise`` (2.20 nV/rtHz at ss_hot and 2.26 at fs_hot, one run of ``noise`` at each
+       corner on a patched copy)
