@@ -159,7 +159,10 @@ Operating range
 ---------------
 
 The IP runs from 1.71 to 1.89 V over -40 to 125 C, with the LO anywhere from 300 to 960 MHz.
-The figures on transistors are taken with a 900 MHz LO, and the model covers the band. Every
+The figures on transistors are taken with a 900 MHz LO, and the model covers the band. Tone
+levels and PIIP3 are the differential pin voltage expressed as power in 100 ohm, which with the
+testbenches' unmatched 2 x 50 ohm source is about 6 dB above the source's available power, while
+in the receiver the main path matches the input, so that there the two agree. Every
 figure is judged at the corners below, which are those of the sign-off configuration
 (``signoff/tarpon.limits.toml``).
 
