@@ -1,9 +1,7 @@
 Sign-off
 ========
 
-Two configurations of ``signoff`` judge the project. A row or part that is not met yet stands in
-``signoff/pending`` with its reason, and the run then ends in SIGNOFF OPEN. Only a last line of
-SIGNOFF PASS is signed off.
+Two configurations of ``signoff`` judge the project, the drawn core alone and the whole circuit.
 
 .. list-table::
    :header-rows: 1

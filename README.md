@@ -93,9 +93,9 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 Icarus Verilog 13 (Icarus 12 refuses a `break` in the model), Magic, Netgen, KLayout, the SKY130
 kit under `$PDK_ROOT` and Python 3 with its venv module. signoff judges what the project has built
 against the specification's limits and builds nothing itself. Its last line is its verdict
-(SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR), and only a last line of SIGNOFF PASS is signed off.
-A row or part that is not met yet stands in `signoff/pending` with its reason, and the run then
-ends in SIGNOFF OPEN.
+(SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR). Only a last line of SIGNOFF PASS is signed off. A
+row or part that is not met yet stands in `signoff/pending` with its reason, and the run then ends
+in SIGNOFF OPEN.
 
 ## Documents
 
