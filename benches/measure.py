@@ -29,14 +29,16 @@ IMAGE_MARGIN_DB = 20
 # given (an LO or tone offset that differs from the deck's).
 TONE_POWER_SHARE = 0.5
 
-# Tones whose dB mean at the pins is further than this from the deck's level are not the deck's.
-# One tone of two can be missing while the other still carries half the power, so a tone this far
-# below the deck's level is taken as missing.
+# Each tone and blocker must stand within LEVEL_TOLERANCE_DB of the level the deck gives it. One
+# tone of two can be missing while the other still carries half the power, so a line this far
+# below its level is reported as missing.
 LEVEL_TOLERANCE_DB = 3
 MISSING_TONE_DB = 20
 
 # Known lines are the tones, blockers and LO and their products up to this order. The floor beside
-# a line is the largest bin within FLOOR_BINS of it that carries none of them.
+# a line is the largest bin within FLOOR_BINS of it that carries none of them. A blocker whose
+# products up to this order land on a line that is measured is refused, since its product cannot
+# be told from the tones' own.
 PRODUCT_ORDER = 5
 FLOOR_BINS = 3
 
@@ -44,10 +46,26 @@ FLOOR_BINS = 3
 # sit on.
 WINDOW_UNIT = 100e-9
 
+# A record must end at the deck's record_end within this fraction of it, so that a run that
+# stopped early or a file that was cut is not measured.
+RECORD_END_TOLERANCE = 1e-6
+
 # The last window and the one before it must give the same figures within 0.1 dB, widened by the
 # most that each window's own floor could move them, 0.41 dB a window for PIIP3 at the 20 dB
 # floor margin. Beyond that, the record is still settling.
 SETTLE_TOLERANCE_DB = 0.1
+
+# Two adjacent 100 ns windows only catch settling faster than about 200 ns. A slower drift comes
+# from the bias, so the bias record is averaged over whole 100 ns windows, and the drift still to
+# come is the last step between window means summed as a geometric series. Its ratio is capped at
+# 0.95, about 2 us of time constant, so a steady or growing drift counts as 19 times its last step.
+BIAS_WINDOWS = 3
+R_MAX = 0.95
+
+# Most drift still to come. The Mp current's 10 uA is under 2 % of its 0.6 mA, and 1 mV is under
+# 0.2 % of the battery and the gate biases.
+DRIFT_LIMITS = {"mpa": 10e-6, "mpb": 10e-6, "batta": 1e-3, "battb": 1e-3, "vbn": 1e-3, "vbp": 1e-3}
+BIAS_COLUMNS = [*DRIFT_LIMITS, "eaout", "idd", "vsupply"]
 
 # The DC sweep is fitted at both orders, and PIIP3 is taken at the higher. If the two cubics
 # differ by more than 0.1 dB of PIIP3 (2.3 % of the cubic), the higher orders of the sweep leak
@@ -59,6 +77,8 @@ DCIIP3_SYMMETRY = 0.01
 
 # Below ten times the fit's residual, the cubic term is numerical noise and its IIP3 is not a figure.
 DCIIP3_RESOLUTION = 10
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class MeasureError(Exception):
@@ -162,6 +182,57 @@ def dbm(peak_volts, rin):
     return 10 * math.log10(peak_volts**2 / (2 * rin) / 1e-3)
 
 
+# record ends
+
+def deck_record_end(path):
+    """The end of the records that a transient deck writes, from its .param record_end line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    match = re.search(r"^\.param\s+record_end\s*=\s*([0-9.eE+-]+)(meg|[fpnumkg])?s?\s*$", text, re.M | re.I)
+    if not match:
+        raise MeasureError(f"{path}: no '.param record_end=' line")
+    try:
+        value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
+    except ValueError:
+        raise MeasureError(f"{path}: '{match.group(0).strip()}' is not a time") from None
+    if not value > 2 * WINDOW_UNIT:
+        raise MeasureError(f"{path}: record_end {value:g} s leaves no settling ahead of two {WINDOW_UNIT:g} s windows")
+    return value
+
+
+def stated_record_end(deck=None, record_end=None):
+    if (deck is None) == (record_end is None):
+        raise MeasureError("the record's end must come from exactly one of a deck (its .param record_end) and a time")
+    return deck_record_end(deck) if deck is not None else record_end
+
+
+def record_time(record, record_end):
+    """The record's time points, once they are found to rise and to end at the deck's record_end."""
+    if record_end is None or not (record_end > 0 and math.isfinite(record_end)):
+        raise MeasureError(f"record_end {record_end} is not a positive time")
+    time = record.real("time")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{record.path}: time is not monotonic")
+    end = time[-1]
+    if end < record_end * (1 - RECORD_END_TOLERANCE):
+        raise MeasureError(f"{record.path}: record ends at {end * 1e9:.6g} ns, short of the deck's record_end at "
+                           f"{record_end * 1e9:.6g} ns, so the run stopped early or the file was cut")
+    if end > record_end * (1 + RECORD_END_TOLERANCE):
+        raise MeasureError(f"{record.path}: record runs to {end * 1e9:.6g} ns, past the deck's record_end at "
+                           f"{record_end * 1e9:.6g} ns, so it is not that deck's record")
+    return time
+
+
+def cut(time, column, start, stop):
+    """The record's linear interpolant from start to stop, as time from the start and values."""
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, column)
+    offset = np.concatenate(([0.0], time[inside] - start, [stop - start]))
+    return offset, np.concatenate(([edges[0]], column[inside], [edges[1]]))
+
+
 # spectra of a transient record
 
 def whole_bins(frequencies, window):
@@ -177,6 +248,19 @@ def whole_bins(frequencies, window):
     return bins
 
 
+def stated_blockers(blockers, blocker_dbm):
+    """Each blocker's frequency and the level its deck gives it, in dBm at the pins."""
+    blockers, levels = list(blockers), list(blocker_dbm)
+    if len(levels) != len(blockers):
+        raise MeasureError(f"{len(blockers)} blockers and {len(levels)} blocker levels, every blocker needs the level "
+                           "its deck gives it (--blocker-dbm, in the order of --blocker)")
+    if len(set(blockers)) < len(blockers):
+        raise MeasureError("a blocker is given twice")
+    if not all(math.isfinite(level) for level in levels):
+        raise MeasureError("a blocker level is not a number")
+    return dict(zip(blockers, levels))
+
+
 def spectrum_bins(tones, blockers, flo, window):
     named = [*tones, *blockers]
     if len(set(named)) < len(named):
@@ -186,39 +270,31 @@ def spectrum_bins(tones, blockers, flo, window):
     return whole_bins([*named, flo], window)
 
 
-def record_windows(record, names, window, highest_frequency):
+def record_windows(record, names, window, highest_frequency, record_end):
     """The record's window before the last and its last window, each as (start, time from the
     start, values), the interpolant cut at the window's edges."""
-    time = record.real("time")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{record.path}: time is not monotonic")
+    time = record_time(record, record_end)
     end = time[-1]
     if time[0] > end - 2 * window + 1e-6 * window:
         raise MeasureError(f"{record.path}: record spans {end - time[0]:g} s, shorter than the windows of 2 x {window:g} s")
 
     windows = []
     for start in (end - 2 * window, end - window):
-        stop = start + window
-        inside = (time > start) & (time < stop)
-        grid = np.concatenate(([start], time[inside], [stop]))
-        longest_step = np.max(np.diff(grid))
+        offset, _ = cut(time, time, start, start + window)
+        longest_step = np.max(np.diff(offset))
         if longest_step > 1 / (POINTS_PER_PERIOD * highest_frequency):
             raise MeasureError(
                 f"{record.path}: time step {longest_step * 1e12:.1f} ps in the window is too coarse for "
                 f"{highest_frequency / 1e6:g} MHz (at most {1e12 / (POINTS_PER_PERIOD * highest_frequency):.1f} ps)"
             )
-        values = {}
-        for name in names:
-            column = record.real(name)
-            edges = np.interp([start, stop], time, column)
-            values[name] = np.concatenate(([edges[0]], column[inside], [edges[1]]))
-        windows.append((start, grid - start, values))
+        values = {name: cut(time, record.real(name), start, start + window)[1] for name in names}
+        windows.append((start, offset, values))
     return windows
 
 
-def window_figures(record, window, highest_frequency, measure_window):
+def window_figures(record, window, highest_frequency, record_end, measure_window):
     figures = []
-    for start, time, values in record_windows(record, ["vrf", "ii", "iq"], window, highest_frequency):
+    for start, time, values in record_windows(record, ["vrf", "ii", "iq"], window, highest_frequency, record_end):
         try:
             figures.append(measure_window(time, values))
         except MeasureError as error:
@@ -278,9 +354,10 @@ def mean_square(offset_time, values, window):
     return np.sum(step * (head**2 + head * tail + tail**2) / 3) / window
 
 
-def rf_tones(time, vrf, window, bins, tones, blockers, pin_dbm, rin):
+def rf_tones(time, vrf, window, bins, tones, pin_dbm, blockers, rin):
     """Peak of each tone at the pins and Pin, the dB mean of the tones, once the tones and
-    blockers are found to carry the record's power and Pin to stand at the deck's level."""
+    blockers (frequency to the deck's level) are found to carry the record's power and each
+    to stand at its deck's level."""
     named = [*tones, *blockers]
     coefficients = line_coefficients(time, vrf, window, [bins[frequency] for frequency in named])
     peaks = [tone_peak(coefficients, bins[frequency]) for frequency in named]
@@ -289,16 +366,19 @@ def rf_tones(time, vrf, window, bins, tones, blockers, pin_dbm, rin):
         listed = ", ".join(f"{frequency / 1e6:g}" for frequency in named)
         raise MeasureError(f"the lines at {listed} MHz carry {100 * share:.3g}% of the power "
                            f"of vrf, at least {100 * TONE_POWER_SHARE:g}% is needed")
-    levels = [dbm(nonzero(peak, f"vrf at {frequency / 1e6:g} MHz"), rin) for frequency, peak in zip(tones, peaks)]
-    for frequency, level in zip(tones, levels):
-        if level < pin_dbm - MISSING_TONE_DB:
-            raise MeasureError(f"vrf at {frequency / 1e6:g} MHz stands {pin_dbm - level:.1f} dB below the deck's level, "
-                               "so the tone is not where it was told")
-    pin = sum(levels) / len(levels)
-    if abs(pin - pin_dbm) > LEVEL_TOLERANCE_DB:
-        raise MeasureError(f"the tones stand at {pin:.2f} dBm at the pins, more than {LEVEL_TOLERANCE_DB:g} dB "
-                           f"from the deck's {pin_dbm:g} dBm")
-    return peaks[: len(tones)], pin
+
+    deck_levels = [(frequency, pin_dbm, "tone") for frequency in tones]
+    deck_levels += [(frequency, level, "blocker") for frequency, level in blockers.items()]
+    levels = [dbm(nonzero(peak, f"vrf at {frequency / 1e6:g} MHz"), rin) for frequency, peak in zip(named, peaks)]
+    for (frequency, deck_level, kind), level in zip(deck_levels, levels):
+        if level < deck_level - MISSING_TONE_DB:
+            raise MeasureError(f"vrf at {frequency / 1e6:g} MHz stands {deck_level - level:.1f} dB below the deck's level, "
+                               f"so the {kind} is not where it was told")
+    for (frequency, deck_level, kind), level in zip(deck_levels, levels):
+        if abs(level - deck_level) > LEVEL_TOLERANCE_DB:
+            raise MeasureError(f"vrf at {frequency / 1e6:g} MHz, a {kind}, stands at {level:.2f} dBm at the pins, "
+                               f"more than {LEVEL_TOLERANCE_DB:g} dB from the deck's {deck_level:g} dBm")
+    return peaks[: len(tones)], sum(levels[: len(tones)]) / len(tones)
 
 
 # known lines and the floor beside a line
@@ -318,6 +398,49 @@ def known_lines(rf_bins, lo_bin, reach):
             if harmonic % 2:
                 lines.add(line - harmonic * lo_bin)
     return lines
+
+
+def blocker_products(measured, tone_bins, blocker_bins, lo_bin, order=PRODUCT_ORDER):
+    """Products up to the given order in which a blocker takes part, as the mixer takes them
+    down by an odd LO harmonic, that land on a measured baseband bin: (orders, harmonic, bin)."""
+    rf_bins = [*tone_bins, *blocker_bins]
+    hits = []
+    for orders in itertools.product(range(-order, order + 1), repeat=len(rf_bins)):
+        if sum(abs(each) for each in orders) > order or not any(orders[len(tone_bins):]):
+            continue
+        line = sum(each * rf for each, rf in zip(orders, rf_bins))
+        for bin_index in measured:
+            harmonic, rest = divmod(line - bin_index, lo_bin)
+            if rest == 0 and harmonic % 2:
+                hits.append((orders, harmonic, bin_index))
+    return hits
+
+
+def product_name(orders, frequencies):
+    terms = sorted(((order, frequency) for order, frequency in zip(orders, frequencies) if order), key=lambda term: term[0] < 0)
+    words = []
+    for order, frequency in terms:
+        size = f"{abs(order)} x " if abs(order) > 1 else ""
+        words.append(f"{'-' if order < 0 else '+'} {size}{frequency / 1e6:g}")
+    return " ".join(words).removeprefix("+ ") + " MHz"
+
+
+def refuse_blocker_products(measured, bins, tones, blockers, flo, window):
+    frequencies = [*tones, *blockers]
+    hits = blocker_products(sorted(set(measured)), [bins[frequency] for frequency in tones],
+                            [bins[frequency] for frequency in blockers], bins[flo])
+    if not hits:
+        return
+    orders, harmonic, bin_index = min(hits, key=lambda hit: (sum(abs(order) for order in hit[0]), abs(hit[1])))
+    product = sum(order * frequency for order, frequency in zip(orders, frequencies))
+    if product < 0:
+        orders, harmonic, bin_index, product = [-order for order in orders], -harmonic, -bin_index, -product
+    if sum(abs(order) for order in orders) == 1:
+        what = f"the blocker at {product / 1e6:g} MHz"
+    else:
+        what = f"the blocker's product {product_name(orders, frequencies)} = {product / 1e6:g} MHz"
+    raise MeasureError(f"{what} lies {abs(bin_index) / window / 1e6:g} MHz from {harmonic} x LO, on a measured line, "
+                       "where it cannot be told from the tones' own")
 
 
 def beside(lines):
@@ -399,27 +522,47 @@ def settled(windows, compared):
     return results
 
 
+def with_bias(results, bias, record_end):
+    if bias is None:
+        return results
+    return {**results, **bias_figures(bias, record_end)}
+
+
 # twotone
 
-def twotone(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
+def twotone(record, f1, f2, flo, window, rin, pin_dbm, *, record_end, blockers=(), blocker_dbm=(), bias=None):
     if abs(f1 + f2 - 2 * flo) > 1e-6 * flo:
         raise MeasureError("the two tones must be symmetric about the LO")
-    bins = spectrum_bins([f1, f2], blockers, flo, window)
+    blocker_levels = stated_blockers(blockers, blocker_dbm)
+    bins = spectrum_bins([f1, f2], list(blocker_levels), flo, window)
     offset = bins[f2] - bins[flo]
     pairs = [(sign * offset, 3 * sign * offset) for sign in (-1, 1)]
     lines = [line for pair in pairs for line in pair]
-    known = known_lines([bins[frequency] for frequency in (f1, f2, *blockers)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
+    refuse_blocker_products(lines, bins, (f1, f2), blocker_levels, flo, window)
+    known = known_lines([bins[frequency] for frequency in (f1, f2, *blocker_levels)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
 
     # Each side pairs the fundamental at d with the product at 3d. For a cubic the IM3 ratio
     # scales with the product of both tone amplitudes, so Pin is the dB mean of the two tones
     # and neither needs to be assigned to a side.
     def measure_window(time, data):
-        (tone1, tone2), pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), blockers, pin_dbm, rin)
+        peaks, pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), pin_dbm, blocker_levels, rin)
         baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside(lines))
         sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs]
-        return intercept(pin, sides, tone1 + tone2)
+        return intercept(pin, sides, sum(peaks))
 
-    return settled(window_figures(record, window, max([f1, f2, *blockers]), measure_window), [("piip3", "dbm"), ("gc", "ms")])
+    windows = window_figures(record, window, max([f1, f2, *blocker_levels]), record_end, measure_window)
+    return with_bias(settled(windows, [("piip3", "dbm"), ("gc", "ms")]), bias, record_end)
+
+
+def twotone_files(rf_path, bias_path, deck, f1, f2, flo, pin_dbm, blockers=(), blocker_dbm=(), window=WINDOW_UNIT,
+                  rin=100.0, record_end=None):
+    """Two-tone and bias figures of one run, from its rf.dat and bias.dat and the deck that
+    wrote them (or the deck's record_end, in seconds, with deck None)."""
+    end = stated_record_end(deck, record_end)
+    record = read_wrdata(rf_path)
+    bias = read_wrdata(bias_path)
+    return twotone(record, f1, f2, flo, window, rin, pin_dbm, record_end=end, blockers=blockers,
+                   blocker_dbm=blocker_dbm, bias=bias)
 
 
 # closein
@@ -436,17 +579,19 @@ def closein_offsets(bins, f1, f2, flo):
     return near, far
 
 
-def closein(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
+def closein(record, f1, f2, flo, window, rin, pin_dbm, *, record_end, blockers=(), blocker_dbm=(), bias=None):
     if f1 == f2:
         raise MeasureError("the two tones are at the same frequency")
-    bins = spectrum_bins([f1, f2], blockers, flo, window)
+    blocker_levels = stated_blockers(blockers, blocker_dbm)
+    bins = spectrum_bins([f1, f2], list(blocker_levels), flo, window)
     near, far = closein_offsets(bins, f1, f2, flo)
     pairs = {sign: [(sign * tone, sign * (2 * tone - other)) for tone, other in ((near, far), (far, near))] for sign in (-1, 1)}
     lines = [line for side in pairs.values() for pair in side for line in pair]
-    known = known_lines([bins[frequency] for frequency in (f1, f2, *blockers)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
+    refuse_blocker_products(lines, bins, (f1, f2), blocker_levels, flo, window)
+    known = known_lines([bins[frequency] for frequency in (f1, f2, *blocker_levels)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
 
     def measure_window(time, data):
-        (tone1, tone2), pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), blockers, pin_dbm, rin)
+        (tone1, tone2), pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), pin_dbm, blocker_levels, rin)
         baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside(lines))
 
         # The mixer puts the tones at +offset or -offset of I + jQ, as its phase order gives.
@@ -461,20 +606,23 @@ def closein(record, f1, f2, flo, window, rin, pin_dbm, blockers=()):
         sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs[sign]]
         return intercept(pin, sides, tone1 + tone2)
 
-    return settled(window_figures(record, window, max([f1, f2, *blockers]), measure_window), [("piip3", "dbm"), ("gc", "ms")])
+    windows = window_figures(record, window, max([f1, f2, *blocker_levels]), record_end, measure_window)
+    return with_bias(settled(windows, [("piip3", "dbm"), ("gc", "ms")]), bias, record_end)
 
 
 # conv
 
-def conv(record, frf, flo, window, rin, pin_dbm, blockers=()):
-    bins = spectrum_bins([frf], blockers, flo, window)
+def conv(record, frf, flo, window, rin, pin_dbm, *, record_end, blockers=(), blocker_dbm=(), bias=None):
+    blocker_levels = stated_blockers(blockers, blocker_dbm)
+    bins = spectrum_bins([frf], list(blocker_levels), flo, window)
     offset = bins[frf] - bins[flo]
     if offset == 0:
         raise MeasureError("the tone lies on the LO")
-    known = known_lines([bins[frequency] for frequency in (frf, *blockers)], bins[flo], abs(offset) + FLOOR_BINS)
+    refuse_blocker_products([offset, -offset], bins, (frf,), blocker_levels, flo, window)
+    known = known_lines([bins[frequency] for frequency in (frf, *blocker_levels)], bins[flo], abs(offset) + FLOOR_BINS)
 
     def measure_window(time, data):
-        (tone,), pin = rf_tones(time, data["vrf"], window, bins, (frf,), blockers, pin_dbm, rin)
+        (tone,), pin = rf_tones(time, data["vrf"], window, bins, (frf,), pin_dbm, blocker_levels, rin)
         baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside([offset, -offset]))
         wanted_bin, image_bin = sorted((offset, -offset), key=lambda k: -phasor(baseband, k))
         wanted, floor = placed_fundamental(baseband, wanted_bin, known, window)
@@ -487,7 +635,70 @@ def conv(record, frf, flo, window, rin, pin_dbm, blockers=()):
         }
         return WindowFigures(figures, {"gc": db20(1 + floor / wanted)})
 
-    return settled(window_figures(record, window, max([frf, *blockers]), measure_window), [("gc", "ms")])
+    windows = window_figures(record, window, max([frf, *blocker_levels]), record_end, measure_window)
+    return with_bias(settled(windows, [("gc", "ms")]), bias, record_end)
+
+
+# bias
+
+def window_mean(time, column, start, stop):
+    offset, values = cut(time, column, start, stop)
+    return np.sum(np.diff(offset) * (values[:-1] + values[1:]) / 2) / (stop - start)
+
+
+def drift_to_come(means):
+    """Drift still to come after the last of three window means, their last step summed as a
+    geometric series of the ratio of the last two steps."""
+    first, second, third = means
+    last_step, step_before = abs(third - second), abs(second - first)
+    ratio = R_MAX if step_before == 0 else min(last_step / step_before, R_MAX)
+    return last_step * ratio / (1 - ratio)
+
+
+def bias_figures(record, record_end):
+    """Bias figures over the record's last 100 ns window, once no bias quantity drifts by more than
+    its limit."""
+    time = record_time(record, record_end)
+    end = time[-1]
+    whole = math.floor((end - time[0]) / WINDOW_UNIT + 1e-6)
+    if whole < BIAS_WINDOWS:
+        raise MeasureError(f"{record.path}: record spans {(end - time[0]) * 1e9:.6g} ns, {whole} whole windows of "
+                           f"{WINDOW_UNIT * 1e9:g} ns where {BIAS_WINDOWS} are needed")
+    columns = {name: record.real(name) for name in BIAS_COLUMNS}
+
+    # drift still to come
+    starts = [end - count * WINDOW_UNIT for count in range(BIAS_WINDOWS, 0, -1)]
+    drifts = {}
+    for name, limit in DRIFT_LIMITS.items():
+        unit = "A" if name.startswith("mp") else "V"
+        means = [window_mean(time, columns[name], start, start + WINDOW_UNIT) for start in starts]
+        drifts[name] = drift_to_come(means)
+        if not drifts[name] <= limit:
+            listed = ", ".join(f"{mean:.6g}" for mean in means)
+            raise MeasureError(f"{record.path}: {name} still drifts, {drifts[name]:.3g} {unit} to come after the record "
+                               f"ends where {limit:g} {unit} is allowed (means {listed} {unit} over the last "
+                               f"{BIAS_WINDOWS} windows)")
+
+    # last window
+    start = end - WINDOW_UNIT
+    means = {name: window_mean(time, columns[name], start, end) for name in ("mpa", "mpb", "batta", "battb", "eaout")}
+    power = window_mean(time, columns["idd"] * columns["vsupply"], start, end)
+    if not power > 0:
+        raise MeasureError(f"{record.path}: idd times vsupply is {power:.3g} W over the last window, idd must be the "
+                           "current drawn from the supply")
+    lowest = min(np.min(cut(time, columns[name], start, end)[1]) for name in ("mpa", "mpb"))
+    return {
+        "mp_a_ma": 1e3 * means["mpa"],
+        "mp_b_ma": 1e3 * means["mpb"],
+        "mp_low_ma": 1e3 * lowest,
+        "batt_a_v": means["batta"],
+        "batt_b_v": means["battb"],
+        "eaout_v": means["eaout"],
+        "p_mw": 1e3 * power,
+        "drift_mp_ua": 1e6 * max(drifts["mpa"], drifts["mpb"]),
+        "drift_batt_mv": 1e3 * max(drifts["batta"], drifts["battb"]),
+        "drift_vb_mv": 1e3 * max(drifts["vbn"], drifts["vbp"]),
+    }
 
 
 # dciip3
@@ -750,28 +961,42 @@ def parser():
     top = argparse.ArgumentParser(prog="measure.py", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
 
-    def two_tones(name, about, f1, f2, flo, window):
+    def record_end(command):
+        source = command.add_mutually_exclusive_group(required=True)
+        source.add_argument("--deck", help="the deck that wrote the record, for its .param record_end")
+        source.add_argument("--record-end", type=positive, help="the deck's record_end, s")
+
+    def spectrum(name, about, bias_required):
         command = commands.add_parser(name, help=about)
         command.add_argument("file")
+        command.add_argument("--bias", required=bias_required, help="the run's bias record")
+        record_end(command)
+        command.add_argument("--window", type=positive, default=WINDOW_UNIT)
+        command.add_argument("--rin", type=positive, default=100.0)
+        command.add_argument("--blocker", type=positive, action="append", default=[], help="a CW blocker's frequency")
+        command.add_argument("--blocker-dbm", type=finite, action="append", default=[],
+                             help="the deck's level of a blocker at the pins in RIN, once for each --blocker")
+        return command
+
+    def two_tones(name, about, f1, f2, flo, window, bias_required):
+        command = spectrum(name, about, bias_required)
         command.add_argument("--f1", type=positive, default=f1)
         command.add_argument("--f2", type=positive, default=f2)
         command.add_argument("--flo", type=positive, default=flo)
-        command.add_argument("--window", type=positive, default=window)
-        command.add_argument("--rin", type=positive, default=100.0)
         command.add_argument("--pin-dbm", type=finite, required=True, help="the deck's level a tone at the pins in RIN")
-        command.add_argument("--blocker", type=positive, action="append", default=[], help="a CW blocker's frequency")
+        command.set_defaults(window=window)
 
-    two_tones("twotone", "PIIP3 from a two-tone transient", 880e6, 920e6, 900e6, 100e-9)
-    two_tones("closein", "PIIP3 from two tones on one side of the LO", 300.5e6, 300.7e6, 300e6, 10e-6)
+    two_tones("twotone", "PIIP3 from a two-tone transient", 880e6, 920e6, 900e6, 100e-9, True)
+    two_tones("closein", "PIIP3 from two tones on one side of the LO", 300.5e6, 300.7e6, 300e6, 10e-6, False)
 
-    command = commands.add_parser("conv", help="conversion transconductance from a one-tone transient")
-    command.add_argument("file")
+    command = spectrum("conv", "conversion transconductance from a one-tone transient", True)
     command.add_argument("--frf", type=positive, default=920e6)
     command.add_argument("--flo", type=positive, default=900e6)
-    command.add_argument("--window", type=positive, default=100e-9)
-    command.add_argument("--rin", type=positive, default=100.0)
     command.add_argument("--pin-dbm", type=finite, required=True, help="the deck's level at the pins in RIN")
-    command.add_argument("--blocker", type=positive, action="append", default=[], help="a CW blocker's frequency")
+
+    command = commands.add_parser("bias", help="bias figures over the last window, and their drift")
+    command.add_argument("file")
+    record_end(command)
 
     command = commands.add_parser("dciip3", help="PIIP3 from a DC sweep of the differential input")
     command.add_argument("file")
@@ -797,17 +1022,25 @@ def parser():
 
 
 def run(arguments):
+    if arguments.command in ("twotone", "closein", "conv") and len(arguments.blocker) != len(arguments.blocker_dbm):
+        raise MeasureError(f"{len(arguments.blocker)} --blocker and {len(arguments.blocker_dbm)} --blocker-dbm, "
+                           "every blocker needs its level, in the same order")
     if arguments.command == "twotone":
+        return twotone_files(arguments.file, arguments.bias, arguments.deck, arguments.f1, arguments.f2, arguments.flo,
+                             arguments.pin_dbm, blockers=arguments.blocker, blocker_dbm=arguments.blocker_dbm,
+                             window=arguments.window, rin=arguments.rin, record_end=arguments.record_end)
+    if arguments.command in ("closein", "conv"):
+        end = stated_record_end(arguments.deck, arguments.record_end)
         record = read_wrdata(arguments.file)
-        return twotone(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin,
-                       arguments.pin_dbm, arguments.blocker)
-    if arguments.command == "closein":
-        record = read_wrdata(arguments.file)
-        return closein(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin,
-                       arguments.pin_dbm, arguments.blocker)
-    if arguments.command == "conv":
-        record = read_wrdata(arguments.file)
-        return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin, arguments.pin_dbm, arguments.blocker)
+        bias = read_wrdata(arguments.bias) if arguments.bias else None
+        options = {"record_end": end, "blockers": arguments.blocker, "blocker_dbm": arguments.blocker_dbm, "bias": bias}
+        if arguments.command == "closein":
+            return closein(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin,
+                           arguments.pin_dbm, **options)
+        return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin, arguments.pin_dbm, **options)
+    if arguments.command == "bias":
+        end = stated_record_end(arguments.deck, arguments.record_end)
+        return bias_figures(read_wrdata(arguments.file), end)
     if arguments.command == "dciip3":
         return dciip3(arguments.file, arguments.rin)
     if arguments.command == "pm":

@@ -18,6 +18,10 @@ F1, F2, FLO = 880e6, 920e6, 900e6
 TWOTONE_LEVEL = ["--pin-dbm", -20]
 RIN = 100.0
 
+# Records end at STOP, which leaves the bias record three whole windows.
+WINDOW = 100e-9
+STOP = 300e-9
+
 
 # data files and runs
 
@@ -71,6 +75,38 @@ def uneven_time(stop, mean_step, seed=7):
     return np.append(time[time < stop], stop)
 
 
+# bias records
+
+BIAS_FINAL = {"mpa": 0.80e-3, "mpb": 0.76e-3, "batta": 1.52, "battb": 1.50, "vbn": 0.88, "vbp": 0.85, "eaout": 0.93,
+              "idd": 6.1e-3, "vsupply": 1.8}
+
+
+def bias_file(path, stop=STOP, mean_step=20e-12, **changes):
+    """Every bias quantity settling from 2 % off with 40 ns, with 0.5 % of ripple at the LO's first
+    two harmonics, as the present records settle. Changes replace a column by a function of time."""
+    time = uneven_time(stop, mean_step, seed=5)
+    columns = {"time": time}
+    for index, (name, final) in enumerate(BIAS_FINAL.items()):
+        ripple = np.sin(2 * np.pi * FLO * time + index) + 0.5 * np.sin(4 * np.pi * FLO * time + 2 * index)
+        columns[name] = final * (1 - 0.02 * np.exp(-time / 40e-9) + 0.005 * ripple)
+    for name, make in changes.items():
+        columns[name] = make(time)
+    return write_wrdata(path, columns)
+
+
+SETTLED_BIAS = {}
+
+
+def records(path, stop=STOP):
+    """Command-line arguments for an rf record that ends at stop, with a settled bias record of
+    the same run."""
+    bias = path.parent / f"{path.stem}_bias.dat"
+    if stop not in SETTLED_BIAS:
+        SETTLED_BIAS[stop] = bias_file(bias, stop).read_text()
+    bias.write_text(SETTLED_BIAS[stop])
+    return [path, "--bias", bias, "--record-end", stop]
+
+
 # wrdata reader
 
 def test_reader_pairs_complex_columns(tmp_path):
@@ -94,28 +130,28 @@ def test_reader_needs_vecnames_and_singlescale(tmp_path):
 
 # twotone and conv
 
-def two_tone_file(path, a1, a3, amp1, amp2):
-    time = uneven_time(250e-9, 8e-12)
+def two_tone_file(path, a1, a3, amp1, amp2, stop=STOP):
+    time = uneven_time(stop, 8e-12)
     vrf = amp1 * np.cos(2 * np.pi * F1 * time + 0.3) + amp2 * np.cos(2 * np.pi * F2 * time - 1.1)
     current = a1 * vrf + a3 * vrf**3
     baseband = 2 * current * np.exp(-2j * np.pi * FLO * time)
     return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
 
 
-def phasor_file(path, rf_tones, baseband_tones, stop=250e-9, mean_step=8e-12):
+def phasor_file(path, rf_tones, baseband_tones, stop=STOP, mean_step=8e-12):
     time = uneven_time(stop, mean_step)
     vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
     baseband = sum(amp * np.exp(2j * np.pi * freq * time + 0.2j) for freq, amp in baseband_tones.items())
     return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
 
 
-@pytest.mark.parametrize("ratio", [1.0, 2.0])
+@pytest.mark.parametrize("ratio", [1.0, 1.3])
 def test_twotone_cubic(tmp_path, capsys, ratio):
     a1 = 0.02
     a3 = -4 / 3 * a1 / peak_for(10.0) ** 2
     amp = peak_for(-20.0)
     path = two_tone_file(tmp_path / "twotone.dat", a1, a3, amp * ratio, amp / ratio)
-    results = run(capsys, "twotone", path, "--pin-dbm", -20)
+    results = run(capsys, "twotone", *records(path), "--pin-dbm", -20)
     assert results["piip3_dbm"] == pytest.approx(10.0, abs=0.2)
     assert results["pin_dbm"] == pytest.approx(-20.0, abs=0.05)
     assert results["gc_ms"] == pytest.approx(20.0, rel=0.01)
@@ -130,20 +166,21 @@ def test_twotone_takes_worst_side(tmp_path, capsys, worse):
     products[worse] = fundamental * 1e-3
     baseband = {-20e6: fundamental, 20e6: fundamental, -60e6: products[-1], 60e6: products[1]}
     path = phasor_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, baseband)
-    results = run(capsys, "twotone", path, "--pin-dbm", -20)
+    results = run(capsys, "twotone", *records(path), "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-60.0, abs=0.05)
     assert results["piip3_dbm"] == pytest.approx(-20.0 + 30.0, abs=0.05)
 
 
-@pytest.mark.parametrize("wanted", [-20e6, 20e6])
-def test_conv_gain_and_image(tmp_path, capsys, wanted):
+@pytest.mark.parametrize("frf, wanted", [(920e6, -20e6), (880e6, 20e6)])
+def test_conv_gain_and_image(tmp_path, capsys, frf, wanted):
     amp = peak_for(-30.0)
     baseband = {wanted: 0.013 * amp, -wanted: 0.013 * amp * 10 ** (-25 / 20)}
-    path = phasor_file(tmp_path / "conv.dat", {920e6: amp}, baseband)
-    results = run(capsys, "conv", path, "--frf", 920e6, "--flo", FLO, "--pin-dbm", -30)
+    path = phasor_file(tmp_path / "conv.dat", {frf: amp}, baseband)
+    results = run(capsys, "conv", *records(path), "--frf", frf, "--flo", FLO, "--pin-dbm", -30)
     assert results["gc_ms"] == pytest.approx(13.0, rel=0.002)
     assert results["image_dbc"] == pytest.approx(-25.0, abs=0.05)
     assert results["pin_dbm"] == pytest.approx(-30.0, abs=0.05)
+    assert results["mp_a_ma"] == pytest.approx(0.80, rel=1e-3)
 
 
 @pytest.fixture
@@ -152,49 +189,48 @@ def good_twotone(tmp_path):
 
 
 def test_twotone_fails_on_missing_or_garbled_input(tmp_path, capsys, good_twotone):
-    fails(capsys, "cannot read", "twotone", tmp_path / "absent.dat", *TWOTONE_LEVEL)
+    fails(capsys, "cannot read", "twotone", *records(tmp_path / "absent.dat"), *TWOTONE_LEVEL)
 
     lines = good_twotone.read_text().splitlines()
     no_iq = tmp_path / "no_iq.dat"
     no_iq.write_text("\n".join(" ".join(line.split()[:3]) for line in lines) + "\n")
-    fails(capsys, "no column 'iq'", "twotone", no_iq, *TWOTONE_LEVEL)
+    fails(capsys, "no column 'iq'", "twotone", *records(no_iq), *TWOTONE_LEVEL)
 
     with_nan = tmp_path / "nan.dat"
     with_nan.write_text("\n".join(lines[:500] + [lines[500].replace(lines[500].split()[2], "nan")] + lines[501:]))
-    fails(capsys, "not finite", "twotone", with_nan, *TWOTONE_LEVEL)
+    fails(capsys, "not finite", "twotone", *records(with_nan), *TWOTONE_LEVEL)
 
     cut = tmp_path / "cut.dat"
     cut.write_text("\n".join(lines[:-1] + [lines[-1][:30]]))
-    fails(capsys, "fields", "twotone", cut, *TWOTONE_LEVEL)
+    fails(capsys, "fields", "twotone", *records(cut), *TWOTONE_LEVEL)
 
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("\n".join(lines[:800] + ["Warning: timestep too small"] + lines[801:]))
-    fails(capsys, "unparsable", "twotone", garbled, *TWOTONE_LEVEL)
+    fails(capsys, "unparsable", "twotone", *records(garbled), *TWOTONE_LEVEL)
 
 
 def test_twotone_fails_on_short_record_or_bad_window(tmp_path, capsys, good_twotone):
+    # the half record is told its own end, so that the windows are what fails
     lines = good_twotone.read_text().splitlines()
     short = tmp_path / "short.dat"
     short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    fails(capsys, "shorter than the window", "twotone", short, "--window", 100e-9, *TWOTONE_LEVEL)
-    fails(capsys, "whole number of periods", "twotone", good_twotone, "--window", 95e-9, *TWOTONE_LEVEL)
+    end = float(lines[len(lines) // 2 - 1].split()[0])
+    argv = [short, "--bias", records(good_twotone)[2], "--record-end", end]
+    fails(capsys, "shorter than the window", "twotone", *argv, "--window", 100e-9, *TWOTONE_LEVEL)
+    fails(capsys, "whole number of periods", "twotone", *records(good_twotone), "--window", 95e-9, *TWOTONE_LEVEL)
 
     coarse = phasor_file(tmp_path / "coarse.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3, -60e6: 1e-6, 60e6: 1e-6}, mean_step=100e-12)
-    fails(capsys, "too coarse", "twotone", coarse, *TWOTONE_LEVEL)
+    fails(capsys, "too coarse", "twotone", *records(coarse), "--pin-dbm", dbm(0.03))
 
     linear = phasor_file(tmp_path / "linear.dat", {F1: 0.03, F2: 0.03}, {-20e6: 1e-3, 20e6: 1e-3})
     lines = linear.read_text().splitlines()
     noise = np.random.default_rng(3).normal(0, 1e-8, (len(lines) - 1, 2))
     rows = [np.array(line.split(), dtype=float) + [0, 0, *extra] for line, extra in zip(lines[1:], noise)]
     linear.write_text("\n".join([lines[0]] + ["".join(f"{value: .8e} " for value in row) for row in rows]) + "\n")
-    fails(capsys, "spectrum floor", "twotone", linear, "--pin-dbm", dbm(0.03))
+    fails(capsys, "spectrum floor", "twotone", *records(linear), "--pin-dbm", dbm(0.03))
 
 
 # tone placement, level, floor beside the lines and settling
-
-WINDOW = 100e-9
-STOP = 250e-9
-
 
 def stepped_file(path, rf_tones, baseband_tones, stop=STOP, window=WINDOW, mean_step=8e-12):
     """A record whose baseband lines change amplitude where the last window starts. Each baseband
@@ -210,12 +246,14 @@ def stepped_file(path, rf_tones, baseband_tones, stop=STOP, window=WINDOW, mean_
 
 
 def decaying_file(path, rf_tones, baseband_tones, decaying, depth, tau, stop=STOP):
-    """The line at `decaying` starts depth times above its final amplitude and settles with time constant tau."""
+    """The line at `decaying` stands depth times above its final amplitude until 250 ns before the
+    record ends, and then settles with time constant tau."""
     time = uneven_time(stop, 8e-12)
     vrf = sum(amp * np.cos(2 * np.pi * freq * time + 0.5) for freq, amp in rf_tones.items())
     baseband = np.zeros(len(time), dtype=complex)
+    since = np.clip(time - (stop - 250e-9), 0, None)
     for freq, amp in baseband_tones.items():
-        envelope = 1 + depth * np.exp(-time / tau) if freq == decaying else 1
+        envelope = 1 + depth * np.exp(-since / tau) if freq == decaying else 1
         baseband += amp * envelope * np.exp(2j * np.pi * freq * time + 0.2j)
     return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
 
@@ -223,6 +261,7 @@ def decaying_file(path, rf_tones, baseband_tones, decaying, depth, tau, stop=STO
 AMP = peak_for(-20.0)
 FUNDAMENTAL = 0.02 * AMP
 TONES = {F1: AMP, F2: AMP}
+CONV_AMP = peak_for(-30.0)
 
 
 def products_for(piip3_dbm, pin_dbm=-20.0):
@@ -237,7 +276,7 @@ def two_tone_lines(product, **extra):
 
 def test_twotone_passes_a_settled_record(tmp_path, capsys):
     path = stepped_file(tmp_path / "settled.dat", TONES, two_tone_lines(products_for(15.0)))
-    results = run(capsys, "twotone", path, *TWOTONE_LEVEL)
+    results = run(capsys, "twotone", *records(path), *TWOTONE_LEVEL)
     assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
     assert results["piip3_early_dbm"] == pytest.approx(15.0, abs=0.01)
     assert results["gc_ms"] == pytest.approx(20.0, rel=1e-3)
@@ -256,9 +295,9 @@ def test_twotone_compares_the_last_two_windows(tmp_path, capsys, early_higher, c
     lines.update({-60e6: (early, product), 60e6: (early, product)})
     path = stepped_file(tmp_path / "drift.dat", TONES, lines)
     if not settled:
-        fails(capsys, "not settled: piip3_dbm", "twotone", path, *TWOTONE_LEVEL)
+        fails(capsys, "not settled: piip3_dbm", "twotone", *records(path), *TWOTONE_LEVEL)
         return
-    results = run(capsys, "twotone", path, *TWOTONE_LEVEL)
+    results = run(capsys, "twotone", *records(path), *TWOTONE_LEVEL)
     assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.005)
     assert results["piip3_early_dbm"] == pytest.approx(15.0 + (-change_db if early_higher else change_db), abs=0.005)
 
@@ -271,16 +310,16 @@ def test_gain_compares_the_last_two_windows(tmp_path, capsys, early_higher, chan
     lines = {-20e6: (FUNDAMENTAL * scale, FUNDAMENTAL), 20e6: (FUNDAMENTAL * scale, FUNDAMENTAL),
              -60e6: (product * scale, product), 60e6: (product * scale, product)}
     twotone_path = stepped_file(tmp_path / "twotone.dat", TONES, lines)
-    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: peak_for(-30)}, {20e6: (13e-3 * peak_for(-30) * scale, 13e-3 * peak_for(-30)),
-                                                                               -20e6: 1e-3 * peak_for(-30)})
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: CONV_AMP}, {-20e6: (13e-3 * CONV_AMP * scale, 13e-3 * CONV_AMP),
+                                                                       20e6: 1e-3 * CONV_AMP})
     if not settled:
-        fails(capsys, "not settled: gc_ms", "twotone", twotone_path, *TWOTONE_LEVEL)
-        fails(capsys, "not settled: gc_ms", "conv", conv_path, "--pin-dbm", -30)
+        fails(capsys, "not settled: gc_ms", "twotone", *records(twotone_path), *TWOTONE_LEVEL)
+        fails(capsys, "not settled: gc_ms", "conv", *records(conv_path), "--pin-dbm", -30)
         return
-    results = run(capsys, "twotone", twotone_path, *TWOTONE_LEVEL)
+    results = run(capsys, "twotone", *records(twotone_path), *TWOTONE_LEVEL)
     assert results["gc_ms"] == pytest.approx(20.0, rel=1e-3)
     assert results["gc_early_ms"] == pytest.approx(20.0 * scale, rel=1e-3)
-    results = run(capsys, "conv", conv_path, "--pin-dbm", -30)
+    results = run(capsys, "conv", *records(conv_path), "--pin-dbm", -30)
     assert results["gc_ms"] == pytest.approx(13.0, rel=1e-3)
     assert results["gc_early_ms"] == pytest.approx(13.0 * scale, rel=1e-3)
     assert results["gc_settle_tolerance_db"] == pytest.approx(0.1, abs=1e-3)
@@ -290,11 +329,10 @@ def test_decaying_records_are_refused(tmp_path, capsys):
     # The products start twice their final size and settle with 50 ns, 0.6 dB of PIIP3 apart
     # between the two windows against a tolerance near 0.3 dB.
     path = decaying_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)), 60e6, 1.0, 50e-9)
-    fails(capsys, "not settled: piip3_dbm", "twotone", path, *TWOTONE_LEVEL)
+    fails(capsys, "not settled: piip3_dbm", "twotone", *records(path), *TWOTONE_LEVEL)
 
-    amp = peak_for(-30)
-    path = decaying_file(tmp_path / "conv.dat", {920e6: amp}, {20e6: 13e-3 * amp, -20e6: 1e-3 * amp}, 20e6, 0.5, 50e-9)
-    fails(capsys, "not settled: gc_ms", "conv", path, "--pin-dbm", -30)
+    path = decaying_file(tmp_path / "conv.dat", {920e6: CONV_AMP}, {-20e6: 13e-3 * CONV_AMP, 20e6: 1e-3 * CONV_AMP}, -20e6, 0.5, 50e-9)
+    fails(capsys, "not settled: gc_ms", "conv", *records(path), "--pin-dbm", -30)
 
 
 @pytest.mark.parametrize("worse", [-1, 1])
@@ -308,7 +346,7 @@ def test_settle_tolerance_follows_each_window_floor(tmp_path, capsys, worse, ear
     lines[worse * 70e6] = (early_floor * product, last_floor * product)
     lines[-worse * 70e6] = 0.01 * product
     lines[10e6] = 0.01 * FUNDAMENTAL
-    results = run(capsys, "twotone", stepped_file(tmp_path / "floor.dat", TONES, lines), *TWOTONE_LEVEL)
+    results = run(capsys, "twotone", *records(stepped_file(tmp_path / "floor.dat", TONES, lines)), *TWOTONE_LEVEL)
     expected = 0.1 + (20 * math.log10(1 + early_floor) + 20 * math.log10(1 + last_floor)) / 2
     assert results["piip3_settle_tolerance_db"] == pytest.approx(expected, abs=0.002)
     assert results["gc_settle_tolerance_db"] == pytest.approx(0.1 + 2 * 20 * math.log10(1.01), abs=0.002)
@@ -321,12 +359,12 @@ def test_refuses_lines_beside_a_product(tmp_path, capsys):
     product = products_for(15.0)
     lines = two_tone_lines(product, **{str(freq): product * 10 ** (-7 / 20) for freq in (-70e6, -50e6, 50e6, 70e6)})
     fails(capsys, "product at -60 MHz is within 20 dB of the spectrum floor beside it", "twotone",
-          stepped_file(tmp_path / "cut.dat", TONES, lines), *TWOTONE_LEVEL)
+          *records(stepped_file(tmp_path / "cut.dat", TONES, lines)), *TWOTONE_LEVEL)
 
 
 @pytest.mark.parametrize("command, rf, baseband, argv, message", [
-    ("conv", {910e6: peak_for(-30)}, {10e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
-    ("conv", {930e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
+    ("conv", {910e6: CONV_AMP}, {-10e6: 13e-3 * CONV_AMP}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
+    ("conv", {930e6: CONV_AMP}, {-30e6: 13e-3 * CONV_AMP}, ["--frf", 920e6, "--pin-dbm", -30], "carry .*% of the power of vrf"),
     ("twotone", {870e6: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 20e6: FUNDAMENTAL, -60e6: products_for(15.0), 60e6: products_for(15.0)},
      TWOTONE_LEVEL, "carry .*% of the power of vrf"),
     ("twotone", {F1: AMP, 910e6: AMP}, {-20e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -50e6: products_for(15.0), 40e6: products_for(15.0)},
@@ -336,84 +374,116 @@ def test_refuses_lines_beside_a_product(tmp_path, capsys):
      TWOTONE_LEVEL, "vrf at 920 MHz stands 25.0 dB below the deck's level"),
 ])
 def test_refuses_a_tone_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv, message):
-    fails(capsys, message, command, stepped_file(tmp_path / "away.dat", rf, baseband), *argv)
+    fails(capsys, message, command, *records(stepped_file(tmp_path / "away.dat", rf, baseband)), *argv)
 
 
 def test_conv_reads_the_same_tone_where_it_is(tmp_path, capsys):
-    amp = peak_for(-30)
-    path = stepped_file(tmp_path / "away.dat", {910e6: amp}, {10e6: 13e-3 * amp, -10e6: 13e-3 * amp / 100})
-    results = run(capsys, "conv", path, "--frf", 910e6, "--pin-dbm", -30)
+    path = stepped_file(tmp_path / "away.dat", {910e6: CONV_AMP}, {-10e6: 13e-3 * CONV_AMP, 10e6: 13e-3 * CONV_AMP / 100})
+    results = run(capsys, "conv", *records(path), "--frf", 910e6, "--pin-dbm", -30)
     assert results["gc_ms"] == pytest.approx(13.0, rel=1e-3)
     assert results["image_dbc"] == pytest.approx(-40.0, abs=0.01)
 
 
 @pytest.mark.parametrize("command, rf, baseband, argv", [
-    ("conv", {920e6: peak_for(-30)}, {30e6: 13e-3 * peak_for(-30)}, ["--pin-dbm", -30]),
+    ("conv", {920e6: CONV_AMP}, {-30e6: 13e-3 * CONV_AMP}, ["--pin-dbm", -30]),
     ("twotone", TONES, {-30e6: FUNDAMENTAL, 10e6: FUNDAMENTAL, -90e6: products_for(15.0), 50e6: products_for(15.0)}, TWOTONE_LEVEL),
     ("twotone", TONES, {-10e6: FUNDAMENTAL, 30e6: FUNDAMENTAL, -50e6: products_for(15.0), 90e6: products_for(15.0)}, TWOTONE_LEVEL),
 ])
 def test_refuses_an_lo_away_from_where_told(tmp_path, capsys, command, rf, baseband, argv):
     # the tones are where they were told, but the baseband stands 10 MHz off, as from an LO 10 MHz away
-    fails(capsys, "not where it was told", command, stepped_file(tmp_path / "lo.dat", rf, baseband), *argv)
+    fails(capsys, "not where it was told", command, *records(stepped_file(tmp_path / "lo.dat", rf, baseband)), *argv)
 
 
 @pytest.mark.parametrize("off_db, passes", [(-4, False), (4, False), (-2, True), (2, True)])
 def test_refuses_a_level_away_from_the_deck(tmp_path, capsys, off_db, passes):
     amp = peak_for(-30 + off_db)
-    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: amp}, {20e6: 13e-3 * amp, -20e6: 1e-4 * amp})
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: amp}, {-20e6: 13e-3 * amp, 20e6: 1e-4 * amp})
     amp = peak_for(-20 + off_db)
     product = products_for(15.0, -20 + off_db) * amp / AMP
     twotone_path = stepped_file(tmp_path / "twotone.dat", {F1: amp, F2: amp}, {-20e6: 0.02 * amp, 20e6: 0.02 * amp, -60e6: product, 60e6: product})
     if not passes:
-        fails(capsys, "more than 3 dB from the deck's -30 dBm", "conv", conv_path, "--pin-dbm", -30)
-        fails(capsys, "more than 3 dB from the deck's -20 dBm", "twotone", twotone_path, *TWOTONE_LEVEL)
+        fails(capsys, "more than 3 dB from the deck's -30 dBm", "conv", *records(conv_path), "--pin-dbm", -30)
+        fails(capsys, "more than 3 dB from the deck's -20 dBm", "twotone", *records(twotone_path), *TWOTONE_LEVEL)
         return
-    assert run(capsys, "conv", conv_path, "--pin-dbm", -30)["pin_dbm"] == pytest.approx(-30 + off_db, abs=0.01)
-    results = run(capsys, "twotone", twotone_path, *TWOTONE_LEVEL)
+    assert run(capsys, "conv", *records(conv_path), "--pin-dbm", -30)["pin_dbm"] == pytest.approx(-30 + off_db, abs=0.01)
+    results = run(capsys, "twotone", *records(twotone_path), *TWOTONE_LEVEL)
     assert results["pin_dbm"] == pytest.approx(-20 + off_db, abs=0.01)
     assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
 
 
+@pytest.mark.parametrize("levels", [(-14.1, -20.0), (-20.0, -14.1), (-8.0, -32.0), (-32.0, -8.0)])
+def test_refuses_one_tone_away_from_the_deck(tmp_path, capsys, levels):
+    # The dB mean of the tones stands within 3 dB of the deck's level, but one tone does not.
+    amps = [peak_for(level) for level in levels]
+    lines = {-20e6: 0.02 * amps[1], 20e6: 0.02 * amps[0], -60e6: products_for(15.0), 60e6: products_for(15.0)}
+    path = stepped_file(tmp_path / "uneven.dat", dict(zip((F1, F2), amps)), lines)
+    off = max(levels, key=lambda level: abs(level + 20))
+    frequency = (F1, F2)[levels.index(off)]
+    fails(capsys, f"vrf at {frequency / 1e6:g} MHz, a tone, stands at {off:.2f} dBm at the pins, more than 3 dB from the deck's -20 dBm",
+          "twotone", *records(path), *TWOTONE_LEVEL)
+
+
+# blockers
+
 BLOCKER = 1030e6
 
 
-def blocker_record(path, piip3_dbm, blockers=(BLOCKER,), noise=1e-12):
+def blocker_record(path, piip3_dbm, blockers=(BLOCKER,), noise=1e-12, beside_db=-27, extra=None):
     # Two -20 dBm tones and 0 dBm blockers. Each blocker leaves its own line and its mixing
-    # products with the tones on the baseband bins they fall on, 27 dB below the tones' IM3.
+    # products with the tones on the baseband bins they fall on, beside_db from the tones' IM3.
     product = products_for(piip3_dbm)
     lines = two_tone_lines(product)
     rf = dict(TONES)
     for blocker in blockers:
         rf[blocker] = peak_for(0.0)
-        lines[blocker - FLO] = 0.02 * peak_for(0.0)
+        lines[FLO - blocker] = 0.02 * peak_for(0.0)
         for orders in ((1, -1, 1), (-1, 1, 1), (2, -2, 1), (-2, 2, 1), (1, 1, -1)):
-            line = orders[0] * F1 + orders[1] * F2 + orders[2] * blocker - FLO
-            lines[line] = lines.get(line, 0) + product * 10 ** (-27 / 20)
-            lines[-line] = lines.get(-line, 0) + product * 10 ** (-27 / 20)
+            line = FLO - (orders[0] * F1 + orders[1] * F2 + orders[2] * blocker)
+            lines[line] = lines.get(line, 0) + product * 10 ** (beside_db / 20)
+            lines[-line] = lines.get(-line, 0) + product * 10 ** (beside_db / 20)
+    lines.update(extra or {})
     path = stepped_file(path, rf, lines)
     if noise:
         rows = path.read_text().splitlines()
-        extra = np.random.default_rng(11).normal(0, noise, (len(rows) - 1, 2))
-        body = [np.array(row.split(), dtype=float) + [0, 0, *shift] for row, shift in zip(rows[1:], extra)]
+        shift = np.random.default_rng(11).normal(0, noise, (len(rows) - 1, 2))
+        body = [np.array(row.split(), dtype=float) + [0, 0, *each] for row, each in zip(rows[1:], shift)]
         path.write_text("\n".join([rows[0]] + ["".join(f"{value: .8e} " for value in row) for row in body]) + "\n")
     return path
 
 
+def blocker_args(*blockers, level=0.0):
+    return [word for blocker in blockers for word in ("--blocker", blocker, "--blocker-dbm", level)]
+
+
 @pytest.mark.parametrize("piip3", [15.7, 16.2])
 def test_twotone_with_a_cw_blocker(tmp_path, capsys, piip3):
-    # the blocker's products at +-50 and +-90 MHz lie beside the products at +-60 MHz
-    path = blocker_record(tmp_path / "blocker.dat", piip3)
-    results = run(capsys, "twotone", path, *TWOTONE_LEVEL, "--blocker", BLOCKER)
-    assert results["piip3_dbm"] == pytest.approx(piip3, abs=0.1)
-    assert results["piip3_early_dbm"] == pytest.approx(piip3, abs=0.1)
-    fails(capsys, "power of vrf", "twotone", path, *TWOTONE_LEVEL)
+    # The blocker's products at +-50 and +-90 MHz lie beside the products at +-60 MHz and stand
+    # 6 dB above them. A floor that took every bin beside a product would read them and refuse
+    # the record, and so would the median of the bins up to 60 MHz, half of which carry a line.
+    path = blocker_record(tmp_path / "blocker.dat", piip3, beside_db=6)
+    results = run(capsys, "twotone", *records(path), *TWOTONE_LEVEL, *blocker_args(BLOCKER))
+    assert results["piip3_dbm"] == pytest.approx(piip3, abs=0.02)
+    assert results["piip3_early_dbm"] == pytest.approx(piip3, abs=0.02)
+    assert results["floor_margin_db"] > 40
+    fails(capsys, "power of vrf", "twotone", *records(path), *TWOTONE_LEVEL)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_twotone_with_a_cw_blocker_reads_the_free_bins(tmp_path, capsys, side):
+    # A line on the free bin at 40 MHz, 15 dB below the product beside it, is still read as the
+    # floor among the blocker products that carry the bins at 50 and 90 MHz.
+    extra = {side * 40e6: products_for(15.7) * 10 ** (-15 / 20)}
+    path = blocker_record(tmp_path / "blocker.dat", 15.7, beside_db=6, extra=extra)
+    fails(capsys, f"product at {side * 60:g} MHz is within 20 dB of the spectrum floor beside it", "twotone",
+          *records(path), *TWOTONE_LEVEL, *blocker_args(BLOCKER))
 
 
 def test_twotone_refuses_a_product_with_no_free_bin_beside_it(tmp_path, capsys):
-    # With blockers at 680 and 1030 MHz every bin from 30 to 90 MHz carries a known line, and the
-    # fundamentals keep the bins at +-10 MHz.
-    path = blocker_record(tmp_path / "full.dat", 15.7, blockers=(680e6, BLOCKER))
-    fails(capsys, "no free bin within 3 bins of -?60 MHz", "twotone", path, *TWOTONE_LEVEL, "--blocker", 680e6, "--blocker", BLOCKER)
+    # With blockers at 1030 and 1310 MHz every bin from 30 to 90 MHz but the fundamentals' carries
+    # a known line, and none of their products lands on a measured line.
+    path = blocker_record(tmp_path / "full.dat", 15.7, blockers=(BLOCKER, 1310e6))
+    fails(capsys, "no free bin within 3 bins of -?60 MHz", "twotone", *records(path), *TWOTONE_LEVEL,
+          *blocker_args(BLOCKER, 1310e6))
 
 
 def test_known_lines_of_the_bench_tones():
@@ -424,22 +494,351 @@ def test_known_lines_of_the_bench_tones():
     assert sorted(k for k in with_blocker if abs(k) <= 12) == [-10, -9, -6, -5, -2, 0, 2, 5, 6, 9, 10]
 
 
-@pytest.mark.parametrize("argv", [
-    ["twotone", "{path}"],
-    ["twotone", "{path}", "--pin-dbm", "loud"],
-    ["twotone", "{path}", "--pin-dbm", "nan"],
-    ["twotone", "{path}", "--pin-dbm", -20, "--blocker", -1030e6],
-    ["conv", "{path}"],
-    ["closein", "{path}", "--pin-dbm"],
+def test_blocker_products_on_the_measured_lines():
+    # 10 MHz bins. At 1030 MHz no product up to ninth order meets a measured line, since 1030 MHz
+    # lies 130 MHz, an odd number of bins, from the LO.
+    measured = [-6, -2, 2, 6]
+    assert measure.blocker_products(measured, [88, 92], [103], 90, order=9) == []
+    assert measure.blocker_products(measured, [88, 92], [103, 131], 90) == []
+    assert ((1, -1, 1), 1, 6) in measure.blocker_products(measured, [88, 92], [100], 90, order=3)
+    assert ((0, -1, 2), 1, 6) in measure.blocker_products(measured, [88, 92], [94], 90, order=3)
+    assert measure.blocker_products(measured, [88, 92], [100], 90, order=2) == []
+    # a blocker on its own at 960 MHz, and the fourth harmonic of 680 MHz beside 3 x LO
+    assert ((0, 0, 1), 1, 6) in measure.blocker_products(measured, [88, 92], [96], 90, order=1)
+    assert ((0, 0, 4), 3, 2) in measure.blocker_products(measured, [88, 92], [68], 90)
+
+
+def cubic_mixer_file(path, rf_tones, a1, a3, stop=STOP):
+    """A memoryless cubic, i = a1 v + a3 v^3, and an ideal mixer that keeps the current's lines
+    near -fLO and moves them up by fLO, as I + jQ is the RF current times exp(+j wLO t)."""
+    time = uneven_time(stop, 8e-12)
+    phases = (0.3, -1.1, 0.7, 2.0)
+    half = sum(amp / 2 * np.exp(1j * (2 * np.pi * freq * time + phase)) for (freq, amp), phase in zip(rf_tones.items(), phases))
+    near = a1 * np.conj(half) + 3 * a3 * half * np.conj(half) ** 2
+    baseband = 2 * near * np.exp(2j * np.pi * FLO * time)
+    return write_wrdata(path, {"time": time, "vrf": 2 * half.real, "ii": baseband.real, "iq": baseband.imag})
+
+
+def cubic_piip3_with_blocker(a1, a3, amp, blocker_amp):
+    # The product (3/4) a3 A^3 against the fundamental a1 A + (3/4) a3 A (A^2 + 2 A^2 + 2 B^2),
+    # which the blocker compresses.
+    fundamental = abs(a1 * amp + 0.75 * a3 * amp * (3 * amp**2 + 2 * blocker_amp**2))
+    im3 = 20 * math.log10(0.75 * abs(a3) * amp**3 / fundamental)
+    return dbm(amp) - im3 / 2
+
+
+@pytest.mark.parametrize("blocker, passes", [(1030e6, True), (1000e6, False), (940e6, False)])
+def test_twotone_refuses_a_blocker_product_on_a_measured_line(tmp_path, capsys, blocker, passes):
+    # A cubic of PIIP3 17.5 dBm. At 1000 MHz, blocker + f1 - f2 lies on 2 f2 - f1, and at 940 MHz
+    # so does 2 x blocker - f2. Read as IM3 they gave 4.35 and -2.67 dBm.
+    a1 = 0.02
+    a3 = -4 / 3 * a1 / peak_for(17.5) ** 2
+    path = cubic_mixer_file(tmp_path / "cubic.dat", {F1: AMP, F2: AMP, blocker: peak_for(0.0)}, a1, a3)
+    if not passes:
+        fails(capsys, "the blocker's product .* = 960 MHz lies 60 MHz from 1 x LO, on a measured line", "twotone",
+              *records(path), *TWOTONE_LEVEL, *blocker_args(blocker))
+        return
+    results = run(capsys, "twotone", *records(path), *TWOTONE_LEVEL, *blocker_args(blocker))
+    # the blocker compresses the fundamentals by 0.3 dB, which takes 0.16 dB off PIIP3
+    expected = cubic_piip3_with_blocker(a1, a3, AMP, peak_for(0.0))
+    assert expected == pytest.approx(17.34, abs=0.01)
+    assert results["piip3_dbm"] == pytest.approx(expected, abs=0.02)
+
+
+def test_conv_refuses_a_blocker_product_on_a_measured_line(tmp_path, capsys):
+    # 2 x 920 - 960 MHz lies on 880 MHz, the image of the tone
+    lines = {-20e6: 13e-3 * CONV_AMP, 20e6: 1e-3 * CONV_AMP, -60e6: 0.02 * peak_for(0.0)}
+    path = stepped_file(tmp_path / "conv.dat", {920e6: CONV_AMP, 960e6: peak_for(0.0)}, lines)
+    fails(capsys, "the blocker's product 2 x 920 - 960 MHz = 880 MHz lies 20 MHz from 1 x LO, on a measured line", "conv",
+          *records(path), "--pin-dbm", -30, *blocker_args(960e6))
+
+
+@pytest.mark.parametrize("rf, argv, message", [
+    ({}, blocker_args(BLOCKER), "vrf at 1030 MHz stands .* below the deck's level, so the blocker is not where it was told"),
+    ({1040e6: peak_for(0.0)}, blocker_args(BLOCKER), "carry .*% of the power of vrf"),
+    ({BLOCKER: peak_for(-6.0)}, blocker_args(BLOCKER), "vrf at 1030 MHz, a blocker, stands at -6.00 dBm at the pins, more than 3 dB"),
+    ({BLOCKER: peak_for(0.0)}, blocker_args(BLOCKER, level=-10.0), "a blocker, stands at -?0.00 dBm .* from the deck's -10 dBm"),
 ])
-def test_command_line_needs_the_deck_level(tmp_path, argv):
+def test_twotone_refuses_a_blocker_away_from_where_told(tmp_path, capsys, rf, argv, message):
+    lines = two_tone_lines(products_for(15.7))
+    path = stepped_file(tmp_path / "away.dat", {**TONES, **rf}, lines)
+    fails(capsys, message, "twotone", *records(path), *TWOTONE_LEVEL, *argv)
+
+
+def test_a_blocker_needs_its_level(tmp_path, capsys):
+    path = blocker_record(tmp_path / "blocker.dat", 15.7)
+    fails(capsys, "1 --blocker and 0 --blocker-dbm", "twotone", *records(path), *TWOTONE_LEVEL, "--blocker", BLOCKER)
+    fails(capsys, "1 --blocker and 2 --blocker-dbm", "twotone", *records(path), *TWOTONE_LEVEL, *blocker_args(BLOCKER),
+          "--blocker-dbm", 0)
+    record = measure.read_wrdata(path)
+    with pytest.raises(measure.MeasureError, match="every blocker needs the level"):
+        measure.twotone(record, F1, F2, FLO, WINDOW, RIN, -20, record_end=STOP, blockers=[BLOCKER])
+    assert measure.twotone(record, F1, F2, FLO, WINDOW, RIN, -20, record_end=STOP, blockers=[BLOCKER],
+                           blocker_dbm=[0.0])["piip3_dbm"] == pytest.approx(15.7, abs=0.02)
+
+
+# record ends
+
+def deck_file(path, line):
+    path.write_text(f"* deck\nvdd VDD 0 1.8\n{line}\n.include rf_run.inc\n.end\n")
+    return path
+
+
+@pytest.mark.parametrize("line, seconds", [(".param record_end=400n", 400e-9), (".PARAM record_end = 0.25u", 250e-9),
+                                           (".param record_end=3.5e-7", 350e-9), (".param record_end=500ns", 500e-9)])
+def test_record_end_is_read_from_the_deck(tmp_path, line, seconds):
+    assert measure.deck_record_end(deck_file(tmp_path / "deck.sp", line)) == pytest.approx(seconds, rel=1e-12)
+
+
+@pytest.mark.parametrize("line", ["* no record length", ".param record_end=150n", ".param record_end=four",
+                                  ".param record_end=1e-"])
+def test_record_end_missing_or_too_short_fails(tmp_path, line):
+    with pytest.raises(measure.MeasureError):
+        measure.deck_record_end(deck_file(tmp_path / "deck.sp", line))
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.deck_record_end(tmp_path / "absent.sp")
+
+
+@pytest.mark.parametrize("cut_ns", [250.0, 481.7])
+def test_a_record_cut_short_of_the_deck_is_refused(tmp_path, capsys, cut_ns):
+    path = stepped_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)), stop=500e-9)
+    deck = deck_file(tmp_path / "twotone.sp", ".param record_end=500n")
+    bias = bias_file(tmp_path / "bias.dat", stop=500e-9)
+    assert run(capsys, "twotone", path, "--bias", bias, "--deck", deck, *TWOTONE_LEVEL)["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+
+    # each record cut at the end of the line at or before cut_ns
+    for name, record in (("rf", path), ("bias", bias)):
+        lines = record.read_text().splitlines()
+        kept = [line for line in lines[1:] if float(line.split()[0]) <= cut_ns * 1e-9]
+        cut = tmp_path / f"{name}_cut.dat"
+        cut.write_text("\n".join([lines[0], *kept]) + "\n")
+        assert float(kept[-1].split()[0]) == pytest.approx(cut_ns * 1e-9, abs=0.1e-9)
+        argv = [cut, "--bias", bias] if name == "rf" else [path, "--bias", cut]
+        fails(capsys, f"{cut.name}: record ends at [0-9.]+ ns, short of the deck's record_end at 500 ns", "twotone",
+              *argv, "--deck", deck, *TWOTONE_LEVEL)
+
+
+def test_record_end_allows_a_rounding_error(tmp_path, capsys):
+    path = stepped_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)))
+    records(path)
+    bias = tmp_path / "twotone_bias.dat"
+    for end in (STOP * (1 + 2e-9), STOP * (1 - 2e-9)):
+        results = run(capsys, "twotone", path, "--bias", bias, "--record-end", end, *TWOTONE_LEVEL)
+        assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+    fails(capsys, "record ends at 300 ns, short of the deck's record_end at 300.01 ns", "twotone", path, "--bias", bias,
+          "--record-end", 300.01e-9, *TWOTONE_LEVEL)
+    fails(capsys, "record runs to 300 ns, past the deck's record_end at 299.99 ns", "twotone", path, "--bias", bias,
+          "--record-end", 299.99e-9, *TWOTONE_LEVEL)
+
+
+def test_conv_and_closein_refuse_a_short_record(tmp_path, capsys):
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: CONV_AMP}, {-20e6: 13e-3 * CONV_AMP, 20e6: 1e-4 * CONV_AMP})
+    fails(capsys, "short of the deck's record_end at 400 ns", "conv", conv_path, "--bias", records(conv_path)[2],
+          "--record-end", 400e-9, "--pin-dbm", -30)
+    closein_path = close_cubic_file(tmp_path / "closein.dat", *cubic_for(10.0), {NEAR: AMP, FAR: AMP})
+    fails(capsys, "short of the deck's record_end at 21000 ns", "closein", closein_path, *close_args(end=21e-6))
+
+
+def test_functions_need_the_record_end(tmp_path):
+    path = stepped_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)))
+    record = measure.read_wrdata(path)
+    with pytest.raises(TypeError, match="record_end"):
+        measure.twotone(record, F1, F2, FLO, WINDOW, RIN, -20)
+    with pytest.raises(TypeError, match="record_end"):
+        measure.conv(record, 920e6, FLO, WINDOW, RIN, -30)
+    with pytest.raises(TypeError, match="record_end"):
+        measure.closein(record, NEAR, FAR, CLOSE_LO, CLOSE_WINDOW, RIN, -20)
+    with pytest.raises(TypeError, match="record_end"):
+        measure.bias_figures(record)
+    with pytest.raises(measure.MeasureError, match="not a positive time"):
+        measure.twotone(record, F1, F2, FLO, WINDOW, RIN, -20, record_end=None)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["twotone", "{path}", "--bias", "{bias}", "--record-end", STOP], "--pin-dbm"),
+    (["twotone", "{path}", "--bias", "{bias}", "--record-end", STOP, "--pin-dbm", "loud"], "--pin-dbm"),
+    (["twotone", "{path}", "--bias", "{bias}", "--record-end", STOP, "--pin-dbm", "nan"], "--pin-dbm"),
+    (["twotone", "{path}", "--bias", "{bias}", "--record-end", STOP, "--pin-dbm", -20, "--blocker", -1030e6], "--blocker"),
+    (["twotone", "{path}", "--bias", "{bias}", "--record-end", STOP, "--pin-dbm", -20, "--blocker", 1030e6,
+      "--blocker-dbm", "loud"], "--blocker-dbm"),
+    (["twotone", "{path}", "--record-end", STOP, "--pin-dbm", -20], "--bias"),
+    (["twotone", "{path}", "--bias", "{bias}", "--pin-dbm", -20], "--deck --record-end"),
+    (["twotone", "{path}", "--bias", "{bias}", "--deck", "{path}", "--record-end", STOP, "--pin-dbm", -20], "not allowed with"),
+    (["twotone", "{path}", "--bias", "{bias}", "--record-end", 0, "--pin-dbm", -20], "--record-end"),
+    (["conv", "{path}", "--bias", "{bias}", "--record-end", STOP], "--pin-dbm"),
+    (["conv", "{path}", "--record-end", STOP, "--pin-dbm", -30], "--bias"),
+    (["conv", "{path}", "--bias", "{bias}", "--pin-dbm", -30], "--deck --record-end"),
+    (["closein", "{path}", "--record-end", STOP, "--pin-dbm"], "--pin-dbm"),
+    (["closein", "{path}", "--pin-dbm", -20], "--deck --record-end"),
+    (["bias", "{bias}"], "--deck --record-end"),
+])
+def test_command_line_needs_the_deck_level_and_end(tmp_path, argv, message):
     path = stepped_file(tmp_path / "settled.dat", TONES, two_tone_lines(products_for(15.0)))
-    words = [str(word).replace("{path}", str(path)) for word in argv]
+    bias = records(path)[2]
+    words = [str(word).replace("{path}", str(path)).replace("{bias}", str(bias)) for word in argv]
     completed = subprocess.run(["python3", str(ROOT / "benches" / "measure.py"), *words], capture_output=True, text=True)
     assert completed.returncode != 0
     assert completed.stdout == ""
-    assert "--pin-dbm" in completed.stderr or "--blocker" in completed.stderr
+    assert message in completed.stderr, completed.stderr
 
+
+# bias
+
+def bias_run(capsys, path, stop=STOP):
+    return run(capsys, "bias", path, "--record-end", stop)
+
+
+def test_bias_of_a_settled_record(tmp_path, capsys):
+    deck = deck_file(tmp_path / "power.sp", ".param record_end=500n")
+    results = run(capsys, "bias", bias_file(tmp_path / "bias.dat", stop=500e-9), "--deck", deck)
+    assert results["mp_a_ma"] == pytest.approx(0.80, rel=1e-4)
+    assert results["mp_b_ma"] == pytest.approx(0.76, rel=1e-4)
+    # the ripple's lowest point, 0.5 % x about 1.3 below the lower current
+    assert 0.76 * (1 - 0.005 * 1.5) < results["mp_low_ma"] < 0.76 * (1 - 0.005 * 1.0)
+    assert results["batt_a_v"] == pytest.approx(1.52, rel=1e-5)
+    assert results["batt_b_v"] == pytest.approx(1.50, rel=1e-5)
+    assert results["eaout_v"] == pytest.approx(0.93, rel=1e-5)
+    assert results["p_mw"] == pytest.approx(6.1 * 1.8, rel=1e-4)
+    assert results["drift_mp_ua"] < 0.01
+    assert results["drift_batt_mv"] < 0.01
+    assert results["drift_vb_mv"] < 0.01
+
+
+def dips(final, *lows):
+    """A constant with a dip, flat at its low value for 0.1 ns, for each (low, time)."""
+    def make(time):
+        values = np.full(len(time), final)
+        for low, at in lows:
+            values -= (final - low) * np.clip(2 - np.abs(time - at) / 0.05e-9, 0, 1)
+        return values
+    return make
+
+
+@pytest.mark.parametrize("low_a, low_b", [(0.55e-3, 0.60e-3), (0.60e-3, 0.55e-3)])
+def test_bias_lowest_mp_current_of_the_last_window(tmp_path, capsys, low_a, low_b):
+    # Each current dips in the last window, and mpa dips lower still in the window before it.
+    changes = {"mpa": dips(0.8e-3, (low_a, 240e-9), (0.2e-3, 150e-9)), "mpb": dips(0.76e-3, (low_b, 270e-9))}
+    results = bias_run(capsys, bias_file(tmp_path / "bias.dat", mean_step=10e-12, **changes))
+    assert results["mp_low_ma"] == pytest.approx(1e3 * min(low_a, low_b), abs=1e-9)
+    # the dip's area is its depth times 0.15 ns
+    assert results["mp_a_ma"] == pytest.approx(1e3 * (0.8e-3 - (0.8e-3 - low_a) * 0.15e-9 / WINDOW), abs=1e-4)
+
+
+def approach(final, to_go, tau, at=500e-9):
+    return lambda time: final - to_go * np.exp(-(time - at) / tau)
+
+
+def window_means(make, stop, count=3):
+    # means of a function over the last windows, from a fine uniform grid
+    means = []
+    for index in range(count, 0, -1):
+        time = np.linspace(stop - index * WINDOW, stop - (index - 1) * WINDOW, 200001)
+        values = make(time)
+        means.append(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / WINDOW)
+    return means
+
+
+@pytest.mark.parametrize("name, to_go, limit", [("mpa", 100e-6, 10e-6), ("mpb", 100e-6, 10e-6), ("batta", 5e-3, 1e-3),
+                                                ("battb", 5e-3, 1e-3), ("vbn", 5e-3, 1e-3), ("vbp", 5e-3, 1e-3)])
+def test_bias_refuses_a_slow_drift(tmp_path, capsys, name, to_go, limit):
+    # a quantity still to_go from its end at 500 ns, approaching it with 1 us
+    make = approach(BIAS_FINAL[name], to_go, 1e-6)
+    path = bias_file(tmp_path / "bias.dat", stop=500e-9, **{name: make})
+    fails(capsys, f"{name} still drifts", "bias", path, "--record-end", 500e-9)
+
+    # With a first-order approach the series sums to the distance of the last mean from the end,
+    # 1.05 times what is still to go at the end.
+    expected = abs(window_means(make, 500e-9)[-1] - BIAS_FINAL[name])
+    assert expected == pytest.approx(to_go * 10 * (math.exp(0.1) - 1), rel=1e-4)
+    unit = "A" if name.startswith("mp") else "V"
+    with pytest.raises(measure.MeasureError) as refused:
+        measure.bias_figures(measure.read_wrdata(path), 500e-9)
+    found = re.search(rf"{name} still drifts, (\S+) {unit} to come after the record ends where {limit:g} {unit} is allowed",
+                      str(refused.value))
+    assert found, str(refused.value)
+    assert float(found.group(1)) == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("name, figure, scale", [("mpa", "drift_mp_ua", 1e6), ("mpb", "drift_mp_ua", 1e6),
+                                                 ("batta", "drift_batt_mv", 1e3), ("battb", "drift_batt_mv", 1e3),
+                                                 ("vbn", "drift_vb_mv", 1e3), ("vbp", "drift_vb_mv", 1e3)])
+def test_bias_drift_figures_take_the_worst(tmp_path, capsys, name, figure, scale):
+    # A first-order approach with 200 ns leaves 60 % of each step from one window to the next,
+    # and its series sums to the distance of the last window mean from the end. The partner
+    # quantity of the figure approaches with a third of that.
+    partners = {"mpa": "mpb", "mpb": "mpa", "batta": "battb", "battb": "batta", "vbn": "vbp", "vbp": "vbn"}
+    to_go = 4e-6 if name.startswith("mp") else 0.4e-3
+    changes = {name: approach(BIAS_FINAL[name], to_go, 200e-9), partners[name]: approach(BIAS_FINAL[partners[name]], to_go / 3, 200e-9)}
+    results = bias_run(capsys, bias_file(tmp_path / "bias.dat", stop=500e-9, **changes), stop=500e-9)
+    expected = abs(window_means(changes[name], 500e-9)[-1] - BIAS_FINAL[name])
+    assert expected == pytest.approx(to_go * 2 * (math.exp(0.5) - 1), rel=1e-4)
+    assert results[figure] == pytest.approx(expected * scale, rel=0.002)
+
+
+@pytest.mark.parametrize("name, step, passes", [("mpa", 0.3e-6, True), ("mpb", 0.3e-6, True), ("mpa", 1e-6, False),
+                                                ("battb", 30e-6, True), ("battb", 60e-6, False), ("vbp", 60e-6, False)])
+def test_bias_counts_a_steady_ramp_as_nineteen_steps(tmp_path, capsys, name, step, passes):
+    # the ratio of steps is 1, capped at 0.95
+    def ramp(time):
+        return BIAS_FINAL[name] + step * time / WINDOW
+
+    path = bias_file(tmp_path / "bias.dat", stop=500e-9, **{name: ramp})
+    if not passes:
+        fails(capsys, f"{name} still drifts, {19 * step:.3g} [AV] to come", "bias", path, "--record-end", 500e-9)
+        return
+    figure = "drift_mp_ua" if name.startswith("mp") else "drift_batt_mv"
+    scale = 1e6 if name.startswith("mp") else 1e3
+    assert bias_run(capsys, path, stop=500e-9)[figure] == pytest.approx(19 * step * scale, rel=0.01)
+
+
+def test_bias_refuses_a_bad_record(tmp_path, capsys):
+    fails(capsys, "2 whole windows of 100 ns where 3 are needed", "bias", bias_file(tmp_path / "short.dat", stop=290e-9),
+          "--record-end", 290e-9)
+    fails(capsys, "short of the deck's record_end", "bias", bias_file(tmp_path / "cut.dat", stop=450e-9),
+          "--record-end", 500e-9)
+
+    lines = bias_file(tmp_path / "bias.dat").read_text().splitlines()
+    names = lines[0].split()
+    no_vbp = tmp_path / "no_vbp.dat"
+    no_vbp.write_text("\n".join(" ".join(word for word, name in zip(line.split(), names) if name != "vbp") for line in lines) + "\n")
+    fails(capsys, "no column 'vbp'", "bias", no_vbp, "--record-end", STOP)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines[:900] + [lines[900].replace(lines[900].split()[3], "1.5e+00x")] + lines[901:]) + "\n")
+    fails(capsys, "unparsable", "bias", garbled, "--record-end", STOP)
+    fails(capsys, "cannot read", "bias", tmp_path / "absent.dat", "--record-end", STOP)
+
+    drawn = bias_file(tmp_path / "sign.dat", idd=lambda time: -6.1e-3 + 0 * time)
+    fails(capsys, "idd must be the current drawn", "bias", drawn, "--record-end", STOP)
+
+
+def test_spectra_refuse_a_drifting_bias(tmp_path, capsys):
+    twotone_path = stepped_file(tmp_path / "twotone.dat", TONES, two_tone_lines(products_for(15.0)))
+    drifting = bias_file(tmp_path / "drifting.dat", mpa=approach(BIAS_FINAL["mpa"], 100e-6, 1e-6, at=STOP))
+    fails(capsys, "mpa still drifts", "twotone", twotone_path, "--bias", drifting, "--record-end", STOP, *TWOTONE_LEVEL)
+    conv_path = stepped_file(tmp_path / "conv.dat", {920e6: CONV_AMP}, {-20e6: 13e-3 * CONV_AMP, 20e6: 1e-4 * CONV_AMP})
+    fails(capsys, "mpa still drifts", "conv", conv_path, "--bias", drifting, "--record-end", STOP, "--pin-dbm", -30)
+
+
+def test_twotone_files_gives_twotone_and_bias_figures(tmp_path):
+    path = blocker_record(tmp_path / "rf.dat", 15.7)
+    bias = bias_file(tmp_path / "bias.dat")
+    deck = deck_file(tmp_path / "twotone.sp", ".param record_end=300n")
+    figures = measure.twotone_files(path, bias, deck, F1, F2, FLO, -20, blockers=[BLOCKER], blocker_dbm=[0])
+    assert figures["piip3_dbm"] == pytest.approx(15.7, abs=0.02)
+    assert figures["mp_b_ma"] == pytest.approx(0.76, rel=1e-4)
+    assert figures["drift_mp_ua"] < 0.1
+
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        measure.twotone_files(path, tmp_path / "absent.dat", deck, F1, F2, FLO, -20, blockers=[BLOCKER], blocker_dbm=[0])
+    with pytest.raises(measure.MeasureError, match="short of the deck's record_end at 400 ns"):
+        measure.twotone_files(path, bias, deck_file(tmp_path / "long.sp", ".param record_end=400n"), F1, F2, FLO, -20,
+                              blockers=[BLOCKER], blocker_dbm=[0])
+    with pytest.raises(measure.MeasureError, match="on a measured line"):
+        measure.twotone_files(path, bias, deck, F1, F2, FLO, -20, blockers=[BLOCKER, 1000e6], blocker_dbm=[0, 0])
+    with pytest.raises(measure.MeasureError, match="exactly one"):
+        measure.twotone_files(path, bias, deck, F1, F2, FLO, -20, blockers=[BLOCKER], blocker_dbm=[0], record_end=STOP)
+    assert measure.twotone_files(path, bias, None, F1, F2, FLO, -20, blockers=[BLOCKER], blocker_dbm=[0],
+                                 record_end=STOP) == figures
 
 
 # closein
@@ -473,8 +872,8 @@ def close_phasor_file(path, baseband_tones, noise=0.0):
     return path
 
 
-def close_args(f1=NEAR, f2=FAR, window=CLOSE_WINDOW):
-    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window, "--pin-dbm", -20]
+def close_args(f1=NEAR, f2=FAR, window=CLOSE_WINDOW, end=CLOSE_STOP):
+    return ["--f1", f1, "--f2", f2, "--flo", CLOSE_LO, "--window", window, "--pin-dbm", -20, "--record-end", end]
 
 
 def cubic_for(piip3_dbm, a1=0.02):
@@ -501,7 +900,7 @@ def test_closein_cubic_at_the_bench_frequencies(tmp_path, capsys):
     a1, a3 = cubic_for(10.0)
     amp = peak_for(-20.0)
     path = close_cubic_file(tmp_path / "closein.dat", a1, a3, {300.5e6: amp, 300.7e6: amp}, flo=300e6)
-    results = run(capsys, "closein", path, "--pin-dbm", -20)
+    results = run(capsys, "closein", path, "--pin-dbm", -20, "--record-end", CLOSE_STOP)
     im3, gc = cubic_answer(a1, a3, amp, amp)
     assert im3 == pytest.approx(-60.0, abs=0.15)
     assert results["im3_dbc"] == pytest.approx(im3, abs=0.02)
@@ -514,8 +913,8 @@ def test_closein_cubic_at_the_bench_frequencies(tmp_path, capsys):
 @pytest.mark.parametrize("piip3", [10.0, 4.0])
 @pytest.mark.parametrize("tones, argv, mirrored", [
     ({NEAR: 1.0, FAR: 1.0}, close_args(), False),
-    ({NEAR: 2.0, FAR: 0.5}, close_args(), False),
-    ({NEAR: 0.5, FAR: 2.0}, close_args(FAR, NEAR), False),
+    ({NEAR: 1.3, FAR: 1 / 1.3}, close_args(), False),
+    ({NEAR: 1 / 1.3, FAR: 1.3}, close_args(FAR, NEAR), False),
     ({NEAR: 1.0, FAR: 1.0}, close_args(), True),
     ({CLOSE_LO - 0.5e6: 1.0, CLOSE_LO - 0.7e6: 1.0}, close_args(CLOSE_LO - 0.5e6, CLOSE_LO - 0.7e6), False),
 ])
@@ -593,15 +992,17 @@ def test_closein_fails_on_missing_or_garbled_input(tmp_path, capsys, good_closei
 
 
 def test_closein_fails_on_short_record_or_bad_window(tmp_path, capsys, good_closein):
+    # the half record is told its own end, so that the windows are what fails
     lines = good_closein.read_text().splitlines()
     short = tmp_path / "short.dat"
     short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
-    fails(capsys, "shorter than the window", "closein", short, *close_args())
+    end = float(lines[len(lines) // 2 - 1].split()[0])
+    fails(capsys, "shorter than the window", "closein", short, *close_args(end=end))
     fails(capsys, "whole number of periods", "closein", good_closein, *close_args(window=9.95e-6))
 
     sparse = tmp_path / "sparse.dat"
     sparse.write_text("\n".join(lines[:1] + lines[1::2]) + "\n")
-    fails(capsys, "too coarse", "closein", sparse, *close_args())
+    fails(capsys, "too coarse", "closein", sparse, *close_args(end=float(lines[1::2][-1].split()[0])))
 
 
 def test_closein_refuses_a_tone_or_level_away_and_a_drift(tmp_path, capsys):
@@ -622,6 +1023,8 @@ def test_closein_refuses_a_tone_or_level_away_and_a_drift(tmp_path, capsys):
     fails(capsys, "vrf at 30.8 MHz stands .* below the deck's level, so the tone is not where it was told", "closein",
           record("away.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, lines), *close_args(NEAR, FAR + 0.1e6))
     fails(capsys, "more than 3 dB", "closein", record("loud.dat", {NEAR: peak_for(-16), FAR: peak_for(-16)}, lines), *close_args())
+    fails(capsys, r"vrf at 30.5 MHz, a tone, stands at -16.0\d dBm", "closein",
+          record("uneven.dat", {NEAR: peak_for(-16), FAR: peak_for(-24)}, lines), *close_args())
     drift = dict(lines)
     drift[0.3e6] = drift[0.9e6] = (product * 10 ** (0.3 / 20), product)
     fails(capsys, "not settled: piip3_dbm", "closein", record("drift.dat", {NEAR: peak_for(-20), FAR: peak_for(-20)}, drift),
@@ -1089,7 +1492,7 @@ def test_line_coefficients_keep_a_repeated_time_point():
 def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     # A harmonic of the LO at 71 x 900 MHz + 40 MHz, well resolved by 2 ps steps, sits on
     # -60 MHz when the record is sampled at 64 GS/s. The products here are 80 dB down.
-    time = np.arange(0, 250e-9 + 1e-15, 2e-12)
+    time = np.linspace(0, STOP, round(STOP / 2e-12) + 1)
     amp = peak_for(-20.0)
     fundamental = 0.02 * amp
     vrf = amp * np.cos(2 * np.pi * F1 * time) + amp * np.cos(2 * np.pi * F2 * time)
@@ -1097,6 +1500,6 @@ def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     baseband += 1e-4 * fundamental * (np.exp(2j * np.pi * 60e6 * time) + np.exp(-2j * np.pi * 60e6 * time))
     baseband += 0.3 * fundamental * np.cos(2 * np.pi * (71 * FLO + 40e6) * time)
     path = write_wrdata(tmp_path / "twotone.dat", {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
-    results = run(capsys, "twotone", path, "--pin-dbm", -20)
+    results = run(capsys, "twotone", *records(path), "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-80.0, abs=0.5)
     assert results["piip3_dbm"] == pytest.approx(20.0, abs=0.3)
