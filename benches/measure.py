@@ -51,9 +51,11 @@ WINDOW_UNIT = 100e-9
 RECORD_END_TOLERANCE = 1e-6
 
 # The last window and the one before it must give the same figures within 0.1 dB, widened by the
-# most that each window's own floor could move them, 0.41 dB a window for PIIP3 at the 20 dB
-# floor margin. Beyond that, the record is still settling.
+# most that each window's own floor could move them. That widening is capped at 0.2 dB a window,
+# since an unsettled line leaking onto the free bins beside it would otherwise widen its own
+# allowance (up to 0.41 dB a window for PIIP3 and 0.83 dB for gc at the 20 dB floor margin).
 SETTLE_TOLERANCE_DB = 0.1
+FLOOR_ALLOWANCE_DB = 0.2
 
 # Two adjacent 100 ns windows only catch settling faster than about 200 ns. A slower drift comes
 # from the bias, so the bias record is averaged over whole 100 ns windows, and the drift still to
@@ -487,6 +489,12 @@ class WindowFigures:
     moves: dict
 
 
+def floor_move(floor, line):
+    # A floor phasor beside a line, added in the worst phase, moves the line by at most
+    # 20 log10(1 + floor / line).
+    return db20(1 + floor / line)
+
+
 def intercept(pin, sides, tone_sum):
     im3 = max(db20(product / fundamental) for fundamental, _, product, _ in sides)
     figures = {
@@ -496,11 +504,10 @@ def intercept(pin, sides, tone_sum):
         "im3_dbc": im3,
         "floor_margin_db": min(db20(product / floor) for _, _, product, floor in sides),
     }
-    # A floor phasor beside a line, added in the worst phase, moves the line by at most
-    # 20 log10(1 + floor / line), and PIIP3 by half of that for the product.
+    # PIIP3 moves by half of what its product moves
     moves = {
-        "piip3": max(db20(1 + floor / product) / 2 for _, _, product, floor in sides),
-        "gc": max(db20(1 + floor / fundamental) for fundamental, floor, _, _ in sides),
+        "piip3": min(max(floor_move(floor, product) / 2 for _, _, product, floor in sides), FLOOR_ALLOWANCE_DB),
+        "gc": min(max(floor_move(floor, fundamental) for fundamental, floor, _, _ in sides), FLOOR_ALLOWANCE_DB),
     }
     return WindowFigures(figures, moves)
 
@@ -633,7 +640,7 @@ def conv(record, frf, flo, window, rin, pin_dbm, *, record_end, blockers=(), blo
             "pin_dbm": pin,
             "floor_margin_db": db20(wanted / floor),
         }
-        return WindowFigures(figures, {"gc": db20(1 + floor / wanted)})
+        return WindowFigures(figures, {"gc": min(floor_move(floor, wanted), FLOOR_ALLOWANCE_DB)})
 
     windows = window_figures(record, window, max([frf, *blocker_levels]), record_end, measure_window)
     return with_bias(settled(windows, [("gc", "ms")]), bias, record_end)

@@ -336,7 +336,7 @@ def test_decaying_records_are_refused(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("worse", [-1, 1])
-@pytest.mark.parametrize("early_floor, last_floor", [(0.05, 0.02), (0.02, 0.05)])
+@pytest.mark.parametrize("early_floor, last_floor", [(0.04, 0.02), (0.02, 0.04)])
 def test_settle_tolerance_follows_each_window_floor(tmp_path, capsys, worse, early_floor, last_floor):
     # A line on a free bin beside one product, at early_floor and last_floor of that product in
     # the two windows, and a smaller one beside the other. A line at 10 MHz, -40 dB from the
@@ -352,6 +352,39 @@ def test_settle_tolerance_follows_each_window_floor(tmp_path, capsys, worse, ear
     assert results["gc_settle_tolerance_db"] == pytest.approx(0.1 + 2 * 20 * math.log10(1.01), abs=0.002)
     assert results["floor_margin_db"] == pytest.approx(-20 * math.log10(last_floor), abs=0.02)
     assert results["piip3_dbm"] == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("early_higher", [True, False])
+def test_floor_allowance_is_capped(tmp_path, capsys, early_higher):
+    # Lines at 8 % of the products beside them, and at 8 % of the fundamentals at 10 MHz, would
+    # allow about 0.35 dB a window for PIIP3 and 0.67 dB for gc. Capped at 0.2 dB, the tolerance
+    # is 0.5 dB, so a step of 0.6 dB in PIIP3 or in gain is refused and one of 0.45 dB passes.
+    sign = 1 if early_higher else -1
+    product = products_for(15.0)
+    lines = two_tone_lines(product, **{"-70e6": 0.08 * product, "70e6": 0.08 * product, "10e6": 0.01 * FUNDAMENTAL})
+    early = product * 10 ** (sign * 1.2 / 20)
+    lines.update({-60e6: (early, product), 60e6: (early, product)})
+    fails(capsys, r"not settled: piip3_dbm .* 0\.600 dB apart where 0\.500 dB is allowed", "twotone",
+          *records(stepped_file(tmp_path / "twotone.dat", TONES, lines)), *TWOTONE_LEVEL)
+
+    lines = two_tone_lines(product, **{"-70e6": 0.01 * product, "70e6": 0.01 * product, "10e6": 0.08 * FUNDAMENTAL})
+    scale = 10 ** (sign * 0.6 / 20)
+    lines.update({freq: (amp * scale, amp) for freq, amp in lines.items() if abs(freq) in (20e6, 60e6)})
+    fails(capsys, r"not settled: gc_ms .* 0\.600 dB apart where 0\.500 dB is allowed", "twotone",
+          *records(stepped_file(tmp_path / "gain.dat", TONES, lines)), *TWOTONE_LEVEL)
+
+    conv_lines = {-20e6: (13e-3 * CONV_AMP * scale, 13e-3 * CONV_AMP), 20e6: 1e-3 * CONV_AMP, -10e6: 0.08 * 13e-3 * CONV_AMP}
+    fails(capsys, r"not settled: gc_ms .* 0\.600 dB apart where 0\.500 dB is allowed", "conv",
+          *records(stepped_file(tmp_path / "conv.dat", {920e6: CONV_AMP}, conv_lines)), "--pin-dbm", -30)
+
+    # the same floors with a step inside the capped tolerance
+    lines = two_tone_lines(product, **{"-70e6": 0.08 * product, "70e6": 0.08 * product, "10e6": 0.08 * FUNDAMENTAL})
+    early = product * 10 ** (sign * 0.9 / 20)
+    lines.update({-60e6: (early, product), 60e6: (early, product)})
+    results = run(capsys, "twotone", *records(stepped_file(tmp_path / "within.dat", TONES, lines)), *TWOTONE_LEVEL)
+    assert results["piip3_early_dbm"] == pytest.approx(15.0 - sign * 0.45, abs=0.005)
+    assert results["piip3_settle_tolerance_db"] == pytest.approx(0.5, abs=1e-6)
+    assert results["gc_settle_tolerance_db"] == pytest.approx(0.5, abs=1e-6)
 
 
 def test_refuses_lines_beside_a_product(tmp_path, capsys):
