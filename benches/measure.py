@@ -272,6 +272,12 @@ def spectrum_bins(tones, blockers, flo, window):
     return whole_bins([*named, flo], window)
 
 
+def baseband_bin(rf_bin, lo_bin):
+    # LO0 to LO3 join OUTA to BBIP, BBQP, BBIN and BBQN in turn, so I + jQ is the RF current times
+    # exp(+j wLO t), and a tone at fLO + d comes out at -d.
+    return lo_bin - rf_bin
+
+
 def record_windows(record, names, window, highest_frequency, record_end):
     """The record's window before the last and its last window, each as (start, time from the
     start, values), the interpolant cut at the window's edges."""
@@ -547,15 +553,23 @@ def twotone(record, f1, f2, flo, window, rin, pin_dbm, *, record_end, blockers=(
     lines = [line for pair in pairs for line in pair]
     refuse_blocker_products(lines, bins, (f1, f2), blocker_levels, flo, window)
     known = known_lines([bins[frequency] for frequency in (f1, f2, *blocker_levels)], bins[flo], max(map(abs, lines)) + FLOOR_BINS)
+    sidebands = {"lower": min(f1, f2), "upper": max(f1, f2)}
 
     # Each side pairs the fundamental at d with the product at 3d. For a cubic the IM3 ratio
     # scales with the product of both tone amplitudes, so Pin is the dB mean of the two tones
-    # and neither needs to be assigned to a side.
+    # and PIIP3 needs neither assigned to a side.
     def measure_window(time, data):
         peaks, pin = rf_tones(time, data["vrf"], window, bins, (f1, f2), pin_dbm, blocker_levels, rin)
         baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside(lines))
         sides = [third_order_side(baseband, fundamental, product, known, window) for fundamental, product in pairs]
-        return intercept(pin, sides, sum(peaks))
+        result = intercept(pin, sides, sum(peaks))
+
+        # each sideband's own gain, its fundamental over its own tone
+        tone_peaks = dict(zip((f1, f2), peaks))
+        for name, frequency in sidebands.items():
+            fundamental = phasor(baseband, baseband_bin(bins[frequency], bins[flo]))
+            result.figures[f"gc_{name}_ms"] = 1e3 * fundamental / tone_peaks[frequency]
+        return result
 
     windows = window_figures(record, window, max([f1, f2, *blocker_levels]), record_end, measure_window)
     return with_bias(settled(windows, [("piip3", "dbm"), ("gc", "ms")]), bias, record_end)
@@ -625,6 +639,7 @@ def conv(record, frf, flo, window, rin, pin_dbm, *, record_end, blockers=(), blo
     offset = bins[frf] - bins[flo]
     if offset == 0:
         raise MeasureError("the tone lies on the LO")
+    expected = baseband_bin(bins[frf], bins[flo])
     refuse_blocker_products([offset, -offset], bins, (frf,), blocker_levels, flo, window)
     known = known_lines([bins[frequency] for frequency in (frf, *blocker_levels)], bins[flo], abs(offset) + FLOOR_BINS)
 
@@ -633,6 +648,9 @@ def conv(record, frf, flo, window, rin, pin_dbm, *, record_end, blockers=(), blo
         baseband = line_coefficients(time, data["ii"] + 1j * data["iq"], window, beside([offset, -offset]))
         wanted_bin, image_bin = sorted((offset, -offset), key=lambda k: -phasor(baseband, k))
         wanted, floor = placed_fundamental(baseband, wanted_bin, known, window)
+        if wanted_bin != expected:
+            raise MeasureError(f"the tone at {frf / 1e6:g} MHz comes out at {wanted_bin / window / 1e6:+g} MHz of I + jQ, "
+                               f"where the mixer's phase order puts it at {expected / window / 1e6:+g} MHz")
         image = nonzero(phasor(baseband, image_bin), "baseband image at the difference frequency")
         figures = {
             "gc_ms": 1e3 * wanted / tone,

@@ -131,10 +131,11 @@ def test_reader_needs_vecnames_and_singlescale(tmp_path):
 # twotone and conv
 
 def two_tone_file(path, a1, a3, amp1, amp2, stop=STOP):
+    # the mixer's I + jQ is the RF current times exp(+j wLO t)
     time = uneven_time(stop, 8e-12)
     vrf = amp1 * np.cos(2 * np.pi * F1 * time + 0.3) + amp2 * np.cos(2 * np.pi * F2 * time - 1.1)
     current = a1 * vrf + a3 * vrf**3
-    baseband = 2 * current * np.exp(-2j * np.pi * FLO * time)
+    baseband = 2 * current * np.exp(2j * np.pi * FLO * time)
     return write_wrdata(path, {"time": time, "vrf": vrf, "ii": baseband.real, "iq": baseband.imag})
 
 
@@ -563,7 +564,7 @@ def cubic_piip3_with_blocker(a1, a3, amp, blocker_amp):
 @pytest.mark.parametrize("blocker, passes", [(1030e6, True), (1000e6, False), (940e6, False)])
 def test_twotone_refuses_a_blocker_product_on_a_measured_line(tmp_path, capsys, blocker, passes):
     # A cubic of PIIP3 17.5 dBm. At 1000 MHz, blocker + f1 - f2 lies on 2 f2 - f1, and at 940 MHz
-    # so does 2 x blocker - f2. Read as IM3 they gave 4.35 and -2.67 dBm.
+    # so does 2 x blocker - f2. Read as the tones' IM3, they give a PIIP3 of 4.35 and -2.67 dBm.
     a1 = 0.02
     a3 = -4 / 3 * a1 / peak_for(17.5) ** 2
     path = cubic_mixer_file(tmp_path / "cubic.dat", {F1: AMP, F2: AMP, blocker: peak_for(0.0)}, a1, a3)
@@ -608,6 +609,35 @@ def test_a_blocker_needs_its_level(tmp_path, capsys):
         measure.twotone(record, F1, F2, FLO, WINDOW, RIN, -20, record_end=STOP, blockers=[BLOCKER])
     assert measure.twotone(record, F1, F2, FLO, WINDOW, RIN, -20, record_end=STOP, blockers=[BLOCKER],
                            blocker_dbm=[0.0])["piip3_dbm"] == pytest.approx(15.7, abs=0.02)
+
+
+# sidebands
+
+def test_baseband_side_follows_the_mixer_phase_order():
+    # 10 MHz bins: 920 MHz comes out at -20 MHz of I + jQ, 880 MHz at +20 MHz
+    assert measure.baseband_bin(92, 90) == -2
+    assert measure.baseband_bin(88, 90) == 2
+
+
+@pytest.mark.parametrize("lower_ms, upper_ms", [(13.27, 11.75), (11.75, 13.27)])
+@pytest.mark.parametrize("argv", [[], ["--f1", F2, "--f2", F1]])
+def test_twotone_gain_of_each_sideband(tmp_path, capsys, lower_ms, upper_ms, argv):
+    # The tones stand at -19 and -21 dBm, so that a gain taken over the other tone reads 2 dB off.
+    lower_amp, upper_amp = peak_for(-19.0), peak_for(-21.0)
+    lines = {20e6: lower_ms * 1e-3 * lower_amp, -20e6: upper_ms * 1e-3 * upper_amp, -60e6: 1e-7, 60e6: 1e-7}
+    path = stepped_file(tmp_path / "sides.dat", {F1: lower_amp, F2: upper_amp}, lines)
+    results = run(capsys, "twotone", *records(path), *TWOTONE_LEVEL, *argv)
+    assert results["gc_lower_ms"] == pytest.approx(lower_ms, rel=1e-3)
+    assert results["gc_upper_ms"] == pytest.approx(upper_ms, rel=1e-3)
+    both = (lower_ms * lower_amp + upper_ms * upper_amp) / (lower_amp + upper_amp)
+    assert results["gc_ms"] == pytest.approx(both, rel=1e-3)
+
+
+@pytest.mark.parametrize("frf, wrong", [(920e6, 20e6), (880e6, -20e6)])
+def test_conv_refuses_a_tone_on_the_wrong_side(tmp_path, capsys, frf, wrong):
+    path = stepped_file(tmp_path / "conv.dat", {frf: CONV_AMP}, {wrong: 13e-3 * CONV_AMP, -wrong: 1e-3 * CONV_AMP})
+    message = f"the tone at {frf / 1e6:g} MHz comes out at {wrong / 1e6:+g} MHz of I + jQ, where the mixer's phase order puts it at {-wrong / 1e6:+g} MHz"
+    fails(capsys, re.escape(message), "conv", *records(path), "--frf", frf, "--pin-dbm", -30)
 
 
 # record ends
@@ -858,6 +888,7 @@ def test_twotone_files_gives_twotone_and_bias_figures(tmp_path):
     deck = deck_file(tmp_path / "twotone.sp", ".param record_end=300n")
     figures = measure.twotone_files(path, bias, deck, F1, F2, FLO, -20, blockers=[BLOCKER], blocker_dbm=[0])
     assert figures["piip3_dbm"] == pytest.approx(15.7, abs=0.02)
+    assert figures["gc_lower_ms"] == pytest.approx(20.0, rel=1e-3)
     assert figures["mp_b_ma"] == pytest.approx(0.76, rel=1e-4)
     assert figures["drift_mp_ua"] < 0.1
 
