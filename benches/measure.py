@@ -58,11 +58,15 @@ SETTLE_TOLERANCE_DB = 0.1
 FLOOR_ALLOWANCE_DB = 0.2
 
 # Two adjacent 100 ns windows only catch settling faster than about 200 ns. A slower drift comes
-# from the bias, so the bias record is averaged over whole 100 ns windows, and the drift still to
-# come is the last step between window means summed as a geometric series. Its ratio is capped at
-# 0.95, about 2 us of time constant, so a steady or growing drift counts as 19 times its last step.
+# from the bias, so the bias record is averaged over 50 ns windows, which hold whole periods of the
+# LO and of the tones' 20 and 40 MHz differences, and the drift still to come is the last step
+# between window means summed as a geometric series. Its ratio is capped at that of a 2 us time
+# constant (0.975 a window), so a steady or growing drift counts as 39 times its last step. Three
+# windows fit in conv's 200 ns record with its first 50 ns left out.
+BIAS_WINDOW = 50e-9
 BIAS_WINDOWS = 3
-R_MAX = 0.95
+SLOWEST_DRIFT = 2e-6
+R_MAX = math.exp(-BIAS_WINDOW / SLOWEST_DRIFT)
 
 # Most drift still to come. The Mp current's 10 uA is under 2 % of its 0.6 mA, and 1 mV is under
 # 0.2 % of the battery and the gate biases.
@@ -685,18 +689,18 @@ def bias_figures(record, record_end):
     its limit."""
     time = record_time(record, record_end)
     end = time[-1]
-    whole = math.floor((end - time[0]) / WINDOW_UNIT + 1e-6)
+    whole = math.floor((end - time[0]) / BIAS_WINDOW + 1e-6)
     if whole < BIAS_WINDOWS:
         raise MeasureError(f"{record.path}: record spans {(end - time[0]) * 1e9:.6g} ns, {whole} whole windows of "
-                           f"{WINDOW_UNIT * 1e9:g} ns where {BIAS_WINDOWS} are needed")
+                           f"{BIAS_WINDOW * 1e9:g} ns where {BIAS_WINDOWS} are needed")
     columns = {name: record.real(name) for name in BIAS_COLUMNS}
 
     # drift still to come
-    starts = [end - count * WINDOW_UNIT for count in range(BIAS_WINDOWS, 0, -1)]
+    starts = [end - count * BIAS_WINDOW for count in range(BIAS_WINDOWS, 0, -1)]
     drifts = {}
     for name, limit in DRIFT_LIMITS.items():
         unit = "A" if name.startswith("mp") else "V"
-        means = [window_mean(time, columns[name], start, start + WINDOW_UNIT) for start in starts]
+        means = [window_mean(time, columns[name], start, start + BIAS_WINDOW) for start in starts]
         drifts[name] = drift_to_come(means)
         if not drifts[name] <= limit:
             listed = ", ".join(f"{mean:.6g}" for mean in means)

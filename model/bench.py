@@ -67,20 +67,13 @@ class BenchError(Exception):
     pass
 
 
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 def deck_record_end(path):
     """The record length that a transient deck sets with .param record_end, so that the model
     runs exactly as long as the transistors it is compared with."""
-    text = Path(path).read_text()
-    match = re.search(r"^\.param\s+record_end\s*=\s*([0-9.eE+-]+)(meg|[fpnumkg])?s?\s*$", text, re.M | re.I)
-    if not match:
-        raise BenchError(f"{path}: no '.param record_end=' line")
-    value = float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
-    if not value > 2 * WINDOW:
-        raise BenchError(f"{path}: record_end {value:g} s leaves no settling ahead of two {WINDOW:g} s windows")
-    return value
+    try:
+        return measure.deck_record_end(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 # environment
@@ -333,8 +326,8 @@ def transistor_twotone(environment):
     """The transistors' two-tone deck as it stands, measured from the records that it writes."""
     folder, _ = run_deck(environment, "twotone", TWOTONE_DECK.read_text())
     try:
-        return measure.twotone_records(folder / "rf.dat", folder / "bias.dat", TWOTONE_DECK, F1, F2, FLO, WINDOW,
-                                       SOURCE_RESISTANCE, measure.dbm(AMPLITUDE, SOURCE_RESISTANCE))
+        return measure.twotone_files(folder / "rf.dat", folder / "bias.dat", TWOTONE_DECK, F1, F2, FLO,
+                                     measure.dbm(AMPLITUDE, SOURCE_RESISTANCE), window=WINDOW, rin=SOURCE_RESISTANCE)
     except measure.MeasureError as error:
         raise BenchError(f"transistors: {error}") from None
 
@@ -348,7 +341,7 @@ def model_twotone(binary, coefficients_path, folder, flo, f1, f2, amplitude, set
         settle, written = record_span()
     record_path = run_model(binary, coefficients_path, folder / f"{name}.dat", flo, f1, f2, amplitude, settle, written)
     level = source_level(amplitude) if pin_dbm is None else pin_dbm
-    return model_twotone_record(record_path, f1, f2, flo, WINDOW, level)
+    return model_twotone_record(record_path, f1, f2, flo, WINDOW, level, settle + written)
 
 
 def record_span():
@@ -420,18 +413,20 @@ def source_level(amplitude):
     return measure.dbm(amplitude, SOURCE_RESISTANCE)
 
 
-def closein(record_path, f1, f2, flo, window, pin_dbm):
+def closein(record_path, f1, f2, flo, window, pin_dbm, record_end):
     try:
-        return measure.closein(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm)
+        return measure.closein(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm,
+                               record_end=record_end)
     except measure.MeasureError as error:
         raise BenchError(f"model close in: {error}") from None
 
 
-def intercept_levels(record_path, f1, f2, flo, window, pin_dbm):
+def intercept_levels(record_path, f1, f2, flo, window, pin_dbm, record_end):
     """Baseband fundamental and third-order product, in dB relative to 1 mA peak, on the side
     whose product is larger."""
     try:
-        figures = measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm)
+        figures = measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm,
+                                  record_end=record_end)
     except measure.MeasureError as error:
         raise BenchError(f"model intercept: {error}") from None
     fundamental = figures["gc_ms"] * 1e-3 * source_amplitude(figures["pin_dbm"])
@@ -464,11 +459,11 @@ def records(environment, jobs):
         path = run_model(binary, coefficients_path, folder / f"{kind}_{index}.dat", flo, f1, f2, amplitude, settle, written)
         level = source_level(amplitude)
         if kind == "closein":
-            figures = closein(path, f1, f2, flo, window, level)
+            figures = closein(path, f1, f2, flo, window, level, settle + written)
         elif kind == "band":
-            figures = model_twotone_record(path, f1, f2, flo, window, level)
+            figures = model_twotone_record(path, f1, f2, flo, window, level, settle + written)
         else:
-            return kind, flo, intercept_levels(path, f1, f2, flo, window, level)
+            return kind, flo, intercept_levels(path, f1, f2, flo, window, level, settle + written)
         path.unlink()
         return kind, flo, figures
 
@@ -492,9 +487,10 @@ def records(environment, jobs):
             "closein_piip3_min_dbm": min(f["piip3_dbm"] for f in close)}
 
 
-def model_twotone_record(record_path, f1, f2, flo, window, pin_dbm):
+def model_twotone_record(record_path, f1, f2, flo, window, pin_dbm, record_end):
     try:
-        return measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm)
+        return measure.twotone(measure.read_wrdata(record_path), f1, f2, flo, window, SOURCE_RESISTANCE, pin_dbm,
+                               record_end=record_end)
     except measure.MeasureError as error:
         raise BenchError(f"model: {error}") from None
 
@@ -508,7 +504,7 @@ def closein_point(environment, flo):
     f1, f2 = flo + CLOSEIN_OFFSETS[0], flo + CLOSEIN_OFFSETS[1]
     path = run_model(binary, coefficients_path, folder / "closein.dat", flo, f1, f2, AMPLITUDE, CLOSEIN_SETTLE,
                      2 * CLOSEIN_WINDOW)
-    figures = closein(path, f1, f2, flo, CLOSEIN_WINDOW, source_level(AMPLITUDE))
+    figures = closein(path, f1, f2, flo, CLOSEIN_WINDOW, source_level(AMPLITUDE), CLOSEIN_SETTLE + 2 * CLOSEIN_WINDOW)
     return {"piip3_model_dbm": figures["piip3_dbm"], "gc_model_ms": figures["gc_ms"], "im3_model_dbc": figures["im3_dbc"]}
 
 

@@ -768,11 +768,13 @@ def test_bias_of_a_settled_record(tmp_path, capsys):
 
 
 def dips(final, *lows):
-    """A constant with a dip, flat at its low value for 0.1 ns, for each (low, time)."""
+    """A constant with a dip, flat at its low value for 0.1 ns, for each (low, time), each followed
+    1 ns later by a bump of the same shape, so that no window mean moves and none reads as drift."""
     def make(time):
         values = np.full(len(time), final)
         for low, at in lows:
             values -= (final - low) * np.clip(2 - np.abs(time - at) / 0.05e-9, 0, 1)
+            values += (final - low) * np.clip(2 - np.abs(time - at - 1e-9) / 0.05e-9, 0, 1)
         return values
     return make
 
@@ -783,8 +785,8 @@ def test_bias_lowest_mp_current_of_the_last_window(tmp_path, capsys, low_a, low_
     changes = {"mpa": dips(0.8e-3, (low_a, 240e-9), (0.2e-3, 150e-9)), "mpb": dips(0.76e-3, (low_b, 270e-9))}
     results = bias_run(capsys, bias_file(tmp_path / "bias.dat", mean_step=10e-12, **changes))
     assert results["mp_low_ma"] == pytest.approx(1e3 * min(low_a, low_b), abs=1e-9)
-    # the dip's area is its depth times 0.15 ns
-    assert results["mp_a_ma"] == pytest.approx(1e3 * (0.8e-3 - (0.8e-3 - low_a) * 0.15e-9 / WINDOW), abs=1e-4)
+    assert results["mp_a_ma"] == pytest.approx(0.8, abs=1e-4)
+    assert results["mp_b_ma"] == pytest.approx(0.76, abs=1e-4)
 
 
 def approach(final, to_go, tau, at=500e-9):
@@ -794,10 +796,11 @@ def approach(final, to_go, tau, at=500e-9):
 def window_means(make, stop, count=3):
     # means of a function over the last windows, from a fine uniform grid
     means = []
+    width = measure.BIAS_WINDOW
     for index in range(count, 0, -1):
-        time = np.linspace(stop - index * WINDOW, stop - (index - 1) * WINDOW, 200001)
+        time = np.linspace(stop - index * width, stop - (index - 1) * width, 200001)
         values = make(time)
-        means.append(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / WINDOW)
+        means.append(np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2) / width)
     return means
 
 
@@ -810,9 +813,9 @@ def test_bias_refuses_a_slow_drift(tmp_path, capsys, name, to_go, limit):
     fails(capsys, f"{name} still drifts", "bias", path, "--record-end", 500e-9)
 
     # With a first-order approach the series sums to the distance of the last mean from the end,
-    # 1.05 times what is still to go at the end.
+    # 1.025 times what is still to go at the end.
     expected = abs(window_means(make, 500e-9)[-1] - BIAS_FINAL[name])
-    assert expected == pytest.approx(to_go * 10 * (math.exp(0.1) - 1), rel=1e-4)
+    assert expected == pytest.approx(to_go * 20 * (math.exp(0.05) - 1), rel=1e-4)
     unit = "A" if name.startswith("mp") else "V"
     with pytest.raises(measure.MeasureError) as refused:
         measure.bias_figures(measure.read_wrdata(path), 500e-9)
@@ -826,7 +829,7 @@ def test_bias_refuses_a_slow_drift(tmp_path, capsys, name, to_go, limit):
                                                  ("batta", "drift_batt_mv", 1e3), ("battb", "drift_batt_mv", 1e3),
                                                  ("vbn", "drift_vb_mv", 1e3), ("vbp", "drift_vb_mv", 1e3)])
 def test_bias_drift_figures_take_the_worst(tmp_path, capsys, name, figure, scale):
-    # A first-order approach with 200 ns leaves 60 % of each step from one window to the next,
+    # A first-order approach with 200 ns leaves 78 % of each step from one window to the next,
     # and its series sums to the distance of the last window mean from the end. The partner
     # quantity of the figure approaches with a third of that.
     partners = {"mpa": "mpb", "mpb": "mpa", "batta": "battb", "battb": "batta", "vbn": "vbp", "vbp": "vbn"}
@@ -834,29 +837,32 @@ def test_bias_drift_figures_take_the_worst(tmp_path, capsys, name, figure, scale
     changes = {name: approach(BIAS_FINAL[name], to_go, 200e-9), partners[name]: approach(BIAS_FINAL[partners[name]], to_go / 3, 200e-9)}
     results = bias_run(capsys, bias_file(tmp_path / "bias.dat", stop=500e-9, **changes), stop=500e-9)
     expected = abs(window_means(changes[name], 500e-9)[-1] - BIAS_FINAL[name])
-    assert expected == pytest.approx(to_go * 2 * (math.exp(0.5) - 1), rel=1e-4)
+    assert expected == pytest.approx(to_go * 4 * (math.exp(0.25) - 1), rel=1e-4)
     assert results[figure] == pytest.approx(expected * scale, rel=0.002)
 
 
 @pytest.mark.parametrize("name, step, passes", [("mpa", 0.3e-6, True), ("mpb", 0.3e-6, True), ("mpa", 1e-6, False),
                                                 ("battb", 30e-6, True), ("battb", 60e-6, False), ("vbp", 60e-6, False)])
-def test_bias_counts_a_steady_ramp_as_nineteen_steps(tmp_path, capsys, name, step, passes):
-    # the ratio of steps is 1, capped at 0.95
+def test_bias_counts_a_steady_ramp_as_its_slowest_drift(tmp_path, capsys, name, step, passes):
+    # The ratio of steps is 1, capped at 0.975 for 50 ns windows, so 39.5 window steps of step / 2
+    # are still to come.
     def ramp(time):
         return BIAS_FINAL[name] + step * time / WINDOW
 
+    assert measure.R_MAX / (1 - measure.R_MAX) == pytest.approx(39.5, abs=0.01)
+    to_come = measure.R_MAX / (1 - measure.R_MAX) * step / 2
     path = bias_file(tmp_path / "bias.dat", stop=500e-9, **{name: ramp})
     if not passes:
-        fails(capsys, f"{name} still drifts, {19 * step:.3g} [AV] to come", "bias", path, "--record-end", 500e-9)
+        fails(capsys, f"{name} still drifts, {to_come:.3g} [AV] to come", "bias", path, "--record-end", 500e-9)
         return
     figure = "drift_mp_ua" if name.startswith("mp") else "drift_batt_mv"
     scale = 1e6 if name.startswith("mp") else 1e3
-    assert bias_run(capsys, path, stop=500e-9)[figure] == pytest.approx(19 * step * scale, rel=0.01)
+    assert bias_run(capsys, path, stop=500e-9)[figure] == pytest.approx(to_come * scale, rel=0.01)
 
 
 def test_bias_refuses_a_bad_record(tmp_path, capsys):
-    fails(capsys, "2 whole windows of 100 ns where 3 are needed", "bias", bias_file(tmp_path / "short.dat", stop=290e-9),
-          "--record-end", 290e-9)
+    fails(capsys, "2 whole windows of 50 ns where 3 are needed", "bias", bias_file(tmp_path / "short.dat", stop=140e-9),
+          "--record-end", 140e-9)
     fails(capsys, "short of the deck's record_end", "bias", bias_file(tmp_path / "cut.dat", stop=450e-9),
           "--record-end", 500e-9)
 
