@@ -2,7 +2,12 @@
 .include $ROOT/cells/tarpon_lnta.spice
 .include $ROOT/benches/next_stage.inc
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/lo_run.inc
+
+* The LO is the breakpoint-free form of the twotone bench's PULSE LO, with the same 30 ps edges
+* behind the same 50 ohm, because at 2 ps the PULSE LO stopped every run at 481.7 ns with
+* 'Timestep too small'.
+.param flo=900meg
+.include $ROOT/benches/lo_smooth.inc
 
 vdd VDD 0 {vdd}
 iref VDD IREF 50u

@@ -1,9 +1,10 @@
 Testbenches
 ===========
 
-Every bench is a plain ngspice deck under ``benches/``. Measurements that need a spectrum, a fit
-or a search are made by ``benches/measure.py`` after the run, and ``tests/test_measure.py`` holds
-their tests.
+Every bench is a plain ngspice deck under ``benches/``, except ``twotone``, which is a command
+that runs the plain deck ``benches/twotone.sp`` and the real-number model at the same corner
+(see "The two-tone bench" below). Measurements that need a spectrum, a fit or a search are made
+by ``benches/measure.py`` after the run, and ``tests/test_measure.py`` holds their tests.
 
 Spectra
 -------
@@ -12,20 +13,45 @@ A spectrum is the set of Fourier coefficients of the record's linear interpolant
 whole periods, integrated segment by segment. Sampling the record on a uniform grid instead would
 fold the LO harmonics of the switching edges onto the baseband bins.
 
-Every spectrum measurement is given the deck's level of a tone at the pins (``--pin-dbm``) and
-any CW blocker (``--blocker``). A record is refused in three cases:
+Every spectrum measurement is given the deck (``--deck``, for its ``record_end``), the deck's
+level of a tone at the pins (``--pin-dbm``), and each CW blocker with its level
+(``--blocker`` and ``--blocker-dbm``). A record is refused when
 
+- it ends short of the deck's ``record_end`` (a run that ngspice stopped, or a cut file)
 - the named tones and blockers carry less than half the power of ``vrf``
-- a tone stands more than 3 dB from the deck's level
+- any one tone or blocker stands more than 3 dB from its stated level
+- a product of a blocker with the tones, up to fifth order, lands on a line that is measured,
+  since it could not be told from the tones' own product
 - a baseband fundamental or third-order product stands less than 20 dB above the floor beside it
+- the tone of ``conv`` comes out on the side of I + jQ that the mixer's phase order does not
+  give (920 MHz at -20 MHz with a 900 MHz LO)
 
 That floor is the largest bin within three bins of the line that carries no known line. Known
 lines are DC, the LO harmonics and every product of the tones and blockers up to fifth order,
-because the LO's odd harmonics take them down to the baseband.
+because the LO's odd harmonics take them down to the baseband. A blocker at 1030 MHz with the
+900 MHz LO puts no product up to ninth order on a measured line, so it can be measured.
 
 The last 100 ns window and the one before it are measured alike, and their PIIP3 and gc must
-agree within 0.1 dB plus the most that each window's floor could move them. The bench prints the
-last window's figures, with ``piip3_early_dbm``, ``gc_early_ms`` and the tolerances beside them.
+agree within 0.1 dB plus the most that each window's floor could move them, at most 0.2 dB a
+window. The bench prints the last window's figures, with ``piip3_early_dbm``, ``gc_early_ms``
+and the tolerances beside them. The two-tone also prints the conversion of each tone on its own
+(``gc_lower_ms`` for 880 MHz, ``gc_upper_ms`` for 920 MHz), which differ (see the design notes,
+"Sidebands convert differently").
+
+Bias record
+-----------
+
+Two windows only catch settling faster than about 200 ns. A slower drift can only come from the
+bias, so every RF deck writes ``bias.dat`` beside ``rf.dat`` in the same run: both Mp currents,
+the battery SP - SN of each half, VBN, VBP, the error amplifier output and the supply. Each
+quantity is averaged over the last three 50 ns windows, and the drift still to come is the last
+step between the means summed as a geometric series of the ratio of the last two steps, that
+ratio capped at the one a 2 us time constant gives. A record is refused when more than 10 uA of
+either Mp current, or more than 1 mV of either battery, VBN or VBP, is still to come. The bias
+figures of the last 100 ns window (``mp_a_ma``, ``mp_b_ma``, ``mp_low_ma``, ``batt_a_v``,
+``batt_b_v``, ``eaout_v``, ``p_mw``) and the drifts (``drift_mp_ua``, ``drift_batt_mv``,
+``drift_vb_mv``) are printed from that record. In the KLU check runs the largest drift still to
+come was 2.3 uA of Mp current (``conv`` at ss_hot) and 0.11 mV of VBP (``blocker`` at ss_cold).
 
 Benches
 -------

@@ -387,6 +387,8 @@ def twotone(environment):
     figures.update({
         "piip3_model_dbm": model["piip3_dbm"],
         "gc_model_ms": model["gc_ms"],
+        "gc_lower_model_ms": model["gc_lower_ms"],
+        "gc_upper_model_ms": model["gc_upper_ms"],
         "piip3_error_db": agreement_error(model["piip3_dbm"], transistors["piip3_dbm"]),
     })
     figures.update(network_figures(result))
