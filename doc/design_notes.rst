@@ -287,10 +287,55 @@ here, and it gave a floating node an operating point instead of failing, so it i
 
 Two-tone at a 2 ps step
 -----------------------
-``make step-check`` ran ``twotone`` at 4 ps and ``twotone_fine`` at 2 ps at every corner. Every
-2 ps run stopped at 481.7 ns with 'Timestep too small', the PULSE breakpoint fault that the tool
-notes describe for long LO runs, so ``measure.py`` read those records up to that point, where
-both of their windows agreed. PIIP3 moved by -0.04 (tt), +0.38 (ss_hot), +0.02 (ss_cold), +0.13
-(ff_cold) and -0.06 dB (fs_hot) from 4 to 2 ps, and gc by less than 0.01 %
-(``doc/records/step_check.csv``). The model's 1.5 dB row therefore rests on transistor figures
-that are within 0.4 dB of the 2 ps ones.
+``make step-check`` first ran ``twotone`` at 4 ps and ``twotone_fine`` at 2 ps at every corner
+with the PULSE LO. Every 2 ps run stopped at 481.7 ns with 'Timestep too small', the PULSE
+breakpoint fault that the tool notes describe for long LO runs, with KLU as without it, and
+``measure.py`` now refuses such a record. ``twotone_fine`` therefore drives the LO without
+breakpoints (``benches/lo_smooth.inc``, the same 30 ps edges behind the same 50 ohm), and its
+runs reach 500 ns. With KLU in both, PIIP3 moved by -0.16 (tt), +0.44 (ss_hot), -0.08
+(ss_cold), +0.03 (ff_cold) and +0.12 dB (fs_hot) from 4 to 2 ps, and gc by less than 0.02 %
+(``doc/records/step_check.csv``). Each move holds the change of LO form as well as that of the
+step. Against the 2 ps figures the model PIIP3 of the 4 ps runs is 0.55 (tt), 0.87 (ss_hot), 1.12 (ss_cold),
+0.69 (ff_cold) and 0.36 dB (fs_hot) off, so the model's 1.5 dB row holds against the converged
+figures too, and its 0.5 dB goal is met at fs_hot alone.
+
+One transistor two-tone a corner
+--------------------------------
+The model's row compared the model with a second transistor two-tone that the ``model`` bench
+ran itself, since benches share no results, so every corner simulated the same 500 ns record
+twice. ``twotone`` is now a command bench (``python3 model/bench.py twotone``) that runs the
+plain deck ``benches/twotone.sp`` and then the model's block runs and Icarus run at the same
+corner, and prints PIIP3, gc and the model's error from one transistor run. A deck with a post
+script would keep signoff's own checks of the deck, but the model's block runs need the corner's
+header, and a deck's post is handed a ``$SIGNOFF_HEADER`` that names a file that signoff does not
+write for decks, so the model cannot run from a post. The command therefore makes the deck's
+checks itself. It fails on any ngspice error, on a measure or vector that failed, and on a record
+that ends short of the deck's ``record_end``, and every figure that it prints is measured from the
+records that its runs wrote (``rf.dat``, ``bias.dat`` and the model's record), never read back
+from a log. A failure of the model's part now voids PIIP3 at that corner as well. CI fails either
+way, since the model's row is locked too.
+
+KLU in the transient decks
+--------------------------
+``.options klu`` is set in ``benches/rf_run.inc``, ``benches/power.sp`` and
+``benches/startup.sp``, and nowhere else, because KLU breaks ``.noise``. ``make klu-check`` ran
+every transient bench with and without it at each corner where its rows are judged, the runs
+without it in a copy of the tree with the option taken out. Every judged figure agreed to the
+last digit that signoff prints, and most to all six printed digits (``conv`` 11.7448 mS at tt
+with both, ``twotone`` 17.0099 against 17.0100 dBm at ss_hot). KLU took the CPU time of each run
+down by about a fifth: ``twotone``'s deck from 344 to 266 s at tt, ``conv`` from 145 to 113 s,
+``blocker`` from 358 to 270 s, ``startup`` from 43 to 35 s and ``power`` from 105 to 83 s
+(``doc/records/klu_check.csv``). The other figures of those runs, such as the drift still to
+come and the floor margin, moved by up to a few percent at ss_hot.
+
+Sidebands convert differently
+-----------------------------
+At tt the 880 MHz tone converts at 13.27 mS and the 920 MHz tone at 11.75 mS, 1.06 dB apart,
+and ``gc_ms`` is their mean. The next stage is 200 ohm against 400 pF per node, about
+2.0 - j19.7 ohm at 20 MHz. The mixer translates it to 900 MHz with opposite reactance on the two
+sides of the LO, and there it meets the 1.49 pF from OUT to ground (118 ohm at 900 MHz), so the
+two tones see different current dividers. The model holds both, and it gives the same split at tt
+(13.34 and 11.76 mS). With OUT's capacitance to ground taken out of the model's coefficients the
+split falls to 12.81 and 12.48 mS (0.23 dB). These are one model run each, with the coefficients
+of the ``twotone`` run at tt of ``make step-check`` at commit 78934e8. ``conv`` uses the 920 MHz
+tone, so it reads the lower of the two (11.74 mS at tt).

@@ -337,3 +337,107 @@ M1 to M6 are taken up with the model's next revision and are not in this table y
        must agree within 0.1 dB. The seventh-order fit gives the figure.
      - ``dciip3`` at every corner and over the 30 samples (rows ``iip3_mismatch`` and
        ``dciip3_corner``), and the tests of ``measure.py dciip3``.
+
+Review of the redrawn core and the measurements
+-----------------------------------------------
+
+The half-slice core and the hardened measurements were read again by two reviewers with no part
+in them, from a clean clone of commit 00c7ffc. They probed ``benches/measure.py`` with synthetic
+records of known answer (tones at -20 dBm, a true PIIP3 of 17.50 dBm) and re-extracted the
+layout. H6 to H9 concern the core's layout and are taken up with its next revision, so they are
+not in this table yet. Each test named below as failing before the fix was run against the
+measurement code as it stood, and every one of its records was accepted there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With a 0 dBm CW blocker at 1000 MHz the two-tone read 4.35 dBm, because the blocker's
+       product with the tones lands on 2f2 - f1, and at 940 MHz it read -2.67 dBm, a false
+       fail. A ``--blocker`` that was absent from the record passed.
+     - serious
+     - A record is refused when a product of a named blocker with the tones, up to fifth
+       order, lands on a measured line, and each blocker is held to the level that the deck
+       states, as each tone is. A blocker at 1030 MHz puts no such product on a measured line
+       and is still measured.
+     - ``test_twotone_refuses_a_blocker_product_on_a_measured_line`` (1000 and 940 MHz read
+       4.347 and -2.674 dBm before), ``test_blocker_products_on_the_measured_lines``,
+       ``test_conv_refuses_a_blocker_product_on_a_measured_line``,
+       ``test_twotone_refuses_a_blocker_away_from_where_told`` (an absent blocker passed
+       before) and ``test_a_blocker_needs_its_level``.
+   * - H2
+     - A product drifting with a 1 us time constant, 1 dB off in the last window, passed at
+       16.50 dBm, and a ``conv`` gain drifting with 1 us passed at 13.47 against 12.0 mS. The
+       allowance for each window's floor grew with the fault, up to 0.92 dB for PIIP3.
+     - serious
+     - A slow drift can only come from the bias, so every RF deck writes ``bias.dat`` in the
+       same run, and a record whose Mp currents, batteries, VBN or VBP still have more than
+       10 uA or 1 mV to come is refused. The floor's allowance is capped at 0.2 dB a window.
+       A product that drifts with no bias drift behind it still passes the spectral check
+       (its windows are 0.09 dB apart), since no third window can be had from these records.
+     - ``test_spectra_refuse_a_drifting_bias``, ``test_bias_refuses_a_slow_drift`` and
+       ``test_bias_counts_a_steady_ramp_as_its_slowest_drift`` (the bias was not read
+       before), ``test_floor_allowance_is_capped`` (a 0.6 dB step was allowed 0.73 to
+       0.82 dB before), and the drifts printed by every RF bench, at most 8.0 uA and 0.21 mV
+       in the KLU check runs (``conv`` at fs_hot).
+   * - H3
+     - The level was checked on the mean of the two tones, so one tone 5.9 dB high passed,
+       and so did tones at -8 and -32 dBm.
+     - moderate
+     - Each tone is held to the deck's level within 3 dB.
+     - ``test_refuses_one_tone_away_from_the_deck``.
+   * - H4
+     - A record cut at a line end at 250 or 481.7 ns passed, and the step record read 2 ps
+       runs that ngspice had stopped at 481.7 ns.
+     - moderate
+     - Every spectrum and bias measurement takes the deck's ``record_end`` and refuses a
+       record that ends short of it. The step record names a run that stopped and gives it
+       no figure, and ``twotone_fine`` now uses the LO without breakpoints, so that its runs
+       reach the end.
+     - ``test_a_record_cut_short_of_the_deck_is_refused``,
+       ``test_conv_and_closein_refuse_a_short_record``, the step record's tests in
+       ``tests/test_datasheet.py``, and ``make step-check`` (``doc/records/step_check.csv``).
+   * - H5
+     - ``test_twotone_with_a_cw_blocker`` passed with the old median floor and with a floor
+       that ignores known lines, because its blocker lines sat 27 dB under the product.
+     - minor
+     - Its blocker's products now stand 6 dB above the third-order product, within three bins
+       of it but not on it.
+     - ``test_twotone_with_a_cw_blocker_reads_the_free_bins``, refused by both old rules
+       (-6.0 and 6.0 dB of floor margin) and measured at 15.695 dBm by the present one.
+   * - H10
+     - CI took 7,511 s of CPU on a quiet clean clone, 29.8 times one ``conv`` run of commit
+       d0f9c34, against a ceiling of 16. Every corner ran the transistor two-tone twice, once
+       in ``twotone`` and once in ``model``.
+     - serious
+     - One transistor two-tone a corner serves PIIP3 and the model's row, KLU in the
+       transient decks, cheaper model block runs and a shorter trim search.
+     - The clean-clone CI run and the bench table in ``doc/testbenches.rst``, and
+       ``make klu-check`` (``doc/records/klu_check.csv``).
+   * - H11
+     - The README was 30.7 kB, and its first command failed where ``python3`` is the
+       distribution's (PEP 668).
+     - moderate
+     - The README keeps the IP, its interface, the results and the commands, and the rest is
+       on pages under ``doc/``. Python packages go into ``build/venv``, which make creates and
+       puts first on the path.
+     - ``make venv`` and the unit tests with ``/usr/bin/python3`` first on the path, once.
+   * - H12
+     - In CI's two-tone record at tt the 880 MHz tone converts at 13.27 mS and the 920 MHz
+       tone at 11.75 mS, which ``gc_ms`` averages and ``conv`` does not show.
+     - moderate
+     - ``twotone`` prints ``gc_lower_ms`` and ``gc_upper_ms``, for the transistors and for
+       the model, and the design notes explain the split.
+     - ``test_twotone_gain_of_each_sideband`` and ``test_conv_refuses_a_tone_on_the_wrong_side``.
+   * - H13
+     - Levels are the pin voltage expressed in 100 ohm, about 6 dB above the available power
+       of the testbenches' unmatched source, and the datasheet did not say so.
+     - minor
+     - The datasheet says so where the levels are defined.
+     - The datasheet.

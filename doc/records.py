@@ -441,7 +441,7 @@ def step_record(rundir, root, records, source):
     if len(lines) == 1:
         raise RecordError(f"every corner has a run that stopped or failed, so {Path(records) / 'step_check.csv'} "
                           "is left as it was")
-    comment = f"# {SCRIPT} step, made by make step-check at {source}; twotone at 4 ps and twotone_fine at 2 ps, extracted core"
+    comment = f"# {SCRIPT} step, made by make step-check at {source}; twotone at 4 ps with the PULSE LO and twotone_fine at 2 ps with the LO without breakpoints, both with KLU, extracted core"
     if failed:
         comment += ("; runs that stopped or failed, whose corners have no row: "
                     + "; ".join(failure_text(run) for run in failed))
