@@ -54,12 +54,15 @@ extraction. None is taken from a two-tone run.
 Agreement with the transistors
 ------------------------------
 
-The model bench (``model``, ``python3 model/bench.py agreement``) makes the block runs, fits the
-coefficients, runs the model with tones at 880 and 920 MHz (-20 dBm each) and a 900 MHz LO, runs
-the transistors' ``twotone`` deck again in the same folder (benches share no results), measures
-both records with the same ``measure.py`` code, and prints ``piip3_error_db``, the absolute
-difference. It fails when a block run, a fit, Icarus or a measurement fails. One run a corner of
-81e0259, on the half-slice core, gave the figures below.
+The ``twotone`` bench (``python3 model/bench.py twotone``) runs the transistors' deck
+``benches/twotone.sp``, then makes the model's block runs, fits the coefficients and runs the
+model with the same tones at 880 and 920 MHz (-20 dBm each) and a 900 MHz LO. It measures both
+records with the same ``measure.py`` code and prints the transistors' figures, the model's
+(``piip3_model_dbm``, ``gc_model_ms``, ``gc_lower_model_ms``, ``gc_upper_model_ms``) and
+``piip3_error_db``, the absolute difference, which row ``model_agreement`` holds. It fails when
+the transistors' run, a block run, a fit, Icarus or a measurement fails. Before one transistor
+two-tone served both rows, a bench of its own (``model``) ran the transistors' deck a second
+time. One run a corner of that bench at 81e0259, on the half-slice core, gave the figures below.
 
 .. list-table::
    :header-rows: 1

@@ -66,8 +66,13 @@ cores it took 5.3 minutes of wall time and 14.5 minutes of CPU, layout and extra
      - Extracted capacitance of the matched nets
      - ``doc/records/matched_nets.csv``
    * - ``make step-check``
-     - ``twotone`` at 4 ps and ``twotone_fine`` at 2 ps at every corner, outside CI
+     - ``twotone`` at 4 ps and ``twotone_fine`` at 2 ps (with the LO without breakpoints) at
+       every corner, outside CI
      - ``doc/records/step_check.csv``
+   * - ``make klu-check``
+     - Every transient bench with and without KLU at each corner where its rows are judged,
+       outside CI, about 2 hours of CPU
+     - ``doc/records/klu_check.csv``
    * - ``make crossings``
      - ``conv``, ``startup``, ``loop`` and ``biasloop`` at nine crossings, outside CI,
        44 minutes of CPU
