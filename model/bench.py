@@ -32,6 +32,18 @@ SOURCE_SPAN = 0.15
 BASEBAND_SPAN = 0.3
 SWITCH_SPAN = 0.03
 
+# Sweep steps, each grid with 3 to 6 points for each degree of its polynomial. ngspice leaves
+# out a last point that rounding to the deck's 9 digits puts just beyond its stop (the pass
+# device's gate sweep at tt lost its top point), so every stop is moved out by END_MARGIN.
+GATE_STEP = 0.01
+OUTPUT_STEP = 0.05
+PASS_GATE_STEP = 0.025
+PASS_DRAIN_STEP = 0.05
+SOURCE_STEP = 0.015
+SWITCH_STEP = 0.002
+BASEBAND_STEP = 0.05
+END_MARGIN = 1e-6
+
 # polynomial degrees, in the gate-source and the drain-source voltage
 INVERTER_DEGREES = (9, 4)
 PASS_DEGREES = (3, 2)
@@ -161,21 +173,24 @@ def operating_point(environment):
 
 
 def sweep_values(op):
+    vmpd = op["vmpd_v"] - op["vsn_v"]
     return {
         "vdd": op["vdd_v"],
         "vgn0": op["vgn_v"], "vgp0": op["vgp_v"], "vsn0": op["vsn_v"], "vsp0": op["vsp_v"],
         "vout0": op["vout_v"], "vmg0": op["vmg_v"], "vmpd0": op["vmpd_v"], "vbb0": op["vbb_v"],
-        "gn_low": op["vgn_v"] - GATE_SPAN, "gn_high": op["vgn_v"] + GATE_SPAN,
-        "gp_low": op["vgp_v"] - GATE_SPAN, "gp_high": op["vgp_v"] + GATE_SPAN,
-        "out_low": op["vout_v"] - OUTPUT_SPAN, "out_high": op["vout_v"] + OUTPUT_SPAN,
-        "mg_low": op["vmg_v"] - PASS_GATE_SPAN, "mg_high": op["vmg_v"] + PASS_GATE_SPAN,
-        "vmpd_offset": op["vmpd_v"] - op["vsn_v"],
-        "mpd_low": op["vmpd_v"] - op["vsn_v"] - PASS_DRAIN_SPAN, "mpd_high": op["vmpd_v"] - op["vsn_v"] + PASS_DRAIN_SPAN,
-        "sn_low": op["vsn_v"] - SOURCE_SPAN, "sn_high": op["vsn_v"] + SOURCE_SPAN,
-        "sp_low": op["vsp_v"] - SOURCE_SPAN, "sp_high": op["vsp_v"] + SOURCE_SPAN,
-        "bb_low": op["vbb_v"] - BASEBAND_SPAN, "bb_high": op["vbb_v"] + BASEBAND_SPAN,
-        "sw_low": -SWITCH_SPAN, "sw_high": SWITCH_SPAN,
-        "gate_step": 0.005, "out_step": 0.025, "source_step": 0.005, "sw_step": 0.002, "bb_step": 0.05,
+        "gn_low": op["vgn_v"] - GATE_SPAN, "gn_high": op["vgn_v"] + GATE_SPAN + END_MARGIN,
+        "gp_low": op["vgp_v"] - GATE_SPAN, "gp_high": op["vgp_v"] + GATE_SPAN + END_MARGIN,
+        "out_low": op["vout_v"] - OUTPUT_SPAN, "out_high": op["vout_v"] + OUTPUT_SPAN + END_MARGIN,
+        "mg_low": op["vmg_v"] - PASS_GATE_SPAN, "mg_high": op["vmg_v"] + PASS_GATE_SPAN + END_MARGIN,
+        "vmpd_offset": vmpd,
+        "mpd_low": vmpd - PASS_DRAIN_SPAN, "mpd_high": vmpd + PASS_DRAIN_SPAN + END_MARGIN,
+        "sn_low": op["vsn_v"] - SOURCE_SPAN, "sn_high": op["vsn_v"] + SOURCE_SPAN + END_MARGIN,
+        "sp_low": op["vsp_v"] - SOURCE_SPAN, "sp_high": op["vsp_v"] + SOURCE_SPAN + END_MARGIN,
+        "bb_low": op["vbb_v"] - BASEBAND_SPAN, "bb_high": op["vbb_v"] + BASEBAND_SPAN + END_MARGIN,
+        "sw_low": -SWITCH_SPAN, "sw_high": SWITCH_SPAN + END_MARGIN,
+        "gate_step": GATE_STEP, "out_step": OUTPUT_STEP, "pass_gate_step": PASS_GATE_STEP,
+        "pass_drain_step": PASS_DRAIN_STEP, "source_step": SOURCE_STEP, "sw_step": SWITCH_STEP,
+        "bb_step": BASEBAND_STEP,
         "cap_frequency": CAPACITANCE_FREQUENCY,
     }
 

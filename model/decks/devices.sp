@@ -35,6 +35,15 @@ xcore VDD 0 GN GN GN GP GP GP GNB GNB GNB GPB GPB GPB OUTA OUTB VDD VDD 0 0 0 VD
 set wr_singlescale
 set wr_vecnames
 
+* The unbiased error amplifier's nodes rest on leakage alone. With IBA and EAOUT on 1 Gohm a
+* sweep point took about 170 Newton iterations at ss_hot, and nearly every point fell back to
+* gmin stepping at every corner. Holding both through 1 kohm made the sweeps 4.5 to 7 times
+* cheaper at tt, ss_hot and fs_hot and 1.8 times at ss_cold, with the same currents to 1e-11.
+* At ff_cold every point still falls back. Neither node carries current into a swept port,
+* and the AC runs see 1 Gohm again.
+alter riba = 1k
+alter rea = 1k
+
 * NMOS of the half: PMOS and pass device off
 alter vgp dc = $vdd
 alter vmg dc = $vdd
@@ -56,7 +65,7 @@ wrdata dev_pmos.dat vg vd current
 * pass device: both inverter devices off
 alter vgp dc = $vdd
 alter vmg dc = $vmg0
-dc vmg $mg_low $mg_high $gate_step vmpd $mpd_low $mpd_high $out_step
+dc vmg $mg_low $mg_high $pass_gate_step vmpd $mpd_low $mpd_high $pass_drain_step
 let vg = v(mpgate)
 let vd = v(mpda)
 let current = i(vmpd)
@@ -74,6 +83,8 @@ let current = i(vsp)
 wrdata dev_rp.dat vs current
 
 * capacitances between the half's nodes, every device at its operating point
+alter riba = 1g
+alter rea = 1g
 alter vgn dc = $vgn0
 alter vgp dc = $vgp0
 alter vmg dc = $vmg0
