@@ -86,5 +86,8 @@ The trim code is chosen once per part with a DC test. The battery error is measu
 the eight codes as the mean of the two halves' SP - SN less the replica's SPR - SNR, and the
 code with the smallest error is kept (the lower code on a tie). One code moves the battery by
 about 4.1 mV. The ``dciip3`` bench applies the same rule to every mismatch sample before its DC
-sweep. It prints the error at the chosen code and at both end codes, so that the room left in
+sweep. Since the error falls steadily with the code, the bench finds that code without taking all
+eight. It takes codes 0 and 7, then the code that a straight line through the nearest codes on
+either side of zero points at, until two adjacent codes bracket zero, four operating points in
+every run so far (``tests/test_trim_search.py`` holds it to the rule of all eight). It prints the error at the chosen code and at both end codes, so that the room left in
 the trim range can be read.

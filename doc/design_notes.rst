@@ -178,7 +178,12 @@ with reltol 1e-5 fell back to dynamic gmin stepping at every point, and took 2.5
 With reltol 1e-6 the cold corners did not finish. A 1e12 ohm shunt on every node
 (``rshunt=1e12``) lets each point converge directly, in 45 s at tt. The tight reltol stays,
 because at the default 1e-3 the PMOS fit kept a 1.6 uA residual and its cubic term moved by
-a third between fit orders.
+a third between fit orders. On the extracted core the shunt no longer stopped the gmin stepping:
+the unbiased error amplifier's nodes rest on leakage alone, and every point took about 170
+Newton iterations. The sweeps now hold IBA and EAOUT through 1 kohm (the AC runs see 1 Gohm
+again) and take 877 points instead of 4044, and the model's block runs fell from 144 to 18 s of
+CPU at tt with the model's PIIP3 moved by 0.001 dB. At ff_cold every point still falls back to
+gmin stepping (41 s).
 
 Input network fit missed the coupling high-pass
 -----------------------------------------------

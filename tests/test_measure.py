@@ -1278,7 +1278,9 @@ def test_dciip3_deck_trims_then_sweeps(tmp_path, capsys, errors, code, room):
     assert results["piip3_dbm"] == pytest.approx(analytic_piip3(0.034, -0.8 * (1 + code)), abs=0.02)
 
 
-@pytest.mark.parametrize("fail_code", [0, 5])
+# The search takes codes 0, 7 and 3 for these errors and never code 5, so an operating point
+# that fails inside the range is planted at 3.
+@pytest.mark.parametrize("fail_code", [0, 3])
 def test_dciip3_deck_fails_when_an_op_fails(tmp_path, fail_code):
     completed, figures = dciip3_deck(tmp_path, FALLING, fail_code=fail_code)
     assert completed.returncode != 0
