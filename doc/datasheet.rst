@@ -162,7 +162,12 @@ The IP runs from 1.71 to 1.89 V over -40 to 125 C, with the LO anywhere from 300
 The figures on transistors are taken with a 900 MHz LO, and the model covers the band. Tone
 levels and PIIP3 are the differential pin voltage expressed as power in 100 ohm, which with the
 testbenches' unmatched 2 x 50 ohm source is about 6 dB above the source's available power, while
-in the receiver the main path matches the input, so that there the two agree. Every
+in the receiver the main path matches the input, so that there the two agree. The two sides
+of the LO convert differently, because the next stage's reactance at the tone offset is
+translated with opposite signs to either side and meets the core's output capacitance. At tt
+with tones 20 MHz either side of a 900 MHz LO the lower tone converts at 13.27 mS and the upper
+at 11.75 mS (1.06 dB apart, CI's ``twotone`` run on the extracted core), and the conversion
+transconductance row, with its tone above the LO, reads the lower of the two. Every
 figure is judged at the corners below, which are those of the sign-off configuration
 (``signoff/tarpon.limits.toml``).
 

@@ -74,7 +74,7 @@ estimated wire loads. signoff's own tables call such a mixed netlist the schemat
 | Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | |
 | PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.0 | | |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
-| Model PIIP3 against the transistors, dB (`model.piip3_error_db`) | at most 1.5 | 0.39 | 1.30 | 1.04 | 0.66 | 0.24 |
+| Model PIIP3 against the transistors, dB (`twotone.piip3_error_db`) | at most 1.5 | 0.39 | 1.30 | 1.04 | 0.66 | 0.24 |
 
 ## Running it
 
