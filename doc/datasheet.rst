@@ -232,10 +232,6 @@ coming from the model.
      - The real-number model of the whole IP, with its coefficients from block simulations at
        the same corner
 
-In the run that made the record, the model bench stopped at ss_cold on its fit of the bypass
-loop, so the model's row reads not run below. The fit was widened after that run, and one
-``model`` run a corner on the changed sources gave the errors that the README lists.
-
 .. include:: datasheet_table.rst
 
 Model results
@@ -294,9 +290,9 @@ Model and transistors
 The model's PIIP3 is compared with the transistors' at each corner, with tones at 880 and 920
 MHz and a 900 MHz LO (row ``model_agreement``).
 
-The table below is from the model bench of one whole ``signoff run`` of the sources (the CI run
-that the README names), with the core from its extraction in both the block runs and the
-transistors' two-tone.
+The table below is from the ``twotone`` bench of one whole ``signoff run`` of the sources (the
+CI run that the README names), which runs the transistors' two-tone and the model at each
+corner, with the core from its extraction in both the block runs and the transistors' run.
 
 .. list-table::
    :header-rows: 1
@@ -308,38 +304,38 @@ transistors' two-tone.
      - Model gc, mS
      - Transistors gc, mS
    * - tt
-     - 17.82
-     - 17.84
-     - 0.02
-     - 12.86
-     - 12.60
+     - 17.89
+     - 17.50
+     - 0.39
+     - 12.55
+     - 12.52
    * - ss_hot
-     - 18.21
-     - 17.32
-     - 0.89
-     - 10.89
-     - 10.70
+     - 18.32
+     - 17.01
+     - 1.31
+     - 10.68
+     - 10.76
    * - ss_cold
-     - 17.94
-     - 17.44
-     - 0.51
-     - 13.16
-     - 12.82
+     - 17.91
+     - 16.87
+     - 1.04
+     - 12.87
+     - 12.87
    * - ff_cold
-     - 17.18
-     - 18.03
-     - 0.85
-     - 14.61
-     - 14.31
+     - 17.28
+     - 17.94
+     - 0.66
+     - 14.25
+     - 14.08
    * - fs_hot
-     - 18.03
-     - 18.65
-     - 0.63
-     - 11.38
+     - 18.26
+     - 18.49
+     - 0.24
      - 11.10
+     - 11.03
 
-The agreement meets its limit of 1.5 dB at every corner and misses its goal of 0.5 dB at four of
-them. The model's switches change phase at once, while the transistors' LO reaches each switch
+The agreement meets its limit of 1.5 dB at every corner and misses its goal of 0.5 dB at three
+of them. The model's switches change phase at once, while the transistors' LO reaches each switch
 gate through 50 ohm and about 1.3 pF, and the LO edges alone move the transistors' PIIP3 by more
 than the model's error. The share of a phase that an edge takes grows with the LO frequency, so
 the model's records across the band are likely closer to the transistors at the bottom of the

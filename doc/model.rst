@@ -62,7 +62,7 @@ records with the same ``measure.py`` code and prints the transistors' figures, t
 ``piip3_error_db``, the absolute difference, which row ``model_agreement`` holds. It fails when
 the transistors' run, a block run, a fit, Icarus or a measurement fails. Before one transistor
 two-tone served both rows, a bench of its own (``model``) ran the transistors' deck a second
-time. One run a corner of that bench at 81e0259, on the half-slice core, gave the figures below.
+time. The CI run of commit dd1a78c gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ time. One run a corner of that bench at 81e0259, on the half-slice core, gave th
    * - ss_hot
      - 18.32
      - 17.01
-     - 1.30
+     - 1.31
      - 10.68
      - 10.76
    * - ss_cold
@@ -98,21 +98,20 @@ time. One run a corner of that bench at 81e0259, on the half-slice core, gave th
      - 14.25
      - 14.08
    * - fs_hot
-     - 18.25
+     - 18.26
      - 18.49
      - 0.24
      - 11.10
      - 11.03
 
-The row (at most 1.5 dB) is met at every corner in these runs, with the least room at ss_hot
-(1.30 dB). The goal of 0.5 dB is met at tt and fs_hot only. The transistors' PIIP3 fell by 0.3
-to 0.5 dB at the slow corners with the half-slice core and the longer records, while the model,
-whose switches change phase at once, did not follow. The LO edges alone move the transistors'
-PIIP3 by more than the model's error (design notes, "Model PIIP3 and the LO edges"). A switch
-conductance that follows the LO at the gate would be the model's next step.
-
-These runs were made after the bypass loop fit was widened to fifth order over 0.1 MHz to
-1.5 GHz, which "Results of the CI run" describes.
+The row (at most 1.5 dB) is met at every corner, with the least room at ss_hot (1.31 dB). The
+goal of 0.5 dB is met at tt and fs_hot only. The transistors' PIIP3 fell by 0.3 to 0.5 dB at
+the slow corners with the half-slice core and the longer records, while the model, whose
+switches change phase at once, did not follow. The LO edges alone move the transistors' PIIP3
+by more than the model's error (design notes, "Model PIIP3 and the LO edges"). A switch
+conductance that follows the LO at the gate would be the model's next step. The model also
+gives each sideband's conversion, 13.34 and 11.76 mS at tt against the transistors' 13.27 and
+11.75 mS (design notes, "Sidebands convert differently").
 
 The planted fault in ``lnta_input`` moves a figure of the model. With every NMOS coupling
 capacitor at 70 fF, the fitted transfer from the differential source to an NMOS gate at 900 MHz

@@ -2,19 +2,19 @@ Results of the CI run
 =====================
 
 The results table of the README comes from one ``bash .ci/run`` on a clean clone of commit
-b847f31, with the core drawn from half-slices, except the model's row. Every figure of
-``signoff/tarpon.toml`` there is from the whole circuit with ``lnta_core`` simulated from its
-extracted layout and the other four blocks from their schematics.
+dd1a78c, with the core drawn from half-slices. Every figure of ``signoff/tarpon.toml`` there is
+from the whole circuit with ``lnta_core`` simulated from its extracted layout and the other four
+blocks from their schematics. The run passed 342 unit tests.
 
 Verdicts
 --------
 
-In that CI run ``signoff/tarpon.toml`` ended in SIGNOFF FAIL on one row. The model bench at
-ss_cold stopped because no rational fit of up to fourth order met 2% on the bypass loop of the
-new layout over 0.1 MHz to 2 GHz (3.4% at third and fourth order). The fit now takes up to fifth
-order over 0.1 MHz to 1.5 GHz, which meets 0.3% at ss_cold and keeps the order that each other
-corner had. The model row of the table comes from one ``model`` run a corner after that change
-(see "Real-number model"). The whole configuration was not run again after it.
+Both configurations ended in SIGNOFF PASS. In ``signoff/tarpon.toml`` every one of the 19 rows
+was met, and both planted circuit faults were caught. The model's agreement with the
+transistors (``twotone.piip3_error_db``, at most 1.5 dB) was 0.39 (tt), 1.31 (ss_hot), 1.04
+(ss_cold), 0.66 (ff_cold) and 0.24 dB (fs_hot), now from the same transistor two-tone that gives
+PIIP3. In the CI run of commit b847f31 before it, the model's bench had stopped at ss_cold on
+its fit of the bypass loop, which the fit of up to fifth order over 0.1 MHz to 1.5 GHz mended.
 
 ``signoff/lnta_core.toml`` ends in SIGNOFF PASS with zero DRC errors in the kit's KLayout deck
 and in Magic's full rules, and an LVS match. The error amplifier's gain of the core alone

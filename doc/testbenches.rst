@@ -67,8 +67,10 @@ Benches
      - ``gc_ms``
      - Whole circuit, 900 MHz LO, one tone at 920 MHz, -30 dBm, a 200 ns record
    * - ``twotone``
-     - ``piip3_dbm``
-     - Whole circuit, tones at 880 and 920 MHz, -20 dBm each, FFT of I + jQ, a 500 ns record
+     - ``piip3_dbm``, ``gc_ms``, ``gc_lower_ms``, ``gc_upper_ms``, ``piip3_error_db``, the
+       model's figures, the bias figures
+     - Whole circuit, tones at 880 and 920 MHz, -20 dBm each, FFT of I + jQ, a 500 ns record,
+       then the real-number model at the same corner (a command bench, see the model page)
    * - ``blocker``
      - ``piip3_dbm``, ``mp_low_ma``
      - As ``twotone`` with two -10 dBm tones, at ss_cold
@@ -109,7 +111,11 @@ Benches
      - As ``blocker`` with the tones at 890 and 910 MHz, outside CI (``make tone-spacing``)
    * - ``twotone_fine``
      - ``piip3_dbm``
-     - ``twotone`` at a 2 ps step, outside CI (``make step-check``)
+     - The ``twotone`` deck at a 2 ps step with the LO without breakpoints, outside CI
+       (``make step-check``)
+   * - ``twotone_deck``
+     - ``piip3_dbm``
+     - The ``twotone`` deck alone, outside CI (``make klu-check``)
 
 Record lengths and settling
 ---------------------------
@@ -128,20 +134,25 @@ cannot pass as settled.
 CPU time of CI
 --------------
 
-CI's CPU time is counted in yardsticks. A yardstick is the user time of one ``conv`` run at tt
-of commit d0f9c34, and CI's figure is the user time of a clean-clone ``.ci/run`` over it, on the
-same machine. On this machine that ``conv`` run took 494 s of user time on a quiet machine. The
-clean-clone run of commit b847f31 took 77 minutes of wall time and 19,650 s of user time on 8
-cores, 39.8 yardsticks. Ten ``make step-check`` simulations ran beside it on the same cores for
-most of that time, so it is not a quiet figure.
+CI's CPU time is counted in yardsticks. A yardstick is the CPU time (user and system) of one
+``conv`` run at tt of commit d0f9c34, and CI's figure is the CPU time of a clean-clone
+``.ci/run`` over it, on the same quiet machine. The clean-clone run of commit dd1a78c took 12.9
+minutes of wall time and 3,403 s of CPU (3,365 s user) on 8 cores. The ``conv`` run of d0f9c34,
+timed right after it in a scratch clone, took 219.7 s (218.7 s user), so CI takes 15.5
+yardsticks against the ceiling of 16. The run of commit 00c7ffc before the changes below took
+29.8 yardsticks on another machine. A 2-core machine 2.5 times slower a core would take about
+71 minutes.
 
-By estimate a quiet run needs about 30 yardsticks, which is over the ceiling of 16 and listed in
-``signoff/pending``. The two-tone records grew from 400 to 500 ns for the settling test. The
-half-slice core costs about 1.38 times as much per time step, measured on two 20 ns runs of the
-old and new ``conv`` netlists side by side (19.2 and 26.5 s). Its 16 half-slices add 32 tail and
-low-noise devices that the finger merge cannot join, because each half-slice has its own tail
-nodes. ``conv`` at 200 ns and ``blocker`` at one corner take back about a fifth of what that
-adds. A 2-core machine of the speed measured for the last review would take about 2.5 hours.
+Four changes brought it down. The transistor two-tone runs once a corner and serves PIIP3 and
+the model's row. KLU takes about a fifth of every transient (``doc/records/klu_check.csv``). The
+model's DC sweeps hold the unbiased error amplifier and take 877 points instead of 4044, 18 s
+instead of 144 s at tt. The trim search of ``dciip3`` takes four operating points instead of
+eight, with ``noopiter``, 13.7 s a run instead of 16.9 s.
+
+The table gives each bench's runs in that CI run, with the time from the first to the last
+file that each run wrote, summed. With at most eight runs at once on eight cores that is close
+to their CPU time. The rest of the run is the unit tests (92 s), the layout, its extraction,
+``signoff/lnta_core.toml`` and the planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -149,33 +160,36 @@ adds. A 2-core machine of the speed measured for the last review would take abou
    * - Bench
      - Runs
      - Record or sweep
+     - Seconds, all runs
+   * - ``twotone``
+     - 5
+     - 500 ns at 4 ps, then the model's block runs and a 500 ns Icarus run
+     - 1638
    * - ``conv``
      - 5
      - 200 ns at 4 ps
-   * - ``twotone``
-     - 5
-     - 500 ns at 4 ps
-   * - ``model``
-     - 5
-     - Block runs, a 500 ns model run, and ``twotone`` again
+     - 560
+   * - ``dciip3``
+     - 30 samples and 5 corners
+     - 4 operating points and a 21-point DC sweep
+     - 418
    * - ``blocker``
      - 1
      - 500 ns at 4 ps
-   * - ``dciip3``
-     - 30 samples and 5 corners
-     - 8 operating points and a 21-point DC sweep
+     - 276
    * - ``startup``
      - 5
      - 16 us at 1 ns
+     - 117
    * - ``power``
      - 1
      - 150 ns at 4 ps
+     - 74
    * - ``loopw``
      - 15
      - AC
+     - 39
    * - ``biasloop``, ``loop``, ``noise``, ``lnmode``
      - 18
      - AC and operating points
-   * - ``signoff/lnta_core.toml``, whole, with DRC, LVS, extraction and its fault
-     -
-     -
+     - 47

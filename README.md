@@ -45,15 +45,14 @@ and ss_cold (design notes, "Baseband common-mode tolerance").
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a clean clone of commit b847f31, with the
-core drawn from half-slices, except the model's row, which comes from one `model` run a corner
-on commit 81e0259 after the loop fit was widened. Every figure of `signoff/tarpon.toml` is from
-the whole circuit with `lnta_core` simulated from its extracted layout (capacitance only,
-fingers merged) and the other four blocks from their schematics, with junction areas and
-estimated wire loads. signoff's own tables call such a mixed netlist the schematic.
-`make records-signoff` copied this run's values into `doc/records`. In that run
-`signoff/tarpon.toml` ended in SIGNOFF FAIL on the model row at ss_cold, and
-`signoff/lnta_core.toml` in SIGNOFF PASS (see `doc/results.rst`).
+The figures below come from one `bash .ci/run` on a clean clone of commit dd1a78c, in which both
+configurations ended in SIGNOFF PASS (see `doc/results.rst`). Every figure of
+`signoff/tarpon.toml` is from the whole circuit with `lnta_core` simulated from its extracted
+layout (capacitance only, fingers merged) and the other four blocks from their schematics, with
+junction areas and estimated wire loads. signoff's own tables call such a mixed netlist the
+schematic. `make records-signoff` copied this run's values into `doc/records`. The run took
+12.9 minutes of wall time and 3,403 s of CPU on 8 cores, 15.5 times one `conv` run of commit
+d0f9c34 timed on the same machine (the ceiling is 16).
 
 | Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
