@@ -52,7 +52,21 @@ layout (capacitance only, fingers merged) and the other four blocks from their s
 junction areas and estimated wire loads. signoff's own tables call such a mixed netlist the
 schematic. `make records-signoff` copied this run's values into `doc/records`. The run took
 12.9 minutes of wall time and 3,403 s of CPU on 8 cores, 15.5 times one `conv` run of commit
-d0f9c34 timed on the same machine (the ceiling is 16).
+d0f9c34 timed on the same machine (219.7 s, the yardstick; the ceiling is 16). By bench, as the
+time from the first to the last file of each run, summed:
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| `twotone` (transistors, then the model) | 5 | 1638 |
+| `conv` | 5 | 560 |
+| `dciip3` | 35 | 418 |
+| `blocker` | 1 | 276 |
+| `startup` | 5 | 117 |
+| `power` | 1 | 74 |
+| `loopw`, `biasloop`, `loop`, `noise`, `lnmode` | 33 | 86 |
+
+The rest is the unit tests (92 s), the layout and its extraction, `signoff/lnta_core.toml` and
+the planted faults (see `doc/testbenches.rst`).
 
 | Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
