@@ -139,7 +139,10 @@ CI's CPU time is counted in yardsticks. A yardstick is the CPU time (user and sy
 ``.ci/run`` over it, on the same quiet machine. The clean-clone run of commit dd1a78c took 12.9
 minutes of wall time and 3,403 s of CPU (3,365 s user) on 8 cores. The ``conv`` run of d0f9c34,
 timed right after it in a scratch clone, took 219.7 s (218.7 s user), so CI takes 15.5
-yardsticks against the ceiling of 16. The run of commit 00c7ffc before the changes below took
+yardsticks against the ceiling of 16. A second clean-clone run, of commit df0a877 with only
+documents changed, took 14.8 minutes and 3,815 s of CPU, with the ``conv`` run of d0f9c34 timed
+right after it at 256.5 s, so 14.9 yardsticks. The machine was about 17 % slower a core during
+that pair of runs, which is why both are timed side by side. The run of commit 00c7ffc before the changes below took
 29.8 yardsticks on another machine. A 2-core machine 2.5 times slower a core would take about
 71 minutes.
 
