@@ -123,10 +123,41 @@ def test_matched_pairs_sum_every_capacitor_on_both_nets(tmp_path):
     assert float(rows["OUTA/OUTB"]["first_fF"]) == pytest.approx(15.0)
     assert float(rows["OUTA/OUTB"]["second_fF"]) == pytest.approx(25.0)
     assert float(rows["OUTA/OUTB"]["difference_pct"]) == pytest.approx(50.0)
-    assert float(rows["SPA/SPB"]["first_fF"]) == pytest.approx(1600.0)
+    assert float(rows["SPA/SPB"]["first_fF"]) == pytest.approx(1610.0)
     assert float(rows["GNA2/GNB2"]["difference_pct"]) == 0.0
-    assert float(rows["X/Y"]["first_fF"]) == pytest.approx(20.0)
+    assert float(rows["X/Y"]["first_fF"]) == pytest.approx(42.0)
     assert rows["SNA/SNB"]["within_2pct"] == "yes"
+
+
+def test_matched_taps_count_each_half_with_its_feed_forward_capacitor(tmp_path):
+    _, rows = matched(tmp_path, CASES / "matched_nets_pairs.spice")
+    # each 10 x 10 um capacitor is 200 fF of area and 7.6 fF of perimeter
+    assert float(rows["X-A/X-B"]["first_fF"]) == pytest.approx(217.6)
+    assert float(rows["X-A/X-B"]["second_fF"]) == pytest.approx(219.6)
+    assert rows["X-A/X-B"]["within_2pct"] == "yes"
+    assert float(rows["Y-A/Y-B"]["first_fF"]) == pytest.approx(212.6)
+    assert float(rows["Y-A/Y-B"]["second_fF"]) == pytest.approx(207.6)
+    assert rows["Y-A/Y-B"]["within_2pct"] == "no"
+    # the capacitors count in no extracted total
+    assert float(rows["X/Y"]["second_fF"]) == pytest.approx(26.0)
+
+
+def test_matched_battery_nets_to_vss_alone(tmp_path):
+    _, rows = matched(tmp_path, CASES / "matched_nets_pairs.spice")
+    assert float(rows["SPA-VSS/SPB-VSS"]["first_fF"]) == pytest.approx(1500.0)
+    assert rows["SPA-VSS/SPB-VSS"]["within_2pct"] == "yes"
+    assert float(rows["SNA-VSS/SNB-VSS"]["first_fF"]) == pytest.approx(95.0)
+    assert float(rows["SNA-VSS/SNB-VSS"]["second_fF"]) == pytest.approx(188.0)
+    assert rows["SNA-VSS/SNB-VSS"]["within_2pct"] == "no"
+
+
+def test_matched_taps_judge_either_half_alike(tmp_path):
+    text = (CASES / "matched_nets_pairs.spice").read_text()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace("C21 X SPA 10f", "C21 X SPA 12f").replace("C22 X SNB 12f", "C22 X SNB 10f"))
+    _, rows = matched(tmp_path, swapped)
+    assert float(rows["X-A/X-B"]["first_fF"]) == pytest.approx(219.6)
+    assert rows["X-A/X-B"]["difference_pct"] == "0.91"
 
 
 def test_matched_pairs_judge_either_order_alike(tmp_path):
@@ -149,6 +180,18 @@ def test_matched_pairs_refuse_missing_and_garbled_input(tmp_path):
     garbled.write_text(text.replace("C3 OUTB VSS 20f", "C3 OUTB VSS twenty"))
     assert matched_nets.main([str(garbled), out, "--commit", "abc"]) == 1
     lacking = tmp_path / "lacking.spice"
-    lacking.write_text(text.replace("C20 Y VSS 21f\n", ""))
+    lacking.write_text(text.replace("C20 Y VSS 21f\n", "").replace("C23 Y SNA 5f\n", ""))
     assert matched_nets.main([str(lacking), out, "--commit", "abc"]) == 1
+    # X with nothing to half A, and SNA with nothing to VSS
+    for cuts in (["C21 X SPA 10f", "X1 X SPA sky130_fd_pr__cap_mim_m3_1 w=10 l=10"], ["C24 SNA VSS 95f"]):
+        cut = text
+        for line in cuts:
+            assert line + "\n" in cut
+            cut = cut.replace(line + "\n", "")
+        lacking.write_text(cut)
+        assert matched_nets.main([str(lacking), out, "--commit", "abc"]) == 1
+    for bad in ("w=ten l=10", "w=10"):
+        garbled.write_text(text.replace("X4 Y SNB sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                                        f"X4 Y SNB sky130_fd_pr__cap_mim_m3_1 {bad}"))
+        assert matched_nets.main([str(garbled), out, "--commit", "abc"]) == 1
     assert not (tmp_path / "out.csv").exists()

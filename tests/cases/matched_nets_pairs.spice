@@ -6,7 +6,7 @@ C3 OUTB VSS 20f
 C4 SPA VSS 1.5p
 C5 SPB VSS 1500f
 C6 SNA SPA 100f
-C7 SNB VSS 100f
+C7 SNB VSS 188f
 C8 GNA0 VSS 50f
 C9 GNB0 VSS 51f
 C10 GNA1 VSS 49f
@@ -20,4 +20,12 @@ C17 GPA2 VSS 20f
 C18 GPB2 VSS 20f
 C19 X VSS 2e-14
 C20 Y VSS 21f
+C21 X SPA 10f
+C22 X SNB 12f
+C23 Y SNA 5f
+C24 SNA VSS 95f
+X1 X SPA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X2 X SPB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X3 Y SNA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X4 Y SNB sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends core
