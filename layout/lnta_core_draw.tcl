@@ -135,13 +135,19 @@ proc finger_pitch {l} {
 # strip down its right side, and no via may sit on the plate's own contacts, so the top
 # plate is left in m4 through one of its other three sides. The strip is noted under a name
 # of its own, so that no m5 of its net above drops a via on it.
-proc cap {w l cx cy top bottom} {
-    place cap_mim_m3_1 $cx $cy w $w l $l
+proc cap {w l cx cy top bottom {mirrored 0}} {
     set hw [expr {$w / 2.0}]
     set hl [expr {$l / 2.0}]
     note m3 $bottom [expr {$cx - $hw - 0.93}] [expr {$cy - $hl - 0.2}] [expr {$cx + $hw + 0.93}] [expr {$cy + $hl + 0.2}]
-    note m4 $top [expr {$cx - $hw - 0.535}] [expr {$cy - $hl + 0.195}] [expr {$cx + $hw - 0.925}] [expr {$cy + $hl - 0.195}]
-    note m4 $bottom/contact [expr {$cx + $hw + 0.43}] [expr {$cy - $hl - 0.14}] [expr {$cx + $hw + 0.91}] [expr {$cy + $hl + 0.14}]
+    if {$mirrored} {
+        place_mirrored cap_mim_m3_1 $cx $cy w $w l $l
+        note m4 $top [expr {$cx - $hw + 0.925}] [expr {$cy - $hl + 0.195}] [expr {$cx + $hw + 0.535}] [expr {$cy + $hl - 0.195}]
+        note m4 $bottom/contact [expr {$cx - $hw - 0.91}] [expr {$cy - $hl - 0.14}] [expr {$cx - $hw - 0.43}] [expr {$cy + $hl + 0.14}]
+    } else {
+        place cap_mim_m3_1 $cx $cy w $w l $l
+        note m4 $top [expr {$cx - $hw - 0.535}] [expr {$cy - $hl + 0.195}] [expr {$cx + $hw - 0.925}] [expr {$cy + $hl - 0.195}]
+        note m4 $bottom/contact [expr {$cx + $hw + 0.43}] [expr {$cy - $hl - 0.14}] [expr {$cx + $hw + 0.91}] [expr {$cy + $hl + 0.14}]
+    }
 }
 
 # Multi-finger MOS centred on (cx, cy), w being the width of one finger as the generator
@@ -392,7 +398,7 @@ set battery_nets {SPA SPB SNA SNB}
 # m5 over the battery tracks, trimmed to m5 spacing, and the wider m5 links that carry them
 # out of the array to the plates
 set battery_straps {SN_1 8.9 15.1  SN_2 16.7 23.3  SP_1 44.0 48.7  SP_2 50.3 55.4}
-set battery_links {SN_1 0.5 15.1  SN_2 16.7 34.0  SP_1 35.6 48.7  SP_2 50.3 75.7}
+set battery_links {SN_1 1.9 15.1  SN_2 16.7 34.0  SP_1 35.6 48.7  SP_2 50.3 74.3}
 
 proc row_nets {row list} {
     global first_half
@@ -491,11 +497,8 @@ foreach row {0 1} {
 # Battery column
 #
 # Between the array and the battery capacitors: the Mp devices between the lower row's SN
-# and SP tracks, then the averaging resistors and the Y feed-forward pair between the rows,
-# and the X pair between the upper row's SN and SP tracks.
-
-set x_bus [list [expr {$battery_right + 0.4}] [expr {$battery_right + 2.4}]]
-set y_bus [list [expr {$battery_right + 3.0}] [expr {$battery_right + 5.0}]]
+# and SP tracks, then the averaging resistors between the rows. The feed-forward capacitors
+# sit below the column, clear of the m5 links.
 
 # Mp as A B B A, each Mp split in two, every device in its own well on its source, with a
 # two-finger dummy at each end tied to the source of one half each
@@ -511,10 +514,13 @@ foreach half {A B B A} k {-1.5 -0.5 0.5 1.5} {
     wire m3 SP$half [expr {$x - 2.4}] [expr {$mp_y - 3.25}] [expr {$x - 1.4}] [lindex [track_y 1 SP$half] 1]
     wire m3 MPD$half [expr {$x - 0.5}] [expr {$mp_y - 3.25}] [expr {$x + 0.5}] [expr {$mp_y + 3.25}]
 }
+# The dummies' strips run on down to the X feed-forward capacitors.
+set cff_y 36.0
+set cff_half 5.5
 foreach half {A B} k {-2.5 2.5} {
     set x [expr {$mp_centre + $k * $mp_pitch}]
     mos pfet_01v8_lvt 5 0.35 2 $x $mp_y SP$half SP$half SP$half [expr {$x - 1.4}] [expr {$x + 1.4}] SP$half
-    wire m3 SP$half [expr {$x - 0.5}] [expr {$mp_y - 3.25}] [expr {$x + 0.5}] [lindex [track_y 1 SP$half] 1]
+    wire m3 SP$half [expr {$x - 0.5}] [expr {$cff_y + $cff_half - 0.5}] [expr {$x + 0.5}] [lindex [track_y 1 SP$half] 1]
 }
 set x [lindex $mp_x 0]
 wire m3 MPGATE [expr {$x + 1.4}] [expr {$mp_y - 3.25}] [expr {$x + 2.2}] [expr {$mp_y + 3.25}]
@@ -545,19 +551,6 @@ foreach k {1 2 3 4} net {SPA SNA SNB SPB} {
 }
 wire m4 SP [lindex [ravg_column 0] 0] [expr {[lindex $head_low 0] + 0.05}] [lindex [ravg_column 5] 1] [expr {[lindex $head_low 1] - 0.05}]
 
-# Feed-forward capacitors, a pair for each tap. The top plates rise in m4 to a strap above
-# the pair that runs to the tap bus.
-set cff_x [list [expr {$battery_x + 21.5}] [expr {$battery_x + 35.6}]]
-foreach tap {Y X} cy {140.0 183.0} bottoms {{SNA SNB} {SPA SPB}} bus [list $y_bus $x_bus] {
-    foreach x $cff_x bottom $bottoms {
-        cap 11 11 $x $cy $tap $bottom
-        wire m3 $bottom [expr {$x - 3.0}] [expr {$cy + 5.0}] [expr {$x + 3.0}] [lindex [track_y 0 $bottom] 1]
-        wire m4 $tap [expr {$x - 3.0}] [expr {$cy + 4.5}] [expr {$x + 3.0}] [expr {$cy + 7.3}]
-    }
-    wire m4 $tap [expr {[lindex $cff_x 0] - 3.0}] [expr {$cy + 6.1}] [lindex $bus 1] [expr {$cy + 7.3}]
-    set tap_top [expr {$cy + 7.3}]
-}
-
 # Battery capacitors
 #
 # One column for each half, four 50 um plates on a common bottom-plate sheet in m3 with
@@ -570,9 +563,9 @@ foreach tap {Y X} cy {140.0 183.0} bottoms {{SNA SNB} {SPA SPB}} bus [list $y_bu
 
 set plate_pitch 51.4
 set plate_top [expr {$array_bottom + 3 * $plate_pitch + 50.4}]
-set column_a [expr {[lindex $y_bus 1] + 0.6}]
+set column_a [expr {$battery_right + 5.6}]
 set cx_a [expr {$column_a + 25.93}]
-set column_b [expr {$cx_a + 25.93 + 3.8 + 1.0}]
+set column_b [expr {$cx_a + 25.93 + 4.0 + 1.0}]
 set cx_b [expr {$column_b + 4.0 + 25.93}]
 set links_right [expr {$cx_b + 25.93}]
 
@@ -585,7 +578,7 @@ set top_low [expr {$array_bottom + 0.395}]
 set top_high [expr {$plate_top - 0.395}]
 
 # column A, tab on the right
-wire m3 SNA $column_a $array_bottom [expr {$cx_a + 29.73}] $plate_top
+wire m3 SNA $column_a $array_bottom [expr {$cx_a + 29.93}] $plate_top
 rect m4 [expr {$cx_a - 24.075}] $top_low [expr {$cx_a + 25.535}] $top_high
 # column B, tab on the left
 wire m3 SNB $column_b $array_bottom [expr {$cx_b + 25.93}] $plate_top
@@ -611,6 +604,21 @@ foreach row {0 1} {
         wire m4 $net [lindex $span 0] $y1 [lindex $span 1] $y2
     }
 }
+
+# VSS shields in m5 below the links, between the rows and above them, on a spine beyond
+# column B. Half A's links meet each other between the rows and half B's lie at the outer
+# edges, so without them B's links had the free edges and 3 % more capacitance to VSS.
+set spine [list [expr {$links_right + 1.6}] [expr {$links_right + 3.6}]]
+set link_low [lindex $battery_links 1]
+set link_high [lindex $battery_links end]
+set shields [list \
+    [expr {[lindex $row_y 1] + $link_low - 3.2}] \
+    [expr {[lindex $row_y 1] + $link_high + 1.6}] \
+    [expr {[lindex $row_y 0] + $link_high + 1.6}]]
+foreach y $shields {
+    wire m5 VSS $array_right $y [lindex $spine 1] [expr {$y + 1.6}]
+}
+wire m5 VSS [lindex $spine 0] [lindex $vss_track 0] [lindex $spine 1] [expr {[lindex $shields end] + 1.6}]
 
 # Devices placed with their own strips: each strip is {net dx1 dx2 y1 y2}, dx from the
 # device centre.
@@ -684,7 +692,7 @@ track ENP2 {*}$enp2_track 2.1
 #
 # Three rows under the battery capacitors: tail and bias devices, the NMOS input pair
 # (A B B A) with its cascodes, and the PMOS cascoded mirror load. m4 tracks between the
-# rows carry the internal nets. The input taps arrive on buses from the feed-forward
+# rows carry the internal nets. The input taps arrive on tracks from the feed-forward
 # capacitors, and EAOUT leaves on a riser to the strap over the compensation capacitors.
 
 set ea_x 189.0
@@ -696,8 +704,9 @@ set pair_gates [list [expr {$pair_row - 5.75}] [expr {$pair_row + 5.75}]]
 set load_gates [list [expr {$load_row - 5.75}] [expr {$load_row + 5.75}]]
 set ea_tracks {
     IBA 4.0 5.0
-    CS 16.0 17.0  VNC 17.5 18.5  X 19.0 20.0  Y 20.5 21.5
+    CS 15.5 16.5  VNC 17.0 18.0  X 19.5 20.5  Y 21.0 22.0
     D1 37.0 38.0  D2 38.5 39.5  VNC 40.0 41.0  EAOUT 41.5 43.5  E1 44.0 45.0  VPC 45.5 46.5
+    F1 61.5 62.5  F2 63.0 64.0
 }
 # lower or upper edge of the k-th track of a net
 proc track_edge {net side {k 0}} {
@@ -726,28 +735,35 @@ device [list nfet_01v8 4 0.5 1 [expr {$ea_x + 25.0}] $tail_row VPC VSS IBA 1.8 "
     [list VPC -1.6 -0.8 $low [track_edge VPC high]] [list IBA -0.4 0.4 [track_edge IBA low] $high] [list VSS 0.8 1.6 [track_edge VSS low] $high]]
 
 # input pair and cascodes
+#
+# The pair is Y X X Y, and each cascode is split in two, as E1 EAOUT about the pair and
+# EAOUT E1 beyond it, so that both sides share the pair's centre.
 lassign $pair_gates low high
-device [list nfet_01v8_lvt 10 0.15 4 [expr {$ea_x - 11.3}] $pair_row E1 D1 VNC 1.8 ""] [list \
-    [list E1 -1.8 -1.0 $low [track_edge E1 high]] [list D1 -0.4 0.4 $low [track_edge D1 high]] \
-    [list VNC 1.0 1.8 [track_edge VNC low 0] [track_edge VNC high 1]]]
 foreach dx {-6.9 -2.3 2.3 6.9} drain {D1 D2 D2 D1} gate {Y X X Y} {
     device [list nfet_01v8_lvt 10 0.3 4 [expr {$ea_x + $dx}] $pair_row CS $drain $gate 2.0 ""] [list \
         [list CS -2.0 -1.1 [track_edge CS low] $high] [list $drain -0.45 0.45 $low [track_edge $drain high]] \
         [list $gate 1.1 2.0 [track_edge $gate low] $high]]
 }
-device [list nfet_01v8_lvt 10 0.15 4 [expr {$ea_x + 11.3}] $pair_row EAOUT D2 VNC 1.8 ""] [list \
-    [list EAOUT -1.8 -1.0 $low [track_edge EAOUT high]] [list D2 -0.4 0.4 $low [track_edge D2 high]] \
-    [list VNC 1.0 1.8 [track_edge VNC low 0] [track_edge VNC high 1]]]
+foreach dx {-15.5 -11.3 11.3 15.5} drain {E1 EAOUT EAOUT E1} source {D1 D2 D2 D1} {
+    device [list nfet_01v8_lvt 10 0.15 2 [expr {$ea_x + $dx}] $pair_row $drain $source VNC 1.8 ""] [list \
+        [list $drain -1.6 -0.8 $low [track_edge $drain high]] [list $source -0.4 0.4 $low [track_edge $source high]] \
+        [list VNC 0.8 1.6 [track_edge VNC low 0] [track_edge VNC high 1]]]
+}
 
 # PMOS load row in one VDD well
+#
+# Each load and each cascode is split in two and placed F1 F2 F2 F1 about the pair's centre,
+# every load half beside the cascode half that it feeds, and the F1 and F2 halves are joined
+# by tracks above the row.
 lassign $load_gates low high
-foreach side {-1 1} f {F1 F2} cas {E1 EAOUT} {
-    device [list pfet_01v8 10 0.5 12 [expr {$ea_x + $side * 14.9}] $load_row VDD $f E1 5.6 VDD] [list \
-        [list VDD -4.5 -3.0 $low [track_edge VDD high]] [list VDD 3.0 4.5 $low [track_edge VDD high]] \
-        [list E1 -0.5 0.5 [track_edge E1 low] $high]]
-    device [list pfet_01v8 10 0.15 6 [expr {$ea_x + $side * 6.7}] $load_row $cas $f VPC 2.2 ""] [list \
-        [list $cas -1.8 -0.8 [track_edge $cas low] $high] [list VPC 0.8 1.8 [track_edge VPC low] $high]]
-    wire m2 $f [expr {$ea_x + $side * 9.3}] [expr {$load_row - 4.88}] [expr {$ea_x + $side * 8.9}] [expr {$load_row - 0.15}]
+foreach dx {-21.8 -11.2 11.2 21.8} f {F1 F2 F2 F1} cascode {-16.6 -6.0 6.0 16.6} drain {E1 EAOUT EAOUT E1} {
+    device [list pfet_01v8 10 0.5 6 [expr {$ea_x + $dx}] $load_row VDD $f E1 3.3 VDD] [list \
+        [list VDD -3.0 -2.2 $low [track_edge VDD high]] [list VDD 2.2 3.0 $low [track_edge VDD high]] \
+        [list $f -1.2 -0.4 $low [track_edge $f high]] [list E1 0.4 1.2 [track_edge E1 low] $high]]
+    device [list pfet_01v8 10 0.15 3 [expr {$ea_x + $cascode}] $load_row $drain $f VPC 1.5 ""] [list \
+        [list $drain -1.3 -0.5 [track_edge $drain low] $high] [list VPC 0.5 1.3 [track_edge VPC low] $high]]
+    set gap [expr {$dx < $cascode ? [list [expr {$dx + 3.3}] [expr {$cascode - 1.5}]] : [list [expr {$cascode + 1.5}] [expr {$dx - 3.3}]]}]
+    wire m2 $f [expr {$ea_x + [lindex $gap 0]}] [expr {$load_row - 4.88}] [expr {$ea_x + [lindex $gap 1]}] [expr {$load_row - 0.15}]
 }
 set low4 [expr {$load_row - 3.5}]
 set high4 [expr {$load_row + 3.5}]
@@ -756,26 +772,48 @@ device [list pfet_01v8 4 1 1 [expr {$ea_x - 2.1}] $load_row VPC VDD VPC 1.8 ""] 
 device [list pfet_01v8 4 1 1 [expr {$ea_x + 2.1}] $load_row VNC VDD VPC 1.8 ""] [list \
     [list VNC -1.8 -1.0 [track_edge VNC low 1] $high4] [list VPC -0.4 0.4 [track_edge VPC low] $high4] \
     [list VDD 1.0 1.8 $low4 [track_edge VDD high]]]
-rect nwell [expr {$ea_x - 20.5}] [expr {$load_row - 6.1}] [expr {$ea_x + 20.5}] [expr {$load_row + 6.1}]
+rect nwell [expr {$ea_x - 25.6}] [expr {$load_row - 6.1}] [expr {$ea_x + 25.6}] [expr {$load_row + 6.1}]
 
-# tracks between the rows, the input buses and the EAOUT riser
+# Feed-forward capacitors
+#
+# X Y Y X about Mp's centre line, below the battery column and under no link, with half B's
+# pair drawn mirrored so that each tap sees both halves alike. The SP plates rise on the Mp
+# dummies' strips and the SN plates on strips of their own, both SN strips crossing both SN
+# tracks. The top plates drop in m4 to the X and Y tracks, X under the Y track in m3, and Y
+# takes an m3 piece of the same size so that both taps carry the same wire.
+# The kit's cell puts its plate 0.73 um off the cell's centre, towards the contact strip, and
+# the SP strips beside the Y pair must keep 1.34 um from its plates.
+set cff_taps {X SPA -24.5 0 Y SNA -10.35 0 Y SNB 10.35 1 X SPB 24.5 1}
+set sn_top [tcl::mathfunc::max {*}[concat [track_y 1 SNA] [track_y 1 SNB]]]
+foreach {tap bottom dx mirrored} $cff_taps {
+    set x [expr {$mp_centre + $dx}]
+    cap 11 11 $x $cff_y $tap $bottom $mirrored
+    if {$tap eq "Y"} {
+        wire m3 $bottom [expr {$x - 1.0}] [expr {$cff_y + $cff_half - 0.5}] [expr {$x + 1.0}] $sn_top
+        wire m4 Y [expr {$x - 3.0}] [track_edge Y low] [expr {$x + 3.0}] [expr {$cff_y - $cff_half + 1.0}]
+        wire m3 Y [expr {$x - 1.0}] [track_edge X low] [expr {$x + 1.0}] [expr {[track_edge Y high] + 1.5}]
+    } else {
+        wire m4 X [expr {$x - 3.0}] [expr {[track_edge Y high] + 0.5}] [expr {$x + 3.0}] [expr {$cff_y - $cff_half + 1.0}]
+        wire m3 X [expr {$x - 1.0}] [track_edge X low] [expr {$x + 1.0}] [expr {[track_edge Y high] + 1.5}]
+    }
+}
+set cff_left [expr {$mp_centre + [lindex $cff_taps 2] - 3.0}]
+
+# tracks between the rows, the taps' tracks out to the feed-forward capacitors and the EAOUT
+# riser
 set riser [list [expr {$ea_x - 24.5}] [expr {$ea_x - 23.0}]]
 foreach {net y1 y2} $ea_tracks {
     set reach {}
-    if {$net eq "X"} {set reach [lindex $x_bus 0]}
-    if {$net eq "Y"} {set reach [lindex $y_bus 0]}
+    if {$net in {X Y}} {set reach $cff_left}
     if {$net eq "EAOUT"} {set reach [lindex $riser 0]}
     track $net $y1 $y2 $reach
 }
-# Both buses rise to the X strap, the Y bus beyond its own, so that X and Y see the same wire.
-wire m3 X [lindex $x_bus 0] [track_edge X low] [lindex $x_bus 1] $tap_top
-wire m3 Y [lindex $y_bus 0] [track_edge Y low] [lindex $y_bus 1] $tap_top
 wire m4 EAOUT [lindex $riser 0] [track_edge EAOUT low] [lindex $riser 1] [lindex $eaout_strap 1]
 wire m4 EAOUT 10.28 [lindex $eaout_strap 0] [lindex $riser 1] [lindex $eaout_strap 1]
 
 # supply tracks
-wire m4 VSS 3.7 [lindex $vss_track 0] [expr {$ea_x + 26.5}] [lindex $vss_track 1]
-wire m4 VDD 7.3 [lindex $vdd_track 0] [expr {$ea_x + 21.0}] [lindex $vdd_track 1]
+wire m4 VSS 3.7 [lindex $vss_track 0] [lindex $spine 1] [lindex $vss_track 1]
+wire m4 VDD 7.3 [lindex $vdd_track 0] [expr {$ea_x + 26.0}] [lindex $vdd_track 1]
 
 # Ports
 
@@ -794,8 +832,8 @@ label_port m3 MPGATE [expr {$x + 1.4}] [expr {$mp_y - 1.0}] [expr {$x + 2.2}] [e
 lassign [ravg_column 0] x1 x2
 label_port m4 SP $x1 [expr {[lindex $head_low 0] + 0.1}] $x2 [expr {[lindex $head_low 1] - 0.1}]
 label_port m2 SN [lindex [ravg_column 2] 0] [expr {[lindex $head_low 0] + 0.1}] [lindex [ravg_column 3] 1] [expr {[lindex $head_low 1] - 0.1}]
-label_port m3 X [lindex $x_bus 0] 100.0 [lindex $x_bus 1] 102.0
-label_port m3 Y [lindex $y_bus 0] 100.0 [lindex $y_bus 1] 102.0
+label_port m4 X $cff_left [expr {[track_edge X low] + 0.1}] [expr {$cff_left + 1.0}] [expr {[track_edge X high] - 0.1}]
+label_port m4 Y $cff_left [expr {[track_edge Y low] + 0.1}] [expr {$cff_left + 1.0}] [expr {[track_edge Y high] - 0.1}]
 label_port m4 IBA [expr {$ea_x - 22.0}] [track_edge IBA low] [expr {$ea_x - 21.0}] [track_edge IBA high]
 label_port m4 EAOUT [lindex $riser 0] 50.0 [lindex $riser 1] 55.0
 
@@ -804,6 +842,7 @@ foreach {name x1 y1 x2 y2} [list \
     plates_A $column_a $array_bottom [expr {$cx_a + 29.73}] $plate_top \
     plates_B $column_b $array_bottom [expr {$cx_b + 25.93}] $plate_top \
     mp [expr {$mp_centre - 20.0}] [expr {$mp_y - 4.0}] [expr {$mp_centre + 20.0}] [expr {$mp_y + 4.0}] \
+    feed_forward [expr {$mp_centre - 30.5}] [expr {$cff_y - 6.0}] [expr {$mp_centre + 30.5}] [expr {$cff_y + 6.0}] \
     amplifier [expr {$ea_x - 26.0}] 0.0 [expr {$ea_x + 26.0}] [expr {$load_row + 6.1}]] {
     puts $places [format "%s %s %.3f %.3f %.3f %.3f" $name $name $x1 $y1 $x2 $y2]
 }
