@@ -25,7 +25,7 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
 	touch $@
 
-unit extract records-signoff datasheet-table plots battery-wiring: venv
+unit extract placement records-signoff datasheet-table plots battery-wiring: venv
 
 # whole circuit at the typical corner with nominal devices, one job a bench on every core;
 # the mismatch samples are left to the sign-off run
@@ -80,7 +80,8 @@ $(CROSSINGS_DIR)/%.log:
 # what CI runs
 test: unit signoff
 
-unit:
+# the placement test reads the array that this run draws
+unit: layout
 	$(PYTHON) -m pytest -q tests crossings
 
 # every configuration under signoff/, the drawn core first
@@ -95,9 +96,13 @@ clean:
 	rm -rf build
 
 # drawn core (Magic with the kit's device generators) and its picture
-.PHONY: layout layout-png extract tone-spacing
+.PHONY: layout placement layout-png extract tone-spacing
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lnta_core.tcl </dev/null
+
+# A and B centroids of the half-slice array at every width code, which LVS cannot see
+placement: layout
+	python3 layout/placement.py build/layout/lnta_core_places.txt
 
 # the battery at the tone difference, at the worst corner of PIIP3, outside CI
 tone-spacing: extract
