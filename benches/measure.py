@@ -716,12 +716,17 @@ def bias_figures(record, record_end):
         raise MeasureError(f"{record.path}: idd times vsupply is {power:.3g} W over the last window, idd must be the "
                            "current drawn from the supply")
     lowest = min(np.min(cut(time, columns[name], start, end)[1]) for name in ("mpa", "mpb"))
+
+    # The halves' batteries differ by microvolts, under the sixth digit that batt_a_v and batt_b_v
+    # print, so the difference is a figure of its own.
+    difference = window_mean(time, columns["batta"] - columns["battb"], start, end)
     return {
         "mp_a_ma": 1e3 * means["mpa"],
         "mp_b_ma": 1e3 * means["mpb"],
         "mp_low_ma": 1e3 * lowest,
         "batt_a_v": means["batta"],
         "batt_b_v": means["battb"],
+        "batt_ab_uv": 1e6 * difference,
         "eaout_v": means["eaout"],
         "p_mw": 1e3 * power,
         "drift_mp_ua": 1e6 * max(drifts["mpa"], drifts["mpb"]),

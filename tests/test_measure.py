@@ -760,6 +760,7 @@ def test_bias_of_a_settled_record(tmp_path, capsys):
     assert 0.76 * (1 - 0.005 * 1.5) < results["mp_low_ma"] < 0.76 * (1 - 0.005 * 1.0)
     assert results["batt_a_v"] == pytest.approx(1.52, rel=1e-5)
     assert results["batt_b_v"] == pytest.approx(1.50, rel=1e-5)
+    assert results["batt_ab_uv"] == pytest.approx(20e3, rel=1e-4)
     assert results["eaout_v"] == pytest.approx(0.93, rel=1e-5)
     assert results["p_mw"] == pytest.approx(6.1 * 1.8, rel=1e-4)
     assert results["drift_mp_ua"] < 0.01
@@ -787,6 +788,30 @@ def test_bias_lowest_mp_current_of_the_last_window(tmp_path, capsys, low_a, low_
     assert results["mp_low_ma"] == pytest.approx(1e3 * min(low_a, low_b), abs=1e-9)
     assert results["mp_a_ma"] == pytest.approx(0.8, abs=1e-4)
     assert results["mp_b_ma"] == pytest.approx(0.76, abs=1e-4)
+
+
+@pytest.mark.parametrize("higher, lower, sign", [("batta", "battb", 1), ("battb", "batta", -1)])
+def test_bias_battery_difference_in_microvolts(tmp_path, capsys, higher, lower, sign):
+    # Both batteries swing 5 mV at the tones' 20 MHz difference and 1 mV at the LO. One sits 40 uV
+    # above the other until 170 ns, inside the drift windows but before the last window, and
+    # 12.5 uV above it after.
+    def swing(time):
+        return 1.43 + 5e-3 * np.sin(2 * np.pi * 20e6 * time) + 1e-3 * np.sin(2 * np.pi * FLO * time)
+
+    changes = {higher: lambda time: swing(time) + np.where(time < 170e-9, 40e-6, 12.5e-6), lower: swing}
+    path = bias_file(tmp_path / "bias.dat", **changes)
+    results = bias_run(capsys, path)
+    assert results["batt_ab_uv"] == pytest.approx(sign * 12.5, abs=0.01)
+    # printed to six digits, the two figures alone read the difference as 10 uV
+    assert results[f"batt_{higher[-1]}_v"] == 1.43001
+    assert results[f"batt_{lower[-1]}_v"] == 1.43
+
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    missing = tmp_path / "missing.dat"
+    missing.write_text("\n".join(" ".join(word for word, name in zip(line.split(), names) if name != lower)
+                                  for line in lines) + "\n")
+    fails(capsys, f"no column '{lower}'", "bias", missing, "--record-end", STOP)
 
 
 def approach(final, to_go, tau, at=500e-9):
