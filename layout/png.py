@@ -54,6 +54,8 @@ for half in "AB":
     label("battery plates", (x1 + x2) / 2, (y1 + y2) / 2 - 4.0, 4.0)
 kind, x1, y1, x2, y2 = regions["mp"]
 label("Mp A B B A", (x1 + x2) / 2, y2 + 3.0, 3.6)
+kind, x1, y1, x2, y2 = regions["feed_forward"]
+label("Cff X Y Y X", (x1 + x2) / 2, y2 + 3.0, 3.6)
 kind, x1, y1, x2, y2 = regions["amplifier"]
 label("error amplifier", (x1 + x2) / 2, y2 + 3.5, 4.5)
 
