@@ -116,11 +116,17 @@ layout-png: layout
 
 # Battery wiring resistance from Magic's RC extraction of this layout and of BASELINE's, and the
 # matched nets' capacitance from CI's extraction, as records in doc/records, outside CI. Each
-# RC extraction takes a minute or two.
+# RC extraction through signoff takes about a minute, and each of the split's own about 16 s.
 .PHONY: battery-wiring matched-nets
 BASELINE ?= d0f9c34
 WIRING_DIR := build/battery-wiring
 COMMIT = $(shell git describe --always --dirty --abbrev=7)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KIT_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+
+# this layout's split by layer: a copy of the kit's technology file as it is, then copies with
+# the poly contacts, mcon and li cumulatively at a thousandth of their resistance
+WIRING_VARIANTS := full contacts mcon li
 
 battery-wiring: layout
 	rm -rf $(WIRING_DIR)
@@ -130,9 +136,18 @@ battery-wiring: layout
 	sed 's/^schematic = .*/&\nparasitics = "rc"/' layout/extract.toml > $(WIRING_DIR)/extract_rc.toml
 	cd $(WIRING_DIR)/baseline && $(SIGNOFF) extract ../extract_rc.toml lnta_core -j 1 --out ../log_baseline --to ../baseline_rc
 	$(SIGNOFF) extract $(WIRING_DIR)/extract_rc.toml lnta_core -j 1 --out $(WIRING_DIR)/log --to $(WIRING_DIR)/rc
+	python3 layout/wiring_tech.py $(KIT_TECH) $(WIRING_DIR)/tech
+	for variant in $(WIRING_VARIANTS); do \
+		echo "RC extraction with $(WIRING_DIR)/tech/$$variant"; \
+		WIRING_TECH=$(WIRING_DIR)/tech/$$variant/sky130A.tech WIRING_GDS=build/layout/lnta_core.gds \
+		WIRING_OUT=$(WIRING_DIR)/$$variant magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/wiring_extract.tcl \
+			</dev/null > $(WIRING_DIR)/$$variant.log 2>&1 \
+			|| { echo "RC extraction with $$variant failed, see $(WIRING_DIR)/$$variant.log"; exit 1; }; \
+	done
 	python3 layout/battery_wiring.py doc/records/battery_wiring.csv --command "make battery-wiring" \
 		--layout before $(BASELINE) $(WIRING_DIR)/baseline_rc/lnta_core.spice \
-		--layout after $(COMMIT) $(WIRING_DIR)/rc/lnta_core.spice
+		--layout after $(COMMIT) $(WIRING_DIR)/rc/lnta_core.spice \
+		--split after $(WIRING_VARIANTS:%=$(WIRING_DIR)/%/lnta_core.spice)
 
 matched-nets: extract
 	python3 layout/matched_nets.py build/layout/lnta_core.pex.spice doc/records/matched_nets.csv \

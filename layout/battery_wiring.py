@@ -3,10 +3,12 @@
 
 For each half, the wire resistance from the battery plates to every slice's Rp end (net SPx)
 and Rn end (net SNx), and from the plates to the Mp source, found by solving the extracted
-resistor network of each net with the plate terminals joined."""
+resistor network of each net with the plate terminals joined. Extractions with the poly
+contacts, then also mcon, then also li near zero split each figure by layer."""
 
 import argparse
 import csv
+import heapq
 import io
 import os
 import re
@@ -33,7 +35,20 @@ INTERNAL_UNIT_UM = 0.005
 # A slice's group follows from the gate of its tail device.
 TAIL_GROUP = {"VSS": 0, "VDD": 0, "ENP1": 1, "ENN1": 1, "ENP2": 2, "ENN2": 2}
 
-FIELDS = ["layout", "half", "item", "group", "x_um", "y_um", "heads", "sp_ohm", "sn_ohm", "total_ohm"]
+# Each variant is extracted with one more layer near zero than the one before, so a layer's
+# part is the drop from the variant before it, and the last variant holds the metal and vias.
+VARIANTS = ("full", "contacts", "mcon", "li")
+PARTS = ("head_contacts_ohm", "mcon_ohm", "li_ohm", "metal_vias_ohm")
+
+# Less resistance in a layer can't raise a path's resistance, so a part below this is an error,
+# and the full variant must reproduce the layout's own extraction to within it.
+TOLERANCE_OHM = 0.01
+
+FIELDS = ["layout", "half", "item", "group", "x_um", "y_um", "heads", "sp_ohm", "sn_ohm", "total_ohm", *PARTS]
+KEY = ("half", "item", "group", "x_um", "y_um", "heads")
+
+# signoff's netlist names a node NET__PLACE, Magic's own NET.tN or NET.nN
+NET = re.compile(r"^(.*?)(?:__.*|\.[tn]\d+)?$")
 
 
 class WiringError(Exception):
@@ -41,7 +56,7 @@ class WiringError(Exception):
 
 
 def net_of(node):
-    return node.split("__", 1)[0]
+    return NET.match(node).group(1)
 
 
 def position(node):
@@ -101,6 +116,43 @@ def read_netlist(text, where):
                 continue
             devices.append((words[model_index], words[1:model_index], parameters(words[model_index + 1:])))
     return wires, devices
+
+
+def reduced(wires, keep):
+    """The same network seen from the nodes in keep, every other node eliminated by star-mesh
+    transformation, lowest degree first."""
+    neighbours = {}
+    for first, second, value in wires:
+        if first == second:
+            continue
+        for one, other in ((first, second), (second, first)):
+            links = neighbours.setdefault(one, {})
+            links[other] = links.get(other, 0.0) + 1.0 / value
+    queue = [(len(links), node) for node, links in neighbours.items() if node not in keep]
+    heapq.heapify(queue)
+    while queue:
+        degree, node = heapq.heappop(queue)
+        links = neighbours.get(node)
+        if links is None:
+            continue
+        if len(links) != degree:
+            heapq.heappush(queue, (len(links), node))
+            continue
+        total = sum(links.values())
+        items = list(links.items())
+        for other, _ in items:
+            del neighbours[other][node]
+        for index, (first, g_first) in enumerate(items):
+            for second, g_second in items[index + 1:]:
+                g = g_first * g_second / total
+                neighbours[first][second] = neighbours[first].get(second, 0.0) + g
+                neighbours[second][first] = neighbours[second].get(first, 0.0) + g
+        del neighbours[node]
+        for other, _ in items:
+            if other not in keep:
+                heapq.heappush(queue, (len(neighbours[other]), other))
+    return [(first, second, 1.0 / g) for first, links in neighbours.items()
+            for second, g in links.items() if first < second]
 
 
 def resistance(wires, sources, sinks):
@@ -280,7 +332,19 @@ def measure(text, where):
     rows = []
     for half in HALVES:
         item = found[half]
-        sp_wires, sn_wires = wires.get(item["sp"], []), wires.get(item["sn"], [])
+        sources = set()
+        for model, nodes, _ in devices:
+            if model == PASS_MODEL and len(nodes) >= 4 and net_of(nodes[1]) == "MPGATE":
+                sources.update(node for node in (nodes[0], nodes[2]) if net_of(node) == item["sp"])
+        if not sources:
+            raise WiringError(f"{where}: no Mp source on {item['sp']}")
+
+        # the raw extraction has thousands of nodes a net, so it is first reduced to the terminals
+        rp_every = set().union(*(rp["ends"] for rp, _ in item["pairs"]))
+        rn_every = set().union(*(rn["ends"] for _, rn in item["pairs"]))
+        sp_wires = reduced(wires.get(item["sp"], []), item["tops"] | rp_every | sources)
+        sn_wires = reduced(wires.get(item["sn"], []), item["bottoms"] | rn_every)
+
         slices = sorted(slices_of(item["pairs"], centre_point), key=order)
         for number_, members in enumerate(slices):
             rp_ends = set().union(*(rp["ends"] for rp, _ in members))
@@ -296,15 +360,9 @@ def measure(text, where):
                     rows.append(row(half, f"slice {number_} half", rp["group"], rp["place"],
                                     len(rp["ends"]), sp_ohm, sn_ohm))
 
-        sources = set()
-        for model, nodes, _ in devices:
-            if model == PASS_MODEL and len(nodes) >= 4 and net_of(nodes[1]) == "MPGATE":
-                sources.update(node for node in (nodes[0], nodes[2]) if net_of(node) == item["sp"])
-        if not sources:
-            raise WiringError(f"{where}: no Mp source on {item['sp']}")
         ohm = resistance(sp_wires, item["tops"], sources)
         rows.append({"half": half, "item": "Mp source", "group": "", "x_um": "", "y_um": "", "heads": "",
-                     "sp_ohm": f"{ohm:.2f}", "sn_ohm": "", "total_ohm": f"{ohm:.2f}"})
+                     "sp_ohm": ohm, "sn_ohm": None, "total_ohm": ohm})
 
         # Two heads on one pad give the heads' own share: half the resistance between them.
         heads = []
@@ -318,27 +376,68 @@ def measure(text, where):
             sp_head = sum(h[0] for h in heads) / len(heads)
             sn_head = sum(h[1] for h in heads) / len(heads)
             rows.append({"half": half, "item": "one resistor head", "group": "", "x_um": "", "y_um": "",
-                         "heads": 1, "sp_ohm": f"{sp_head:.2f}", "sn_ohm": f"{sn_head:.2f}",
-                         "total_ohm": f"{sp_head + sn_head:.2f}"})
+                         "heads": 1, "sp_ohm": sp_head, "sn_ohm": sn_head, "total_ohm": sp_head + sn_head})
     return rows
 
 
 def row(half, item, group, place, heads, sp_ohm, sn_ohm):
     return {"half": half, "item": item, "group": group, "x_um": f"{place[0]:.1f}", "y_um": f"{place[1]:.1f}",
-            "heads": heads, "sp_ohm": f"{sp_ohm:.2f}", "sn_ohm": f"{sn_ohm:.2f}",
-            "total_ohm": f"{sp_ohm + sn_ohm:.2f}"}
+            "heads": heads, "sp_ohm": sp_ohm, "sn_ohm": sn_ohm, "total_ohm": sp_ohm + sn_ohm}
 
 
-def record(layouts, command):
+def key(row):
+    return tuple(str(row[name]) for name in KEY)
+
+
+def split(rows, netlists):
+    """Each row's total parted by layer, from the variants' extractions in the order of VARIANTS."""
+    measured = [measure(Path(path).read_text(), path) for path in netlists]
+    for path, found in zip(netlists, measured):
+        if [key(r) for r in found] != [key(r) for r in rows]:
+            raise WiringError(f"{path}: its rows are not those of the layout's own extraction")
+    parted = []
+    for index, row in enumerate(rows):
+        totals = [found[index]["total_ohm"] for found in measured]
+        if abs(totals[0] - row["total_ohm"]) > TOLERANCE_OHM:
+            raise WiringError(f"{netlists[0]}: {row['half']} {row['item']} is {totals[0]:.3f} ohm against "
+                              f"{row['total_ohm']:.3f} ohm in the layout's own extraction")
+        parts = [before - after for before, after in zip(totals, totals[1:])] + [totals[-1]]
+        for name, value, path in zip(PARTS, parts, netlists[1:] + [netlists[-1]]):
+            if value < -TOLERANCE_OHM:
+                raise WiringError(f"{path}: {row['half']} {row['item']} {name} is {value:.3f} ohm, "
+                                  f"below zero; are the variants in the order {', '.join(VARIANTS)}?")
+        parted.append(dict(zip(PARTS, parts)))
+    return parted
+
+
+def formatted(value):
+    if value is None:
+        return ""
+    text = f"{value:.2f}"
+    return "0.00" if text == "-0.00" else text
+
+
+def record(layouts, splits, command):
+    labels = [label for label, _, _ in layouts]
+    for label in splits:
+        if label not in labels:
+            raise WiringError(f"split of {label}, which is not a layout given")
     out = io.StringIO()
     described = ", ".join(f"{label} at {commit}" for label, commit, _ in layouts)
+    unsplit = [label for label in labels if label not in splits]
+    parted = (f"split by layer for {', '.join(splits)} only, {', '.join(unsplit)} extracted in full alone"
+              if unsplit else "split by layer for every layout")
     out.write(f"# layout/battery_wiring.py, plate to slice wire resistance from Magic's RC extraction, "
-              f"layouts {described}, made by {command}\n")
+              f"layouts {described}, {parted}, made by {command}\n")
     writer = csv.DictWriter(out, FIELDS, lineterminator="\n")
     writer.writeheader()
     for label, _, path in layouts:
-        for row in measure(Path(path).read_text(), path):
-            writer.writerow({"layout": label, **row})
+        rows = measure(Path(path).read_text(), path)
+        parts = split(rows, splits[label]) if label in splits else [{}] * len(rows)
+        for row, part in zip(rows, parts):
+            values = {name: formatted(value) if name.endswith("_ohm") else value for name, value in row.items()}
+            values.update({name: formatted(part.get(name)) for name in PARTS})
+            writer.writerow({"layout": label, **values})
     return out.getvalue()
 
 
@@ -346,10 +445,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("output", type=Path)
     parser.add_argument("--layout", nargs=3, action="append", required=True, metavar=("LABEL", "COMMIT", "NETLIST"))
+    parser.add_argument("--split", nargs=1 + len(VARIANTS), action="append", default=[],
+                        metavar=("LABEL", *(name.upper() for name in VARIANTS)),
+                        help="extractions of layout LABEL with the kit's technology file, then with the "
+                             "poly contacts, mcon and li cumulatively near zero")
     parser.add_argument("--command", default="layout/battery_wiring.py")
     arguments = parser.parse_args(argv)
+    splits = {}
+    for label, *netlists in arguments.split:
+        if label in splits:
+            parser.error(f"two splits of {label}")
+        splits[label] = netlists
     try:
-        text = record(arguments.layout, arguments.command)
+        text = record(arguments.layout, splits, arguments.command)
     except (OSError, WiringError) as error:
         print(f"battery_wiring.py: {error}", file=sys.stderr)
         return 1

@@ -17,6 +17,7 @@ def load(name):
 
 battery_wiring = load("battery_wiring")
 matched_nets = load("matched_nets")
+wiring_tech = load("wiring_tech")
 
 
 def table(path):
@@ -106,6 +107,195 @@ def test_wiring_refuses_a_garbled_netlist(tmp_path):
     assert battery_wiring.main([str(tmp_path / "out.csv"), "--layout", "after", "abc", str(cut)]) == 1
     assert battery_wiring.main([str(tmp_path / "out.csv"), "--layout", "after", "abc",
                                 str(CASES / "matched_nets_pairs.spice")]) == 1
+
+
+# battery wiring split by layer
+
+LAYERS = CASES / "battery_wiring_layers.spice"
+
+
+def cut(tmp_path, name, prefixes):
+    """The layers case with the resistors named by prefixes at a thousandth of their value."""
+    lines = []
+    for line in LAYERS.read_text().splitlines():
+        words = line.split()
+        if words and words[0][:2] in prefixes:
+            words[3] = f"{float(words[3]) * 1e-3:g}"
+            line = " ".join(words)
+        lines.append(line)
+    path = tmp_path / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def variants(tmp_path):
+    return [LAYERS, cut(tmp_path, "contacts", ("Rc",)), cut(tmp_path, "mcon", ("Rc", "Rm")),
+            cut(tmp_path, "li", ("Rc", "Rm", "Rl"))]
+
+
+def split_record(tmp_path, netlists, layout=LAYERS):
+    out = tmp_path / "split.csv"
+    status = battery_wiring.main([str(out), "--layout", "before", "abc0000", str(CASES / "battery_wiring_slices.spice"),
+                                  "--layout", "after", "abc1234", str(layout),
+                                  "--split", "after", *map(str, netlists)])
+    return status, out
+
+
+def parts(row):
+    return [float(row[name]) for name in ("head_contacts_ohm", "mcon_ohm", "li_ohm", "metal_vias_ohm")]
+
+
+def expected(contacts, mcon, li, metal):
+    """Each layer's part as the variants give it, a thousandth of each cut layer left in the metal."""
+    return pytest.approx([contacts * 0.999, mcon * 0.999, li * 0.999, metal + (contacts + mcon + li) * 1e-3],
+                         abs=0.0051)
+
+
+def test_split_parts_each_layer_from_the_cumulative_variants(tmp_path):
+    status, out = split_record(tmp_path, variants(tmp_path))
+    assert status == 0
+    first, rows = table(out)
+    assert "split by layer for after only, before extracted in full alone" in first
+    after = [r for r in rows if r["layout"] == "after"]
+
+    # half A slice 0: 0.4 ohm metal, 0.2 mcon, two li and contact branches of 2 and 0.4 ohm on
+    # the SP side; 0.6, 0.1 and branches of 1 and 0.2 ohm on the SN side
+    slice0 = find(after, "A", "slice 0")
+    assert float(slice0["total_ohm"]) == pytest.approx(3.1, abs=0.005)
+    assert parts(slice0) == expected(0.3, 0.3, 1.5, 1.0)
+    slice1 = find(after, "A", "slice 1")
+    assert float(slice1["total_ohm"]) == pytest.approx(4.3, abs=0.005)
+    assert parts(slice1) == expected(0.5, 0.4, 2.0, 1.4)
+    assert parts(find(after, "A", "Mp source")) == expected(0, 0, 0, 0.7)
+
+    # half B lists group 1 first, with every wire twice half A's
+    assert parts(find(after, "B", "slice 0")) == expected(0.6, 0.6, 3.0, 2.0)
+    assert parts(find(after, "B", "slice 1")) == expected(1.0, 0.8, 4.0, 2.8)
+
+
+def test_split_leaves_an_unsplit_layout_empty(tmp_path):
+    status, out = split_record(tmp_path, variants(tmp_path))
+    assert status == 0
+    _, rows = table(out)
+    before = [r for r in rows if r["layout"] == "before"]
+    assert before and all(r[name] == "" for r in before for name in battery_wiring.PARTS)
+    assert float(find(before, "A", "slice 0")["total_ohm"]) == pytest.approx(2.2, abs=0.005)
+
+
+def test_split_refuses_variants_in_the_wrong_order(tmp_path, capsys):
+    full, contacts, mcon, li = variants(tmp_path)
+    status, out = split_record(tmp_path, [full, mcon, contacts, li])
+    assert status == 1
+    assert not out.exists()
+    assert "mcon_ohm is -0.300 ohm, below zero" in capsys.readouterr().err
+    assert split_record(tmp_path, [full, contacts, li, mcon])[0] == 1
+    assert "li_ohm is -1.498 ohm, below zero" in capsys.readouterr().err
+
+    # a full variant that is not the layout's own extraction
+    assert split_record(tmp_path, [contacts, contacts, mcon, li])[0] == 1
+    assert "2.800 ohm against 3.100 ohm" in capsys.readouterr().err
+
+
+def test_split_refuses_a_missing_or_garbled_variant(tmp_path, capsys):
+    full, contacts, mcon, li = variants(tmp_path)
+    status, _ = split_record(tmp_path, [full, contacts, tmp_path / "none.spice", li])
+    assert status == 1
+    assert "battery_wiring.py" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        split_record(tmp_path, [full, contacts, mcon])
+
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(mcon.read_text().replace("Rw3 SPA.t0 SPA.n5 1.2", "Rw3 SPA.t0 SPA.n5 one"))
+    assert split_record(tmp_path, [full, contacts, garbled, li])[0] == 1
+
+    # half B's slice 1 gone from one variant
+    short = tmp_path / "short.spice"
+    short.write_text("\n".join(line for line in li.read_text().splitlines()
+                               if "a_4000_" not in line) + "\n")
+    assert split_record(tmp_path, [full, contacts, mcon, short])[0] == 1
+
+
+def test_split_refuses_a_layout_not_given(tmp_path):
+    out = tmp_path / "split.csv"
+    status = battery_wiring.main([str(out), "--layout", "after", "abc1234", str(LAYERS),
+                                  "--split", "later", *map(str, variants(tmp_path))])
+    assert status == 1
+    assert not out.exists()
+
+
+# technology file copies
+
+TECH = """tech
+ format 35
+ sky130A
+end
+
+extract
+ style ngspice variants (),(orig),(hrhc)
+ cscale 1
+
+variants (),(orig)
+ resist (allli)/locali\t\t 12800
+ resist (allm1)/metal1\t\t   125
+ contact pc,xpc\t\t\t152000
+ contact mcon\t\t\t  9300
+ contact m2c\t\t\t  4500
+
+variants (hrhc)
+ resist (allli)/locali\t\t 17000
+ contact pc,xpc\t\t\t252000
+ contact mcon\t\t\t 23000
+
+variants *
+ resist blocktypes None
+end
+
+wiring
+ contact pc,xpc 1
+end
+"""
+
+
+def test_tech_copies_cut_one_layer_more_each(tmp_path):
+    made = dict((name, text) for name, text, _ in wiring_tech.variants(TECH))
+    assert list(made) == ["full", "contacts", "mcon", "li"]
+    assert made["full"] == TECH
+
+    def values(text):
+        default = text.split("variants (),(orig)\n")[1].split("variants (hrhc)")[0]
+        return {" ".join(line.split()[:2]): int(line.split()[2]) for line in default.splitlines() if line.strip()}
+
+    assert values(made["contacts"]) == {"resist (allli)/locali": 12800, "resist (allm1)/metal1": 125,
+                                        "contact pc,xpc": 152, "contact mcon": 9300, "contact m2c": 4500}
+    assert values(made["mcon"])["contact mcon"] == 9 and values(made["mcon"])["contact pc,xpc"] == 152
+    assert values(made["li"]) == {"resist (allli)/locali": 13, "resist (allm1)/metal1": 125,
+                                  "contact pc,xpc": 152, "contact mcon": 9, "contact m2c": 4500}
+    # the corner styles and the other sections are left alone
+    for text in made.values():
+        assert " contact pc,xpc\t\t\t252000\n contact mcon\t\t\t 23000" in text
+        assert "wiring\n contact pc,xpc 1\nend" in text
+
+
+def test_tech_copies_written_under_their_variant(tmp_path):
+    tech = tmp_path / "sky130A.tech"
+    tech.write_text(TECH)
+    assert wiring_tech.main([str(tech), str(tmp_path / "copies")]) == 0
+    for name in ("full", "contacts", "mcon", "li"):
+        assert (tmp_path / "copies" / name / "sky130A.tech").exists()
+    assert "locali\t\t 13\n" in (tmp_path / "copies" / "li" / "sky130A.tech").read_text()
+
+
+def test_tech_copies_refuse_a_missing_or_doubled_line(tmp_path):
+    out = tmp_path / "copies"
+    assert wiring_tech.main([str(tmp_path / "none.tech"), str(out)]) == 1
+    for broken in (TECH.replace(" contact mcon\t\t\t  9300\n", ""),
+                   TECH.replace(" contact m2c", " contact mcon"),
+                   TECH.replace(" contact mcon\t\t\t  9300", " contact mcon\t\t\t  nine"),
+                   TECH.replace("extract\n", "extracted\n")):
+        tech = tmp_path / "sky130A.tech"
+        tech.write_text(broken)
+        assert wiring_tech.main([str(tech), str(out)]) == 1
+    assert not out.exists()
 
 
 # matched nets
