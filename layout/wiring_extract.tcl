@@ -5,9 +5,8 @@
 # signoff's RC extraction. The kit's own file is run through this script too, so that every
 # variant of the split comes from the same flow.
 #
-# Environment: WIRING_TECH (technology file), WIRING_GDS (layout), WIRING_OUT (folder for the
-# netlist lnta_core.spice). Magic carries on after an error and exits with status 0, so every
-# step is run under catch and a failure ends Magic with status 1.
+# Magic carries on after an error and exits with status 0, so every step is run under catch and
+# a failure ends Magic with status 1.
 crashbackups stop
 
 if {[catch {
@@ -17,13 +16,16 @@ if {[catch {
     file mkdir $out
     cd $out
 
+    # Magic keeps the technology it has when a load fails, and says so without an error.
+    if {![file readable $tech]} { error "cannot read $tech" }
     tech load $tech -noprompt
+    if {[file normalize [tech filename]] ne $tech} { error "Magic did not load $tech" }
     if {[tech name] ne "sky130A"} { error "$tech is not sky130A" }
     drc off
     gds read $gds
     if {[cellname list exists lnta_core] eq 0} { error "no lnta_core in $gds" }
 
-    # one flat cell, as signoff extracts; only the top cell carries labels
+    # One flat cell, as signoff extracts it. Every label sits in the top cell, so none is lost.
     load lnta_core
     flatten flat
     load flat
