@@ -346,7 +346,7 @@ Curves
 
 .. figure:: lnta_core_layout.png
 
-   Layout of ``lnta_core``, 273.2 x 276.1 um, drawn by ``layout/lnta_core_draw.tcl`` with the
+   Layout of ``lnta_core``, 277.0 x 276.1 um, drawn by ``layout/lnta_core_draw.tcl`` with the
    kit's device generators (``make layout-png``). Sixteen half-slices stand in two rows, row 1
    the reverse of row 0, so that every width code is common-centroid.
 

@@ -235,9 +235,11 @@ CI extracts capacitance only, so the 5 to 15 ohm between the battery plates and 
 unequal between the halves, showed in no figure. Each half's plates joined one row only and
 reached the other through 2 um buses, and half B's link crossed column A. We now link each half
 to both rows with m5 links of one length and measure the wiring from a one-off RC extraction by
-nodal analysis (``make battery-wiring``). Note that Magic adds about 2.8 ohm for the contacts of
-each 5.73 um resistor head, which the kit's resistor model already holds in its contact
-resistance. So about 3.5 ohm a slice is measured, while the metal gives about 0.7 ohm.
+nodal analysis (``make battery-wiring``). About 3.5 ohm a slice is measured. We first put 2.8 ohm
+of that in the contacts of the resistor heads, which was wrong. Split by layer (Layout of the
+core, Wiring records), 2.41 ohm is li that Magic carries sideways across each 5.73 x 2.16 um head
+while the current in the layout runs down through its mcons, 0.19 ohm is head contacts and mcon,
+and the metal and vias are 0.85 to 0.95 ohm.
 
 Guard rings set the half-slice pitch
 ------------------------------------
@@ -258,6 +260,37 @@ The last gate bus before the array had no neighbour on one side and put GNA0/GNB
 With the two enable buses at the ends every gate pair is within 1.7 %. An m5 link over one plate
 column couples to that column's top plate, and links that stopped at B's tab gave SPA about
 100 fF more than SPB. Every link now runs over both columns, and SPA/SPB is 1.86 % apart.
+
+Feed-forward capacitors under the links
+---------------------------------------
+Both Y feed-forward capacitors sat under row 1's SPA link and the X pair under row 0's SNB and
+SPA links, and the Y bus ran 0.6 um beside column A's SNA sheet for 118 um. Y coupled 301.7 fF
+to half A and 266.0 fF to half B. The capacitors now sit below the battery column, where no link
+runs, as X Y Y X about Mp's centre with half B's pair mirrored, and the taps reach them on the
+error amplifier's own tracks. Each tap now couples alike to both halves (262.1 and 262.6 fF).
+
+Free edges of the link stack
+----------------------------
+Half A's links meet each other between the rows, and half B's lie at the outer edges of the
+stack with nothing beside them. B's links so had 7.0 % (SP) and 6.5 % (SN) more capacitance to
+VSS than A's, found by extracting copies of the layout with parts taken out: taking out Mp, the
+averaging resistors or the error amplifier moved the difference by 1.1 fF at most. m5 shields on
+VSS beside the outer links and between the rows, each 1.6 um from a link, bring the pairs to
+0.73 and 1.81 %. The links gave up 1.4 um of width for the shield between the rows, which moved
+the wiring a slice by 0.01 ohm.
+
+MIM plate off its cell's centre
+-------------------------------
+The first placement of the four feed-forward capacitors failed DRC (capm.11 and met3.3d), because
+the kit's cap_mim_m3_1 cell puts its plate 0.73 um off the cell's origin, towards its contact
+strip, and the SP strip beside the Y pair came 0.87 um from its plate. The Y pair now sits
+10.35 um from the centre line and the X pair 24.5 um, which keeps 1.37 um.
+
+Split loads beside the EAOUT riser
+----------------------------------
+With the error amplifier's loads split, the outer load half's E1 strip put the E1 track's end
+against the EAOUT riser, and the draw script's spacing check stopped the layout. The load halves
+now carry their F strip on the outer side and their E1 strip on the inner side.
 
 Spectrum floor from the whole band
 ----------------------------------

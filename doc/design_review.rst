@@ -275,12 +275,15 @@ M1 to M6 are taken up with the model's next revision and are not in this table y
        extraction that the benches simulate sees none of it.
      - serious
      - Each half's plates join both rows through m5 links of one length that run over both
-       plate columns. Every slice now measures 3.44 to 3.54 ohm, A and B within 3 %. The aim
-       of 2 ohm is missed because about 2.8 ohm of it lies in the contacts of the resistor
-       heads, which the kit's resistor model already holds. The metal is about 0.7 ohm.
-     - ``make battery-wiring`` (``doc/records/battery_wiring.csv``, before and after, by nodal
-       analysis of the RC extraction). The two-tone on the RC extraction was not run, because
-       the finger merge cannot reduce an RC netlist (listed in ``signoff/pending``).
+       plate columns. Every slice measures 3.45 to 3.55 ohm in all, A and B within 3 %. Split
+       by layer, the metal and vias are 0.85 to 0.95 ohm a slice (slice A0 0.89 ohm), so the
+       2 ohm aim is met. The rest is 0.08 ohm of head contacts that the kit's resistor model
+       holds, 0.11 ohm of mcon, and 2.41 ohm of li that Magic carries sideways across heads
+       whose current is vertical (H8).
+     - ``make battery-wiring`` (``doc/records/battery_wiring.csv``, before and after by nodal
+       analysis of the RC extraction, the after layout split by layer from extractions with
+       the poly contacts, mcon and li near zero). The two-tone on the RC extraction is not
+       needed, because 0.9 ohm is about a tenth of the plates' 8.3 ohm at 960 MHz.
    * - G2
      - At width code 00 the active A and B slices sat side by side, their centroids 14.4 um
        apart, and at code 01 both A slices sat at the row ends.
@@ -302,7 +305,7 @@ M1 to M6 are taken up with the model's next revision and are not in this table y
      - moderate
      - One track stack serves both rows with the halves exchanged in row 1, the gate buses are
        placed in A and B pairs, and Mp is drawn A B B A between dummies. Every matched pair is
-       now within 1.9 % except X/Y at 2.39 % (listed in ``signoff/pending``).
+       now within 2 %, X/Y at 1.21 % since the feed-forward capacitors moved (H6).
      - ``make matched-nets`` (``doc/records/matched_nets.csv``).
    * - G5
      - With phase 0 held, ``noise`` refers the output through about 28.5 mS while the
@@ -344,9 +347,9 @@ Review of the redrawn core and the measurements
 The half-slice core and the hardened measurements were read again by two reviewers with no part
 in them, from a clean clone of commit 00c7ffc. They probed ``benches/measure.py`` with synthetic
 records of known answer (tones at -20 dBm, a true PIIP3 of 17.50 dBm) and re-extracted the
-layout. H6 to H9 concern the core's layout and are taken up with its next revision, so they are
-not in this table yet. Each test named below as failing before the fix was run against the
-measurement code as it stood, and every one of its records was accepted there.
+layout. H6 to H9 concern the core's layout and were taken up in its next revision. Each test
+named below as failing before the fix was run against the measurement code as it stood, and
+every one of its records was accepted there.
 
 .. list-table::
    :header-rows: 1
@@ -411,6 +414,54 @@ measurement code as it stood, and every one of its records was accepted there.
        of it but not on it.
      - ``test_twotone_with_a_cw_blocker_reads_the_free_bins``, refused by both old rules
        (-6.0 and 6.0 dB of floor margin) and measured at 15.695 dBm by the present one.
+   * - H6
+     - Y coupled 300.4 fF to half A's battery nets and 264.6 fF to half B's (SPA 24.46 against
+       SPB 0.76 fF, SNA 26.92 against SNB 14.84 fF), so about 6 % of the differential swing
+       reached one input of the error amplifier. X balanced only by chance. Both Y capacitors
+       sat under row 1's SPA link, the X capacitors under row 0's SNB and SPA links, and the Y
+       bus ran 0.6 um beside column A's SNA sheet for 118 um. SP and SN of A and B differed by
+       7.0 and 6.5 % in capacitance to VSS.
+     - serious
+     - The four feed-forward capacitors sit below the battery column, under no link, as X Y Y
+       X about Mp's centre line with half B's pair mirrored, and reach X and Y on the error
+       amplifier's own tracks, so the buses are gone. Half B's links had the free outer edges
+       of the link stack, which gave B the extra capacitance to VSS, so VSS shields in m5 now
+       run beside the links at the outer edges and between the rows. X and Y now couple
+       262.1 and 262.6 fF to each half alike, and SP and SN to VSS are 0.73 and 1.81 % apart.
+       With two -10 dBm tones at ss_cold the halves' batteries differ by -5.3 uV against
+       -19.8 uV before (``batt_ab_uv`` of ``blocker``, 1.43450 V a half).
+     - ``make matched-nets`` (``doc/records/matched_nets.csv``, with each tap's coupling to
+       either half and each battery net's capacitance to VSS), the ``blocker`` run at ss_cold
+       on the extracted core of commit 804081d against CI's run of commit fb585cb, and
+       ``test_bias_battery_difference_in_microvolts``.
+   * - H7
+     - The error amplifier's input pair was drawn Y X X Y, but its PMOS mirror loads sat at
+       +-14.9 um from its centre and its cascodes at +-11.3 and +-6.7 um, so a gradient across
+       the loads became a battery offset that the mismatch run does not see.
+     - moderate
+     - Each load and each cascode, NMOS and PMOS, is split in two and placed A B B A about the
+       pair's centre, each PMOS load half beside the cascode half that it feeds, with the F1
+       and F2 halves joined by tracks above the row.
+     - DRC and LVS of ``lnta_core`` and its ``ea_gain`` row (47.5 to 49.3 dB), and the layout
+       picture.
+   * - H8
+     - The wiring record blamed about 2.8 ohm a slice on the resistor heads' contacts and
+       missed the 2 ohm aim.
+     - moderate
+     - Split by layer, slice A0's 3.49 ohm is 0.08 ohm of head contacts, 0.11 ohm of mcon,
+       2.41 ohm of li and 0.89 ohm of metal and vias. The li part is Magic's lateral model of a
+       head whose current runs down through its 96 mcons, so the wiring is its metal and vias,
+       0.85 to 0.95 ohm a slice, and meets the aim.
+     - ``make battery-wiring`` and the tests of ``layout/battery_wiring.py`` and
+       ``layout/wiring_tech.py``.
+   * - H9
+     - LVS cannot see placement, so a mistyped row that kept each group's count would pass.
+     - moderate
+     - ``layout/placement.py`` reads the places file that the draw script writes and checks
+       that both halves' enabled half-slices share one centroid within 0.01 um at every width
+       code.
+     - ``tests/test_placement.py``, on the array drawn in the same CI run and on copies with
+       every exchange of two different labels within a row (52 exchanges, each caught).
    * - H10
      - CI took 7,511 s of CPU on a quiet clean clone, 29.8 times one ``conv`` run of commit
        d0f9c34, against a ceiling of 16. Every corner ran the transistor two-tone twice, once

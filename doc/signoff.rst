@@ -56,11 +56,16 @@ cores it took 5.3 minutes of wall time and 14.5 minutes of CPU, layout and extra
    * - ``make layout``, ``make extract``
      - The core's GDS, and Magic's extraction with its fingers merged, under ``build/``
      - none
+   * - ``make placement``
+     - The centroids of halves A and B of the drawn array at each width code, as
+       ``tests/test_placement.py`` checks them in CI
+     - none
    * - ``make layout-png``
      - The picture of the layout
      - ``doc/lnta_core_layout.png``
    * - ``make battery-wiring``
-     - RC extractions of the core as drawn and at d0f9c34, outside CI
+     - RC extractions of the core as drawn and at d0f9c34, and of the core as drawn under
+       copies of the technology file with poly contacts, mcon and li cut in turn, outside CI
      - ``doc/records/battery_wiring.csv``
    * - ``make matched-nets``
      - Extracted capacitance of the matched nets

@@ -52,6 +52,13 @@ figures of the last 100 ns window (``mp_a_ma``, ``mp_b_ma``, ``mp_low_ma``, ``ba
 ``batt_b_v``, ``eaout_v``, ``p_mw``) and the drifts (``drift_mp_ua``, ``drift_batt_mv``,
 ``drift_vb_mv``) are printed from that record. In the KLU check runs the largest drift still to
 come was 2.3 uA of Mp current (``conv`` at ss_hot) and 0.11 mV of VBP (``blocker`` at ss_cold).
+``batt_ab_uv`` is the mean of the two batteries' difference over the same window, in microvolts,
+because the halves differ by less than the 10 uV that the sixth digit of ``batt_a_v`` resolves.
+It shows the battery error that large signals bring between the halves. In ``blocker`` at
+ss_cold on the extracted core it read -19.8 uV with the layout of commit fb585cb (computed from
+that sign-off run's record) and -5.3 uV with the layout of commit 804081d (one run of the bench
+at ss_cold). Note that each battery may still drift by about 0.1 mV in those records, so the
+difference is not known to be settled.
 
 Benches
 -------
