@@ -304,33 +304,33 @@ corner, with the core from its extraction in both the block runs and the transis
      - Model gc, mS
      - Transistors gc, mS
    * - tt
-     - 17.89
-     - 17.50
-     - 0.39
-     - 12.55
-     - 12.52
-   * - ss_hot
-     - 18.32
-     - 17.01
-     - 1.31
-     - 10.68
-     - 10.76
-   * - ss_cold
-     - 17.91
-     - 16.87
-     - 1.04
-     - 12.87
-     - 12.87
-   * - ff_cold
-     - 17.28
      - 17.94
-     - 0.66
+     - 17.61
+     - 0.34
+     - 12.56
+     - 12.51
+   * - ss_hot
+     - 18.39
+     - 17.09
+     - 1.29
+     - 10.68
+     - 10.75
+   * - ss_cold
+     - 17.96
+     - 16.98
+     - 0.98
+     - 12.88
+     - 12.86
+   * - ff_cold
+     - 17.32
+     - 18.00
+     - 0.68
      - 14.25
      - 14.08
    * - fs_hot
-     - 18.26
-     - 18.49
-     - 0.24
+     - 18.30
+     - 18.57
+     - 0.26
      - 11.10
      - 11.03
 

@@ -62,7 +62,7 @@ records with the same ``measure.py`` code and prints the transistors' figures, t
 ``piip3_error_db``, the absolute difference, which row ``model_agreement`` holds. It fails when
 the transistors' run, a block run, a fit, Icarus or a measurement fails. Before one transistor
 two-tone served both rows, a bench of its own (``model``) ran the transistors' deck a second
-time. The CI run of commit dd1a78c gave the figures below.
+time. The CI run of commit dac2117 gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -74,37 +74,37 @@ time. The CI run of commit dd1a78c gave the figures below.
      - Model gc, mS
      - Transistors gc (two-tone), mS
    * - tt
-     - 17.89
-     - 17.50
-     - 0.39
-     - 12.55
-     - 12.52
-   * - ss_hot
-     - 18.32
-     - 17.01
-     - 1.31
-     - 10.68
-     - 10.76
-   * - ss_cold
-     - 17.91
-     - 16.87
-     - 1.04
-     - 12.87
-     - 12.87
-   * - ff_cold
-     - 17.28
      - 17.94
-     - 0.66
+     - 17.61
+     - 0.34
+     - 12.56
+     - 12.51
+   * - ss_hot
+     - 18.39
+     - 17.09
+     - 1.29
+     - 10.68
+     - 10.75
+   * - ss_cold
+     - 17.96
+     - 16.98
+     - 0.98
+     - 12.88
+     - 12.86
+   * - ff_cold
+     - 17.32
+     - 18.00
+     - 0.68
      - 14.25
      - 14.08
    * - fs_hot
-     - 18.26
-     - 18.49
-     - 0.24
+     - 18.30
+     - 18.57
+     - 0.26
      - 11.10
      - 11.03
 
-The row (at most 1.5 dB) is met at every corner, with the least room at ss_hot (1.31 dB). The
+The row (at most 1.5 dB) is met at every corner, with the least room at ss_hot (1.29 dB). The
 goal of 0.5 dB is met at tt and fs_hot only. The transistors' PIIP3 fell by 0.3 to 0.5 dB at
 the slow corners with the half-slice core and the longer records, while the model, whose
 switches change phase at once, did not follow. The LO edges alone move the transistors' PIIP3

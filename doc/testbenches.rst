@@ -143,15 +143,18 @@ CPU time of CI
 
 CI's CPU time is counted in yardsticks. A yardstick is the CPU time (user and system) of one
 ``conv`` run at tt of commit d0f9c34, and CI's figure is the CPU time of a clean-clone
-``.ci/run`` over it, on the same quiet machine. The clean-clone run of commit dd1a78c took 12.9
-minutes of wall time and 3,403 s of CPU (3,365 s user) on 8 cores. The ``conv`` run of d0f9c34,
-timed right after it in a scratch clone, took 219.7 s (218.7 s user), so CI takes 15.5
-yardsticks against the ceiling of 16. A second clean-clone run, of commit df0a877 with only
-documents changed, took 14.8 minutes and 3,815 s of CPU, with the ``conv`` run of d0f9c34 timed
-right after it at 256.5 s, so 14.9 yardsticks. The machine was about 17 % slower a core during
-that pair of runs, which is why both are timed side by side. The run of commit 00c7ffc before the changes below took
-29.8 yardsticks on another machine. A 2-core machine 2.5 times slower a core would take about
-71 minutes.
+``.ci/run`` over it, on the same quiet machine. The latest clean-clone run, of commit dac2117,
+took 15.2 minutes of wall time and 3,996 s of user CPU (4,043 s with system time) on 8 cores.
+The ``conv`` run of d0f9c34, timed right after it, took 267.8 s of user CPU (269.3 s with system
+time), so CI takes 14.9 yardsticks by user time (15.0 by both) against the ceiling of 16. Its
+table by bench is below. The machine was about 22 % slower a core than during the run of commit
+dd1a78c, which is why each run and its yardstick are timed side by side. That run took 12.9
+minutes of wall time and 3,403 s of CPU (3,365 s user), with the ``conv`` run of d0f9c34 at
+219.7 s (218.7 s user), so 15.5 yardsticks. A second clean-clone run, of commit df0a877 with
+only documents changed, took 14.8 minutes and 3,815 s of CPU, with the yardstick at 256.5 s, so
+14.9 yardsticks. The run of commit 00c7ffc before the changes below took 29.8 yardsticks on
+another machine. At 15 yardsticks, a 2-core machine on which the yardstick takes 2.5 times
+219.7 s would take about 70 minutes.
 
 Four changes brought it down. The transistor two-tone runs once a corner and serves PIIP3 and
 the model's row. KLU takes about a fifth of every transient (``doc/records/klu_check.csv``). The
@@ -159,9 +162,9 @@ model's DC sweeps hold the unbiased error amplifier and take 877 points instead 
 instead of 144 s at tt. The trim search of ``dciip3`` takes four operating points instead of
 eight, with ``noopiter``, 13.7 s a run instead of 16.9 s.
 
-The table gives each bench's runs in that CI run, with the time from the first to the last
-file that each run wrote, summed. With at most eight runs at once on eight cores that is close
-to their CPU time. The rest of the run is the unit tests (92 s), the layout, its extraction,
+The table gives each bench's runs in the CI run of commit dac2117, with the time from the first
+to the last file that each run wrote, summed. With at most eight runs at once on eight cores that
+is close to their CPU time. The rest of the run is the unit tests (115 s), the layout, its extraction,
 ``signoff/lnta_core.toml`` and the planted faults.
 
 .. list-table::
@@ -174,32 +177,32 @@ to their CPU time. The rest of the run is the unit tests (92 s), the layout, its
    * - ``twotone``
      - 5
      - 500 ns at 4 ps, then the model's block runs and a 500 ns Icarus run
-     - 1638
+     - 1986
    * - ``conv``
      - 5
      - 200 ns at 4 ps
-     - 560
+     - 605
    * - ``dciip3``
      - 30 samples and 5 corners
      - 4 operating points and a 21-point DC sweep
-     - 418
+     - 462
    * - ``blocker``
      - 1
      - 500 ns at 4 ps
-     - 276
+     - 332
    * - ``startup``
      - 5
      - 16 us at 1 ns
-     - 117
+     - 154
    * - ``power``
      - 1
      - 150 ns at 4 ps
-     - 74
+     - 106
    * - ``loopw``
      - 15
      - AC
-     - 39
+     - 55
    * - ``biasloop``, ``loop``, ``noise``, ``lnmode``
      - 18
      - AC and operating points
-     - 47
+     - 53

@@ -45,49 +45,49 @@ and ss_cold (design notes, "Baseband common-mode tolerance").
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a clean clone of commit dd1a78c, in which both
+The figures below come from one `bash .ci/run` on a clean clone of commit dac2117, in which both
 configurations ended in SIGNOFF PASS (see `doc/results.rst`). Every figure of
 `signoff/tarpon.toml` is from the whole circuit with `lnta_core` simulated from its extracted
 layout (capacitance only, fingers merged) and the other four blocks from their schematics, with
 junction areas and estimated wire loads. signoff's own tables call such a mixed netlist the
 schematic. `make records-signoff` copied this run's values into `doc/records`. The run took
-12.9 minutes of wall time and 3,403 s of CPU on 8 cores, 15.5 times one `conv` run of commit
-d0f9c34 timed on the same machine (219.7 s, the yardstick; the ceiling is 16). By bench, as the
+15.2 minutes of wall time and 3,996 s of user CPU on 8 cores, 14.9 times one `conv` run of commit
+d0f9c34 timed right after it on the same machine (267.8 s, the yardstick; the ceiling is 16). By bench, as the
 time from the first to the last file of each run, summed:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| `twotone` (transistors, then the model) | 5 | 1638 |
-| `conv` | 5 | 560 |
-| `dciip3` | 35 | 418 |
-| `blocker` | 1 | 276 |
-| `startup` | 5 | 117 |
-| `power` | 1 | 74 |
-| `loopw`, `biasloop`, `loop`, `noise`, `lnmode` | 33 | 86 |
+| `twotone` (transistors, then the model) | 5 | 1986 |
+| `conv` | 5 | 605 |
+| `dciip3` | 35 | 462 |
+| `blocker` | 1 | 332 |
+| `startup` | 5 | 154 |
+| `power` | 1 | 106 |
+| `loopw`, `biasloop`, `loop`, `noise`, `lnmode` | 33 | 108 |
 
-The rest is the unit tests (92 s), the layout and its extraction, `signoff/lnta_core.toml` and
+The rest is the unit tests (115 s), the layout and its extraction, `signoff/lnta_core.toml` and
 the planted faults (see `doc/testbenches.rst`).
 
 | Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.7 | 10.1 | 12.1 | 13.2 | 10.3 |
-| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.5 | 17.0 | 16.9 | 17.9 | 18.5 |
+| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.6 | 17.1 | 17.0 | 18.0 | 18.6 |
 | Core DC-derived PIIP3 at the trimmed code, dBm (`dciip3.piip3_dbm`) | at least 0 | 18.3 | 17.3 | 17.0 | 18.4 | 17.2 |
 | Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.40 | 1.77 | 1.17 | 1.16 | 1.77 |
-| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 79 | 78 | 73 | 81 | 85 |
-| Bypass loop crossover, MHz (`loop.ugf_mhz`), no limit | | 59 | 47 | 75 | 70 | 41 |
-| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 18.4 | 24.3 | 16.5 | 14.7 | 23.9 |
+| Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 79 | 78 | 72 | 82 | 86 |
+| Bypass loop crossover, MHz (`loop.ugf_mhz`), no limit | | 61 | 49 | 77 | 73 | 42 |
+| Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 18.3 | 24.0 | 16.4 | 14.7 | 23.7 |
 | Replica servo loops, worst phase margin, deg (`biasloop.pm_deg`) | at least 50 | 88 | 88 | 90 | 87 | 87 |
 | Start-up settling after the ramp, us (`startup.settle_us`) | at most 10 | 3.2 | 3.6 | 2.4 | 2.9 | 3.9 |
 | Supply power, mW (`power.p_mw`) | at most 28 (tt) | 17.2 | | | | |
 | Mp current of the weaker half, mA (`loop.mp_min_ma`) | at least 0.3 | 0.81 | 0.73 | 0.75 | 0.93 | 0.80 |
 | Error amplifier distance from its range, V (`loop.ea_margin_v`) | at least 0.1 | 0.50 | 0.42 | 0.24 | 0.48 | 0.29 |
-| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 75 | 71 | 76 | 79 |
+| Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 75 | 70 | 76 | 79 |
 | Mp at width codes 00, 01, 10, weakest, mA (`loopw.mp_min_ma`) | at least 0.3 | 0.65 | 0.63 | 0.63 | 0.68 | 0.65 |
-| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.35 | | |
+| Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.36 | | |
 | PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.0 | | |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
-| Model PIIP3 against the transistors, dB (`twotone.piip3_error_db`) | at most 1.5 | 0.39 | 1.30 | 1.04 | 0.66 | 0.24 |
+| Model PIIP3 against the transistors, dB (`twotone.piip3_error_db`) | at most 1.5 | 0.34 | 1.29 | 0.98 | 0.68 | 0.26 |
 
 ## Running it
 
