@@ -429,11 +429,12 @@ every one of its records was accepted there.
        run beside the links at the outer edges and between the rows. X and Y now couple
        262.1 and 262.6 fF to each half alike, and SP and SN to VSS are 0.73 and 1.81 % apart.
        With two -10 dBm tones at ss_cold the halves' batteries differ by -5.3 uV against
-       -19.8 uV before (``batt_ab_uv`` of ``blocker``, 1.43450 V a half).
+       -19.8 uV before (``batt_ab_uv`` of ``blocker``, with 1.43454 V a half).
      - ``make matched-nets`` (``doc/records/matched_nets.csv``, with each tap's coupling to
-       either half and each battery net's capacitance to VSS), the ``blocker`` run at ss_cold
-       on the extracted core of commit 804081d against CI's run of commit fb585cb, and
-       ``test_bias_battery_difference_in_microvolts``.
+       either half and each battery net's capacitance to VSS), ``blocker`` at ss_cold on the
+       extracted core in the CI run of commit dac2117 (-5.32 uV, the same as one run of
+       commit 804081d) against a sign-off run of the layout of commit fb585cb (-19.79 uV),
+       and ``test_bias_battery_difference_in_microvolts``.
    * - H7
      - The error amplifier's input pair was drawn Y X X Y, but its PMOS mirror loads sat at
        +-14.9 um from its centre and its cascodes at +-11.3 and +-6.7 um, so a gradient across

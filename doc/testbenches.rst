@@ -56,8 +56,7 @@ come was 2.3 uA of Mp current (``conv`` at ss_hot) and 0.11 mV of VBP (``blocker
 because the halves differ by less than the 10 uV that the sixth digit of ``batt_a_v`` resolves.
 It shows the battery error that large signals bring between the halves. In ``blocker`` at
 ss_cold on the extracted core it read -19.8 uV with the layout of commit fb585cb (computed from
-that sign-off run's record) and -5.3 uV with the layout of commit 804081d (one run of the bench
-at ss_cold). Note that each battery may still drift by about 0.1 mV in those records, so the
+a sign-off run's record) and -5.3 uV with the present layout (the CI run of commit dac2117). Note that each battery may still drift by about 0.1 mV in those records, so the
 difference is not known to be settled.
 
 Benches
