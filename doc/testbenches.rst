@@ -146,7 +146,11 @@ CI's CPU time is counted in yardsticks. A yardstick is the CPU time (user and sy
 took 15.2 minutes of wall time and 3,996 s of user CPU (4,043 s with system time) on 8 cores.
 The ``conv`` run of d0f9c34, timed right after it, took 267.8 s of user CPU (269.3 s with system
 time), so CI takes 14.9 yardsticks by user time (15.0 by both) against the ceiling of 16. Its
-table by bench is below. The machine was about 22 % slower a core than during the run of commit
+table by bench is below. Two more clean-clone runs, of commit c0c4671 with only documents
+changed, took 4,240 s of user CPU against a yardstick of 249.8 s timed right after it, which is
+17.0 yardsticks, and 4,123 s against yardsticks of 276.3 s timed before it and 281.5 s after it,
+which is 14.8. The yardstick alone moved by 12 % within that hour, so one pair of runs can read
+over the ceiling while the median of the three is 14.9. The machine was about 22 % slower a core than during the run of commit
 dd1a78c, which is why each run and its yardstick are timed side by side. That run took 12.9
 minutes of wall time and 3,403 s of CPU (3,365 s user), with the ``conv`` run of d0f9c34 at
 219.7 s (218.7 s user), so 15.5 yardsticks. A second clean-clone run, of commit df0a877 with
