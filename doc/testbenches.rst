@@ -149,8 +149,10 @@ time), so CI takes 14.9 yardsticks by user time (15.0 by both) against the ceili
 table by bench is below. Two more clean-clone runs, of commit c0c4671 with only documents
 changed, took 4,240 s of user CPU against a yardstick of 249.8 s timed right after it, which is
 17.0 yardsticks, and 4,123 s against yardsticks of 276.3 s timed before it and 281.5 s after it,
-which is 14.8. The yardstick alone moved by 12 % within that hour, so one pair of runs can read
-over the ceiling while the median of the three is 14.9. The machine was about 22 % slower a core than during the run of commit
+which is 14.8. A fourth run, of commit d1d2a1a, took 4,153 s against a yardstick of 246.7 s timed
+right after it, which is 16.8. The yardstick alone moved by 14 % within those two hours, so one
+pair of runs can read over the ceiling, and two of the four did. Their mean, 4,128 s over
+264.4 s, is 15.6 yardsticks. The budget is listed in ``signoff/pending`` as not held. The machine was about 22 % slower a core than during the run of commit
 dd1a78c, which is why each run and its yardstick are timed side by side. That run took 12.9
 minutes of wall time and 3,403 s of CPU (3,365 s user), with the ``conv`` run of d0f9c34 at
 219.7 s (218.7 s user), so 15.5 yardsticks. A second clean-clone run, of commit df0a877 with
