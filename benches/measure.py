@@ -129,12 +129,35 @@ def is_number(text):
     return True
 
 
+def fast_table(lines):
+    """The body of a clean record (a header of names on the first line, then rows of finite
+    numbers, no blank line) parsed in one call, or None, so that the reading line by line
+    finds and names what is wrong."""
+    # np.loadtxt skips blank lines, which the shape check below then refuses
+    if len(lines) < 2 or not lines[0].strip():
+        return None
+    header = lines[0].split()
+    if any(is_number(word) for word in header):
+        return None
+    try:
+        table = np.loadtxt(lines[1:], ndmin=2, comments=None)
+    except ValueError:
+        return None
+    if table.shape != (len(lines) - 1, len(header)) or not np.all(np.isfinite(table)):
+        return None
+    return table
+
+
 def read_wrdata(path):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    table = fast_table(lines)
+    if table is not None:
+        return Record(path, group_columns(path, lines[0].split(), table))
 
     rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
     if not rows:

@@ -36,8 +36,8 @@ def write_wrdata(path, columns):
             names.append(name)
             values.append(column)
     lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in np.column_stack(values):
-        lines.append("".join(f"{value: .8e} " for value in row))
+    row_format = "% .8e " * len(values)
+    lines += [row_format % tuple(row) for row in np.column_stack(values).tolist()]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -115,6 +115,29 @@ def test_reader_pairs_complex_columns(tmp_path):
     record = measure.read_wrdata(path)
     assert np.allclose(record.complex("V(B)"), [1 + 2j, 3 - 4j])
     assert np.allclose(record.real("mag"), [5, 6])
+
+
+def test_reader_reads_a_clean_record_and_one_with_a_blank_line_alike(tmp_path):
+    values = {"time": [0.0, 1e-12, 3e-12], "v(a)": [0.5, -1.25, 2e-9]}
+    clean = write_wrdata(tmp_path / "clean.dat", values)
+    lines = clean.read_text().splitlines()
+    spaced = tmp_path / "spaced.dat"
+    spaced.write_text("\n".join(lines[:2] + [""] + lines[2:]) + "\n")
+    for path in (clean, spaced):
+        record = measure.read_wrdata(path)
+        assert np.array_equal(record.real("time"), values["time"])
+        assert np.array_equal(record.real("v(a)"), values["v(a)"])
+
+
+def test_reader_names_the_line_of_a_short_row_or_an_infinite_value(tmp_path):
+    short = tmp_path / "short.dat"
+    short.write_text(" time v(a)\n 0 1\n 1e-12\n 2e-12 3\n")
+    with pytest.raises(measure.MeasureError, match=r"short.dat:3: 1 fields"):
+        measure.read_wrdata(short)
+    infinite = tmp_path / "infinite.dat"
+    infinite.write_text(" time v(a)\n 0 1\n 1e-12 inf\n")
+    with pytest.raises(measure.MeasureError, match=r"infinite.dat:3: value is not finite"):
+        measure.read_wrdata(infinite)
 
 
 def test_reader_needs_vecnames_and_singlescale(tmp_path):
