@@ -958,6 +958,80 @@ def noise(noise_record, gain_record, part, label):
     return {"vn_nv": input_noise * pin_gain * 1e9, f"vn_{label}_nv": input_noise * pin_gain * share * 1e9}
 
 
+# phases
+
+# Pins that halves A and B reach with each LO phase parked, in the mixer's phase order
+PHASE_PINS = (("bbip", "bbin"), ("bbqp", "bbqn"), ("bbin", "bbip"), ("bbqn", "bbqp"))
+BASEBAND_PINS = ("bbip", "bbin", "bbqp", "bbqn")
+HALF_PINS = {"a": "rfp", "b": "rfn"}
+GATE_GROUPS = 3
+
+# A circuit that sends less than this to the baseband pins in every phase carries no signal, and its
+# shares would be ratios of numerical noise. The working circuit gives about 28 mS.
+LEAST_BASEBAND_SIEMENS = 1e-3
+
+FREQUENCY_TOLERANCE = 1e-6
+
+
+def frequency_row(record, frequency):
+    frequencies = record.real("frequency")
+    rows = np.flatnonzero(np.abs(frequencies - frequency) <= FREQUENCY_TOLERANCE * frequency)
+    if len(rows) != 1:
+        have = ", ".join(f"{value:g}" for value in frequencies)
+        raise MeasureError(f"{record.path}: no single point at {frequency:g} Hz (frequencies: {have})")
+    return rows[0]
+
+
+def pin_shares(records, frequency):
+    """Share of each parked phase's baseband current that reaches its two pins with the right sign.
+
+    The core inverts, and each sense current flows from its pin towards the next stage, so half B's
+    pin less half A's pin is in phase with RFP - RFN. That in-phase part at each phase's own two
+    pins is taken over the largest total that any phase sends to all four pins.
+    """
+    in_phase, arriving = [], []
+    for record, (pin_a, pin_b) in zip(records, PHASE_PINS):
+        row = frequency_row(record, frequency)
+        drive = record.complex("rfp")[row] - record.complex("rfn")[row]
+        nonzero(abs(drive), f"{record.path}: differential voltage at the pins")
+        admittance = {pin: record.complex(pin)[row] / drive for pin in BASEBAND_PINS}
+        in_phase.append((admittance[pin_b] - admittance[pin_a]).real)
+        arriving.append(sum(abs(value) for value in admittance.values()))
+
+    reference = max(arriving)
+    if not reference >= LEAST_BASEBAND_SIEMENS:
+        raise MeasureError(f"{records[0].path}: at most {reference * 1e3:.3g} mS reaches the baseband pins in any "
+                           f"phase, under {LEAST_BASEBAND_SIEMENS * 1e3:g} mS, so the circuit carries no signal")
+    return [value / reference for value in in_phase], reference
+
+
+def gate_transfer(records, frequency):
+    worst = {}
+    for record in records:
+        row = frequency_row(record, frequency)
+        for half, pin in HALF_PINS.items():
+            pin_voltage = record.complex(pin)[row]
+            nonzero(abs(pin_voltage), f"{record.path}: voltage at {pin}")
+            for kind in ("n", "p"):
+                for group in range(GATE_GROUPS):
+                    ratio = abs(record.complex(f"g{kind}{half}{group}")[row] / pin_voltage)
+                    worst[kind] = min(worst.get(kind, math.inf), ratio)
+    return worst
+
+
+def phases(records, frf, fgate):
+    if len(records) != len(PHASE_PINS):
+        raise MeasureError(f"{len(records)} records, one for each of the {len(PHASE_PINS)} LO phases is needed")
+    shares, reference = pin_shares(records, frf)
+    worst_gate = gate_transfer(records, fgate)
+    results = {"pin_share": min(shares)}
+    results.update({f"pin_share_{phase}": share for phase, share in enumerate(shares)})
+    results["baseband_ms"] = reference * 1e3
+    results["nmos_gate"] = worst_gate["n"]
+    results["pmos_gate"] = worst_gate["p"]
+    return results
+
+
 # command line
 
 def positive(text):
@@ -1045,6 +1119,11 @@ def parser():
     command.add_argument("--part", required=True)
     command.add_argument("--label", default="part")
 
+    command = commands.add_parser("phases", help="baseband pins of each parked LO phase, and the input network's transfer")
+    command.add_argument("files", nargs="+", help="AC records of phases 0 to 3, in that order")
+    command.add_argument("--frf", type=positive, default=900e6, help="frequency of the pin check")
+    command.add_argument("--fgate", type=positive, default=960e6, help="frequency of the gate transfer")
+
     command = commands.add_parser("settle", help="start-up settling time")
     command.add_argument("file")
     command.add_argument("--ramp-end", type=positive, default=1e-6)
@@ -1079,6 +1158,8 @@ def run(arguments):
         return dciip3(arguments.file, arguments.rin)
     if arguments.command == "pm":
         return pm(arguments.files)
+    if arguments.command == "phases":
+        return phases([read_wrdata(path) for path in arguments.files], arguments.frf, arguments.fgate)
     if arguments.command == "noise":
         return noise(read_wrdata(arguments.file), read_wrdata(arguments.gain), arguments.part.lower(), arguments.label)
     bands = dict(arguments.band)

@@ -1600,3 +1600,144 @@ def test_twotone_ignores_switching_harmonics(tmp_path, capsys):
     results = run(capsys, "twotone", *records(path), "--pin-dbm", -20)
     assert results["im3_dbc"] == pytest.approx(-80.0, abs=0.5)
     assert results["piip3_dbm"] == pytest.approx(20.0, abs=0.3)
+
+
+
+# phases
+
+PHASE_FREQUENCIES = [900e6, 930e6, 960e6]
+RIGHT_PINS = (("bbip", "bbin"), ("bbqp", "bbqn"), ("bbin", "bbip"), ("bbqn", "bbqp"))
+GATE_NAMES = [f"g{kind}{half}{group}" for kind in "np" for half in "ab" for group in range(3)]
+RFP = 0.45 - 0.14j
+
+
+def phase_record(path, pins, gm=0.028, angle_deg=0.0, leak=1e-6, rfn=-RFP, gates=None, gates_900m=None):
+    # -gm * vd / 2 from half A at pins[0], the opposite from half B at pins[1], the leak at the other
+    # pins, and each gate at its ratio of its own pin
+    half = -gm * (RFP - rfn) / 2 * np.exp(1j * math.radians(angle_deg))
+    currents = {pin: 0j if pin in pins else leak + 0j for pin in ("bbip", "bbin", "bbqp", "bbqn")}
+    pin_a, pin_b = pins
+    if pin_a:
+        currents[pin_a] += half
+    if pin_b:
+        currents[pin_b] -= half
+
+    columns = {"frequency": PHASE_FREQUENCIES, "rfp": [RFP] * 3, "rfn": [rfn] * 3}
+    columns.update({pin: [value] * 3 for pin, value in currents.items()})
+    for name in GATE_NAMES:
+        pin = RFP if name[2] == "a" else rfn
+        ratio = (gates or {}).get(name, 0.9)
+        early = (gates_900m or {}).get(name, ratio)
+        columns[name] = [early * pin, early * pin, ratio * pin]
+    return write_wrdata(path, columns)
+
+
+def phase_records(folder, pins=RIGHT_PINS, changes=None, **common):
+    folder.mkdir(exist_ok=True)
+    return [phase_record(folder / f"phase{phase}.dat", phase_pins, **{**common, **(changes or {}).get(phase, {})})
+            for phase, phase_pins in enumerate(pins)]
+
+
+def test_phases_of_a_right_mixer(tmp_path, capsys):
+    results = run(capsys, "phases", *phase_records(tmp_path, leak=0.0))
+    for phase in range(4):
+        assert results[f"pin_share_{phase}"] == pytest.approx(1.0, abs=1e-6)
+    assert results["pin_share"] == pytest.approx(1.0, abs=1e-6)
+    assert results["baseband_ms"] == pytest.approx(28.0, rel=1e-6)
+
+
+def test_phases_count_only_the_in_phase_current(tmp_path, capsys):
+    results = run(capsys, "phases", *phase_records(tmp_path, leak=0.0, angle_deg=25.0))
+    assert results["pin_share"] == pytest.approx(math.cos(math.radians(25.0)), abs=1e-6)
+
+
+def test_phases_count_leakage_to_the_other_pins(tmp_path, capsys):
+    # 0.35 mA at the other two pins beside 26.4 mA at the right ones
+    results = run(capsys, "phases", *phase_records(tmp_path, leak=1.75e-4))
+    assert results["pin_share"] == pytest.approx(0.98691, abs=1e-5)
+
+
+@pytest.mark.parametrize("wrong_phase", [0, 1, 2, 3])
+def test_phases_catch_a_phase_on_the_wrong_pins(tmp_path, capsys, wrong_phase):
+    pins = list(RIGHT_PINS)
+    pins[wrong_phase] = RIGHT_PINS[(wrong_phase + 1) % 4]
+    results = run(capsys, "phases", *phase_records(tmp_path, pins))
+    assert results[f"pin_share_{wrong_phase}"] == pytest.approx(0.0, abs=1e-3)
+    assert results[f"pin_share_{(wrong_phase + 1) % 4}"] == pytest.approx(1.0, abs=1e-3)
+    assert results["pin_share"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_phases_catch_swapped_signs(tmp_path, capsys):
+    # phase 2 wired as phase 0 reaches its own pins, each with the other half's current
+    pins = list(RIGHT_PINS)
+    pins[2] = RIGHT_PINS[0]
+    results = run(capsys, "phases", *phase_records(tmp_path, pins))
+    assert results["pin_share_2"] == pytest.approx(-1.0, abs=1e-3)
+    assert results["pin_share"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_phases_catch_a_half_that_reaches_no_pin(tmp_path, capsys):
+    pins = list(RIGHT_PINS)
+    pins[0] = (None, "bbin")
+    results = run(capsys, "phases", *phase_records(tmp_path, pins))
+    assert results["pin_share_0"] == pytest.approx(0.5, abs=1e-3)
+    assert results["pin_share"] == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("worst, other", [(1, 3), (3, 1)])
+def test_phases_take_the_worst_phase(tmp_path, capsys, worst, other):
+    changes = {worst: {"angle_deg": 60.0}, other: {"angle_deg": 30.0}}
+    results = run(capsys, "phases", *phase_records(tmp_path, changes=changes))
+    assert results["pin_share"] == pytest.approx(0.5, abs=1e-3)
+    assert results[f"pin_share_{worst}"] == pytest.approx(0.5, abs=1e-3)
+    assert results[f"pin_share_{other}"] == pytest.approx(math.cos(math.radians(30.0)), abs=1e-3)
+
+
+@pytest.mark.parametrize("gate", ["gna0", "gnb2", "gpa1", "gpb0"])
+def test_phases_gate_transfer_at_960_mhz(tmp_path, capsys, gate):
+    # the low gate reads 0.9 at 900 MHz like the rest, so only the 960 MHz point finds it
+    kind = "nmos" if gate[1] == "n" else "pmos"
+    changes = {2: {"gates": {gate: 0.45}, "gates_900m": {gate: 0.9}}}
+    results = run(capsys, "phases", *phase_records(tmp_path, changes=changes))
+    assert results[f"{kind}_gate"] == pytest.approx(0.45, rel=1e-6)
+    assert results["pmos_gate" if kind == "nmos" else "nmos_gate"] == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("worse, better", [("gna2", "gnb1"), ("gnb1", "gna2")])
+def test_phases_gate_transfer_takes_the_worst_gate_of_either_half(tmp_path, capsys, worse, better):
+    changes = {0: {"gates": {worse: 0.5, better: 0.6}}, 3: {"gates": {better: 0.55}}}
+    assert run(capsys, "phases", *phase_records(tmp_path, changes=changes))["nmos_gate"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_phases_gate_transfer_is_over_its_own_pin(tmp_path, capsys):
+    # with RFN twice RFP, half B's gate read against RFP would give 1.6
+    results = run(capsys, "phases", *phase_records(tmp_path, rfn=-2 * RFP, gates={"gpb1": 0.8}))
+    assert results["pmos_gate"] == pytest.approx(0.8, rel=1e-6)
+    assert results["pin_share"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_phases_fail_on_missing_or_garbled_input(tmp_path, capsys):
+    paths = phase_records(tmp_path / "right")
+    fails(capsys, "one for each of the 4 LO phases", "phases", *paths[:3])
+    fails(capsys, "cannot read", "phases", *paths[:3], tmp_path / "absent.dat")
+
+    dead = phase_records(tmp_path / "dead", pins=[(None, None)] * 4, leak=0.0)
+    fails(capsys, "carries no signal", "phases", *dead)
+
+    lines = paths[1].read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if name != "gpb2"]
+    no_gate = tmp_path / "no_gate.dat"
+    no_gate.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    fails(capsys, "no column 'gpb2'", "phases", paths[0], no_gate, *paths[2:])
+
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(paths[2].read_text().replace("e-01", "e-0x", 1))
+    fails(capsys, "unparsable", "phases", *paths[:2], garbled, paths[3])
+
+    no_960m = tmp_path / "no_960m.dat"
+    no_960m.write_text("\n".join(paths[3].read_text().splitlines()[:3]) + "\n")
+    fails(capsys, r"no single point at 9.6e\+08", "phases", *paths[:3], no_960m)
+    fails(capsys, r"no single point at 9.1e\+08", "phases", *paths, "--frf", 910e6)
+
+    real = write_wrdata(tmp_path / "real.dat", {"frequency": PHASE_FREQUENCIES, "rfp": [0.45] * 3, "rfn": [-0.45] * 3})
+    fails(capsys, "is real, an AC", "phases", real, *paths[1:])
