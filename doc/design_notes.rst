@@ -152,8 +152,9 @@ Start-up without the kick device
 With the kick device of the replica's start-up left out, ``startup`` still settled in 2.3 to
 3.5 us at all five corners, because IREF ramps with the supply and the loops leave the zero
 state by themselves. The bench therefore does not show that the start-up circuit is needed,
-and a planted fault that removes it is not caught. The circuit fault of the sign-off
-configuration is a mixer wiring slip instead (``tests/faults/mixer_lo_phase.patch``).
+and a planted fault that removes it is not caught. The circuit faults of the sign-off
+configuration are a wiring slip at the mixer's instance (``tests/faults/lnta_lo_swap.patch``)
+and undersized NMOS coupling capacitors (``tests/faults/lnta_input_coupling.patch``) instead.
 
 Open limits of the first cut
 ----------------------------

@@ -256,8 +256,9 @@ Review of the signed-off design
 
 The signed-off design was read again, layout, benches, model and documents, by a reviewer with
 no part in it, who also reran the two-tone with a spectrum code of its own (17.84 dBm at tt, as
-``measure.py`` gives). G5 and G7 come with the drawn mixer and are open. The model's findings
-M1 to M6 are taken up with the model's next revision and are not in this table yet.
+``measure.py`` gives). G5 and the layout fault of G7 come with the drawn mixer and are open.
+The model's findings M1 to M6 are taken up with the model's next revision and are not in this
+table yet.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +331,13 @@ M1 to M6 are taken up with the model's next revision and are not in this table y
      - The mixer fault is on phase 0, the one phase that ``noise`` parks, and the coupling
        fault fails only at the two hot corners.
      - moderate
-     - Open. It comes with the drawn mixer.
-     - Open.
+     - The mixer's schematic fault was removed. Its place among the circuit faults is taken
+       by LO1 and LO2 swapped at the mixer's instance, which the bench ``phases`` catches by
+       parking every LO phase in turn. The coupling fault is held by the transfer from the
+       pins to the NMOS gates at 960 MHz. The mixer's LO-phase slip comes back as a layout
+       fault with the drawn mixer, and is open.
+     - Rows ``mixer_phases`` and ``input_transfer_n``, each failed by its fault at all five
+       corners (0 and 0.37 to 0.44 against 0.9 and 0.8).
    * - G8
      - The DC sweep spanned +-100 mV against an intercept near 3.7 V with default tolerances,
        so the cubic was about 1e-3 of the linear term at the sweep's edge.

@@ -117,7 +117,8 @@ The planted fault in ``lnta_input`` moves a figure of the model. With every NMOS
 capacitor at 70 fF, the fitted transfer from the differential source to an NMOS gate at 900 MHz
 (``nmos_gate_900m``) falls from 0.430 to 0.230 at tt. This was one run of
 ``python3 model/bench.py coefficients`` through ``signoff sim`` on a clean copy and one on a
-patched copy. The transistors' ``noise`` row catches the fault.
+patched copy. On the transistors the row ``input_transfer_n`` catches the fault, with the
+worst NMOS gate at 0.37 to 0.44 of its pin at 960 MHz against at least 0.8.
 
 Tests
 -----

@@ -17,7 +17,7 @@ Two configurations of ``signoff`` judge the project, the drawn core alone and th
    * - ``signoff/tarpon.toml``
      - models
      - Every locked row of ``signoff/tarpon.limits.toml`` (a copy of the locked limits) and the
-       project's own rows on the whole circuit at every corner, and the planted circuit fault
+       project's own rows on the whole circuit at every corner, and the two planted circuit faults
 
 Python environment
 ------------------
@@ -118,7 +118,12 @@ Planted faults
 --------------
 
 The planted faults are patches applied by signoff to a copy of the project, each with a first
-paragraph that says that it is a deliberate test bug.
+paragraph that says that it is a deliberate test bug. Both circuit faults aim at the short
+``phases`` bench, which signoff reruns at every corner for each of them. The figures below are
+from one ``signoff sim`` of ``phases`` at each corner on a patched copy of commit e05bd2a. In
+the fault runs of ``signoff run signoff/tarpon.toml --only faults`` on the same commit, signoff
+applied each patch itself and the fault's row failed at all five corners. That run was stopped
+before its pass without the patches, which repeats the whole sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -130,12 +135,11 @@ paragraph that says that it is a deliberate test bug.
    * - Both half-slices of A1 with their PMOS gate on half B's group 1 in the layout script
      - ``tests/faults/lnta_core_gate_half.patch``
      - LVS of ``lnta_core``
-   * - Phase 0 switch of OUTA driven by LO2
-     - ``tests/faults/mixer_lo_phase.patch``
-     - Row ``noise`` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core
-       before it was drawn)
+   * - LO1 and LO2 swapped at the mixer's instance in ``tarpon_lnta_loops``
+     - ``tests/faults/lnta_lo_swap.patch``
+     - Row ``mixer_phases`` (0 at every corner against at least 0.9, because phases 1 and 2
+       reach each other's pins)
    * - Every NMOS coupling capacitor of ``lnta_input`` drawn at the size of its gate (5.87 um
        square, 70 fF)
      - ``tests/faults/lnta_input_coupling.patch``
-     - Row ``noise`` (2.20 nV/rtHz at ss_hot and 2.26 at fs_hot, one run of ``noise`` at each
-       corner on a patched copy)
+     - Row ``input_transfer_n`` (0.37 to 0.44 V/V across the corners against at least 0.8)

@@ -90,6 +90,11 @@ Benches
    * - ``noise``
      - ``vn_nv``, ``vn_next_nv``
      - Whole circuit, .noise at 900 MHz with LO0 held high, source resistors noiseless
+   * - ``phases``
+     - ``pin_share``, ``pin_share_0`` to ``pin_share_3``, ``baseband_ms``, ``nmos_gate``,
+       ``pmos_gate``
+     - Whole circuit, differential AC source, each LO phase held high in turn, AC at 900 and
+       960 MHz (see "LO phases and input transfer" below)
    * - ``loop``
      - ``pm_deg``, ``mp_min_ma``, ``ea_margin_v``, ``zbatt_40m_ohm``
      - Tian's probe between EAOUT and MPGATE
@@ -122,6 +127,101 @@ Benches
    * - ``twotone_deck``
      - ``piip3_dbm``
      - The ``twotone`` deck alone, outside CI (``make klu-check``)
+
+LO phases and input transfer
+----------------------------
+
+The ``phases`` bench checks in one short ngspice run that each LO phase connects each half to
+its own baseband pins, and that the input network passes the RF signal to the gates. Each LO
+phase in turn is raised to VDD through its 50 ohm source while the other three stay low, and an
+AC run at 900 and 960 MHz follows, driven differentially with 0.5 V a side behind 50 ohm. Each
+phase needs its own operating point because the parked switches set the DC path of OUTA and
+OUTB, so the run holds four. With the mixer wired as drawn the halves reach these pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO phase held high
+     - OUTA (half A) reaches
+     - OUTB (half B) reaches
+   * - 0
+     - BBIP
+     - BBIN
+   * - 1
+     - BBQP
+     - BBQN
+   * - 2
+     - BBIN
+     - BBIP
+   * - 3
+     - BBQN
+     - BBQP
+
+``measure.py phases`` reads the current in the four sense sources of the fixture at 900 MHz.
+The core inverts, so half B's pin less half A's pin should be in phase with RFP - RFN. For each
+phase the part of that difference in phase with the input is divided by the largest current
+that any phase sends to all four pins together (``baseband_ms``, about 28 mS at tt). The worst
+phase gives ``pin_share``, which is close to 1 for a correct mixer, because only the off
+switches' leakage and the core's phase at 900 MHz are lost. A phase whose halves land on the
+other pair of pins gives 0, halves that swap pins give -1, and a half that reaches no pin gives
+0.5. The row ``mixer_phases`` needs at least 0.9.
+
+The same runs give each gate's voltage (GNA0 to GNB2, GPA0 to GPB2) over its own pin's voltage
+at 960 MHz, the top of the band, and ``nmos_gate`` and ``pmos_gate`` are the worst gate of each
+kind over the four runs. Each coupling capacitor is ten times the gate capacitance that it
+drives, so we expect about 0.91, a little less where the gate's Miller and wiring capacitance
+add to its load. The rows ``input_transfer_n`` and ``input_transfer_p`` need at least 0.8,
+about 1 dB under 0.91, which leaves room for the MIM against the gate oxide across the corners.
+With every NMOS capacitor at half its area, one run a corner on a patched copy read 0.73 to
+0.78.
+
+The figures below come from one ``signoff sim signoff/tarpon.toml phases --corner C`` at each
+corner on commit e05bd2a, on the whole circuit with ``lnta_core`` from its extracted layout and
+the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - fs_hot
+   * - ``pin_share``
+     - at least 0.9
+     - 0.9994
+     - 0.9999
+     - 0.9980
+     - 0.9994
+     - 1.0000
+   * - ``nmos_gate``, V/V
+     - at least 0.8
+     - 0.858
+     - 0.871
+     - 0.873
+     - 0.842
+     - 0.856
+   * - ``pmos_gate``, V/V
+     - at least 0.8
+     - 0.944
+     - 0.950
+     - 0.952
+     - 0.937
+     - 0.943
+   * - ``baseband_ms``, mS
+     - none
+     - 28.5
+     - 24.3
+     - 29.2
+     - 32.4
+     - 25.2
+
+The deck's ngspice run took 3.7 to 5.2 s of CPU a corner (user and system, the middle of three
+timings at each corner on a machine shared with other runs) and the post script 0.6 s. A
+``noise`` run took 2.9 to 5.4 s in the same timings. The bench came after the CI run of commit
+dac2117, so the CPU figures below leave it out.
 
 Record lengths and settling
 ---------------------------
