@@ -95,10 +95,13 @@ signoff: extract
 clean:
 	rm -rf build
 
-# drawn core (Magic with the kit's device generators) and its picture
-.PHONY: layout placement layout-png extract tone-spacing
-layout:
+# drawn core and mixer (Magic with the kit's device generators) and their pictures
+.PHONY: layout mixer-layout placement layout-png extract tone-spacing
+layout: mixer-layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lnta_core.tcl </dev/null
+
+mixer-layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_4ph.tcl </dev/null
 
 # A and B centroids of the half-slice array at every width code, which LVS cannot see
 placement: layout
