@@ -43,9 +43,13 @@ xmixer VSS OUTA OUTB LO0 LO1 LO2 LO3 BBIP BBIN BBQP BBQN mixer_4ph
 xwmpa MPDA SNA VSS tarpon_wire
 xwmpb MPDB SNB VSS tarpon_wire
 
-* wire load estimates between the core and the mixer and divider
+* estimated loads of the joins: core to mixer, mixer to the baseband pins, core to divider
 cw_outa OUTA VSS 40f
 cw_outb OUTB VSS 40f
+cw_bbip BBIP VSS 30f
+cw_bbin BBIN VSS 30f
+cw_bbqp BBQP VSS 30f
+cw_bbqn BBQN VSS 30f
 cw_sp SP VSS 20f
 cw_sn SN VSS 20f
 
