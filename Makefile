@@ -112,10 +112,12 @@ tone-spacing: extract
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) twotone_close --corner ss_hot --samples 0 --out build/tone-spacing/close
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) blocker --corner ss_hot --samples 0 --out build/tone-spacing/wide
 
-# Magic's extraction with its fingers merged, which the whole-circuit benches simulate
+# Magic's extractions with their fingers merged, which the whole-circuit benches simulate
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml lnta_core
 	python3 layout/merge_fingers.py build/extracted/lnta_core.spice build/layout/lnta_core.pex.spice
+	$(SIGNOFF) extract layout/extract_mixer.toml mixer_4ph
+	python3 layout/merge_fingers.py build/extracted/mixer_4ph.spice build/layout/mixer_4ph.pex.spice
 
 sim crossings: extract
 
