@@ -84,10 +84,10 @@ test: unit signoff
 unit: layout
 	$(PYTHON) -m pytest -q tests crossings
 
-# every configuration under signoff/, the drawn core first
+# every configuration under signoff/, the drawn blocks first
 signoff: extract
 	@status=0; \
-	for config in signoff/lnta_core.toml $(CONFIG); do \
+	for config in signoff/lnta_core.toml signoff/mixer_4ph.toml $(CONFIG); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
