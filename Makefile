@@ -25,7 +25,7 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
 	touch $@
 
-unit extract placement records-signoff datasheet-table plots battery-wiring: venv
+unit extract placement records-signoff datasheet-table plots battery-wiring mixer-wiring: venv
 
 # whole circuit at the typical corner with nominal devices, one job a bench on every core;
 # the mismatch samples are left to the sign-off run
@@ -158,6 +158,19 @@ battery-wiring: layout
 		--layout before $(BASELINE) $(WIRING_DIR)/baseline_rc/lnta_core.spice \
 		--layout after $(COMMIT) $(WIRING_DIR)/rc/lnta_core.spice \
 		--split after $(WIRING_VARIANTS:%=$(WIRING_DIR)/%/lnta_core.spice)
+
+# Wire resistance from each mixer output to each baseband pin through its switch, from one Magic
+# RC extraction of the drawn mixer (about 20 s), as a record in doc/records, outside CI
+.PHONY: mixer-wiring
+MIXER_WIRING_DIR := build/mixer-wiring
+
+mixer-wiring: mixer-layout
+	rm -rf $(MIXER_WIRING_DIR)
+	mkdir -p $(MIXER_WIRING_DIR)
+	sed 's/^schematic = .*/&\nparasitics = "rc"/' layout/extract_mixer.toml > $(MIXER_WIRING_DIR)/extract_rc.toml
+	$(SIGNOFF) extract $(MIXER_WIRING_DIR)/extract_rc.toml mixer_4ph -j 1 --out $(MIXER_WIRING_DIR)/log --to $(MIXER_WIRING_DIR)/rc
+	python3 layout/mixer_wiring.py $(MIXER_WIRING_DIR)/rc/mixer_4ph.spice doc/records/mixer_wiring.csv \
+		--commit $(COMMIT) --command "make mixer-wiring"
 
 matched-nets: extract
 	python3 layout/matched_nets.py build/layout/lnta_core.pex.spice doc/records/matched_nets.csv \
