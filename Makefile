@@ -103,9 +103,11 @@ layout: mixer-layout
 mixer-layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_4ph.tcl </dev/null
 
-# A and B centroids of the half-slice array at every width code, which LVS cannot see
+# A and B centroids of the core's half-slice array at every width code, and the centroid of each
+# mixer switch, which LVS cannot see
 placement: layout
 	python3 layout/placement.py build/layout/lnta_core_places.txt
+	python3 layout/mixer_placement.py build/layout/mixer_4ph_places.txt
 
 # the battery at the tone difference, at the worst corner of PIIP3, outside CI
 tone-spacing: extract
