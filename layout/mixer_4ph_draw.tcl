@@ -245,7 +245,6 @@ foreach row {0 1} names $rows cy $row_y out_side $out_sides {
             [expr {$cx - $ring_x}] [expr {$cy - $ring_y}] [expr {$cx + $ring_x}] [expr {$cy + $ring_y}]]
     }
 }
-close $places
 
 # The gate pieces of the two units of a column meet over the shared ring side.
 foreach column {0 1 2 3 4 5 6 7} {
@@ -385,6 +384,18 @@ set straps {BBIP -11.7 -8.7 BBQP -8.3 -5.3 BBQN 5.3 8.3 BBIN 8.7 11.7}
 foreach {net x1 x2} $straps {
     wire m3 $net $x1 [lindex [dict get $bb_track $net lower] 0] $x2 $strap_top
 }
+
+# Regions named in the layout picture
+set lower_bb_bottom [lindex [dict get $bb_track [lindex $lower_bb end] lower] 0]
+foreach {name x1 y1 x2 y2} [list \
+    lo_tracks -$edge [expr {$lo_first - 0.6}] $edge $shield_top \
+    upper_bb -$edge $bb_first $edge $bb_top \
+    lower_bb -$edge $lower_bb_bottom $edge -$bb_first \
+    crossing -$cross_a_outer -$out_high $cross_a_outer $out_high \
+    straps [lindex $straps 1] $lower_bb_bottom [lindex $straps end] $strap_top] {
+    puts $places [format "%s %s %.3f %.3f %.3f %.3f" $name $name $x1 $y1 $x2 $y2]
+}
+close $places
 
 # Ports
 
