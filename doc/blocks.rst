@@ -15,8 +15,8 @@ The IP is five blocks, each a netlist of its own under ``cells/``, joined by the
      - ``cells/lnta_core.spice``
      - Both halves of four unit slices each (``lnta_slice``: tails, Rp, Rn, low-noise
        switches, input devices), MpA, MpB, CbyA, CbyB, the error amplifier with its
-       feed-forward capacitors Cff and compensation, and the averaging resistors. It is the
-       one block drawn so far (see "Layout of the core").
+       feed-forward capacitors Cff and compensation, and the averaging resistors. It is drawn
+       (see "Layout").
    * - ``battery_div``
      - ``cells/battery_div.spice``
      - The two divider legs with the 3-bit tap trim
@@ -29,11 +29,12 @@ The IP is five blocks, each a netlist of its own under ``cells/``, joined by the
      - Coupling capacitors, gate-bias resistors and the group switches
    * - ``mixer_4ph``
      - ``cells/mixer_4ph.spice``
-     - Eight nfet_01v8_lvt switches
+     - Eight nfet_01v8_lvt switches, each 450/0.15 um in 50 fingers. It is drawn (see "Layout").
    * - ``tarpon_lnta``
      - ``cells/tarpon_lnta.spice``
-     - Top level, the mode and trim drivers, and the joins of every loop through a wire
-       estimate
+     - Top level, the mode and trim drivers, the joins of every loop through a wire estimate,
+       and estimated loads on the joins from the core to the mixer and from the mixer to the
+       baseband pins
 
 ``tarpon_lnta_loops``, in the same file as the top level, holds every block with the loops open
 at port pairs (EAOUT and MPGATE, NDRV and VBN, PDRV and VBP). The loop benches therefore cut each

@@ -208,10 +208,12 @@ figure is judged at the corners below, which are those of the sign-off configura
 Electrical characteristics
 --------------------------
 
-One block of the IP is drawn so far. ``lnta_core``, the two inverter halves with the
-battery, its error amplifier and the compensation, is drawn and signed off on its own (DRC,
-LVS and extraction). ``lnta_input``, ``mixer_4ph``, ``battery_div`` and ``replica_bias`` are
-schematics, simulated with junction areas and estimated wire loads.
+Two blocks of the IP are drawn, each signed off on its own (DRC, LVS and extraction):
+``lnta_core``, the two inverter halves with the battery, its error amplifier and the
+compensation, and ``mixer_4ph``, the eight switches. ``lnta_input``, ``battery_div`` and
+``replica_bias`` are schematics, simulated with junction areas and estimated wire loads. The
+records behind the table were made before the mixer was drawn, with its schematic, as their
+views say.
 
 The table is generated from the records in ``doc/records`` by ``doc/datasheet_table.py``.
 Each figure is marked with the views of the run that made it, as its record names them, or as

@@ -377,3 +377,54 @@ two tones see different current dividers. The model holds both, and it gives the
 split falls to 12.81 and 12.48 mS (0.23 dB). These are one model run each, with the coefficients
 of the ``twotone`` run at tt of ``make step-check`` at commit 78934e8. ``conv`` uses the 920 MHz
 tone, so it reads the lower of the two (11.74 mS at tt).
+
+Mixer fingers on the generator's grid
+-------------------------------------
+The switches had 45 fingers of 10 um, which cannot be split into the two equal units that a
+common centroid of each switch needs. 48 fingers of 9.375 um came out of the kit's generator as
+9.38 um, 450.24 um a switch, because it draws finger widths on a 10 nm grid. Each switch is now
+50 fingers of 9 um, exactly the 450 um of the schematic, drawn as two units of 25.
+
+Wide m3 between the mixer's plates
+----------------------------------
+The first mixer layout failed DRC with 16 errors of KLayout's m3.3cd and 32 of Magic's met3.3d.
+An m3 plate wider than 3 um needs 0.4 um to other m3, and each unit's output and baseband
+plates came 0.3 um apart across the unit's centre line, where their bands meet. Both plates now
+stop 0.05 um short of the band's inner edge.
+
+LO lines of unequal load
+------------------------
+The first extraction of the mixer gave the LO lines 125.8, 130.9, 130.9 and 121.7 fF (LO0 to
+LO3). LO0 ran 0.3 um beside the top baseband track for the width of the array, with 12 fF to
+BBQN, and LO3 had nothing beyond it. VSS shields now run between the LO tracks and on either side
+of them. The first shields, 0.3 um wide, took no via onto their m3 ties and were extracted as five
+floating nets, so each shield now widens into a pad beyond the LO tracks' ends. The lines then
+measure 130.1 to 131.9 fF.
+
+Conversion lost to the mixer's output capacitance
+-------------------------------------------------
+With the mixer simulated from its extraction, ``conv`` at tt gives 11.618 mS against 11.891 mS
+with the mixer's schematic (2.3 % less), and ``noise`` 1.3983 against 1.3949 nV/rtHz (one run of
+each at commit 9abb887, the schematic runs from a copy of ``signoff/tarpon.toml`` without the
+mixer's cell). Each output carries 482 fF in the extraction, and about 400 fF of it is to the
+baseband pins, which the next stage holds at AC ground. Extractions of one unit drawn alone gave
+36 fF between its output and baseband columns with short bands at the fingers' ends and 47 fF
+with the half-unit bands of the layout. About 290 fF of each output's 400 fF is thus the device's
+own contact columns, which the transistor model does not hold, and about 80 fF the bands. The
+bands stay, because they feed each m1 column over half its length, and Gc keeps 3.6 mS above its
+limit at tt.
+
+Circuit fault in the drawn mixer
+--------------------------------
+The planted circuit fault of ``signoff/tarpon.toml`` (``tests/faults/mixer_lo_phase.patch``)
+wires the phase 0 switch of OUTA to LO2 in ``cells/mixer_4ph.spice``. Once the whole circuit
+simulates the mixer from its extraction, the patched schematic no longer reaches the benches:
+signoff refuses the extraction as not one of the patched cell, every run of ``noise`` gives no
+value, and the faults check fails with no item gone from pass to fail. This was seen in one run
+of that configuration with this fault alone (``signoff run --only faults`` at commit 9abb887,
+1325 s of wall time and 3451 s of CPU on 3 cores, most of it the clean run of every row). The
+patch was rewritten to apply to the schematic of 50 fingers, with the same slip, and the fault
+stays in as a miss. The slip has to move to a level that the benches still simulate, for
+example the mixer's instance in the top level, as "Design review of the tarpon-gm plan"
+suggests (Review of the work that follows, W4). The clean run of that check met every row with
+both blocks extracted.

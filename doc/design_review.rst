@@ -256,8 +256,9 @@ Review of the signed-off design
 
 The signed-off design was read again, layout, benches, model and documents, by a reviewer with
 no part in it, who also reran the two-tone with a spectrum code of its own (17.84 dBm at tt, as
-``measure.py`` gives). G5 and G7 come with the drawn mixer and are open. The model's findings
-M1 to M6 are taken up with the model's next revision and are not in this table yet.
+``measure.py`` gives). G5 and G7 were left for the drawn mixer, and G5 and part of G7 are still
+open. The model's findings M1 to M6 are taken up with the model's next revision and are not in
+this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +331,10 @@ M1 to M6 are taken up with the model's next revision and are not in this table y
      - The mixer fault is on phase 0, the one phase that ``noise`` parks, and the coupling
        fault fails only at the two hot corners.
      - moderate
-     - Open. It comes with the drawn mixer.
-     - Open.
+     - The drawn mixer's layout fault puts the gates of column 1, phase 1, on LO2. The circuit
+       fault on phase 0 is not caught since the mixer is simulated from its extraction, and is
+       open (design notes, "Circuit fault in the drawn mixer"), as is the coupling fault.
+     - LVS of ``mixer_4ph`` (``tests/faults/mixer_lo_phase_layout.patch``).
    * - G8
      - The DC sweep spanned +-100 mV against an intercept near 3.7 V with default tolerances,
        so the cubic was about 1e-3 of the linear term at the sweep's edge.

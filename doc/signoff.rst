@@ -1,7 +1,8 @@
 Sign-off
 ========
 
-Two configurations of ``signoff`` judge the project, the drawn core alone and the whole circuit.
+Three configurations of ``signoff`` judge the project, the drawn core alone, the drawn mixer alone
+and the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -14,6 +15,11 @@ Two configurations of ``signoff`` judge the project, the drawn core alone and th
      - analog
      - DRC, LVS and extraction of the drawn core, the row ``ea_gain`` on the core alone at tt,
        ss_cold and ff_cold, and the planted layout fault
+   * - ``signoff/mixer_4ph.toml``
+     - analog
+     - DRC, LVS and extraction of the drawn mixer, the row ``switch_ron`` on the mixer alone at
+       tt, ss_cold and ff_cold (``benches/mixer_ron.sp``, at most 15 ohm), and the planted layout
+       fault
    * - ``signoff/tarpon.toml``
      - models
      - Every locked row of ``signoff/tarpon.limits.toml`` (a copy of the locked limits) and the
@@ -34,8 +40,9 @@ missing. ``make clean`` removes the environment with the rest of ``build/``.
 Make targets
 ------------
 
-``make test`` runs the tests of the measurement and layout scripts, draws and extracts the core,
-and then runs ``signoff run`` on both configurations, whole. ``make sim`` runs the typical
+``make test`` runs the tests of the measurement and layout scripts, draws and extracts the core
+and the mixer, and then runs ``signoff run`` on the three configurations, whole, the drawn blocks
+first. ``make sim`` runs the typical
 benches as one job a bench on every core and ends with their table. On a clean clone with 8
 cores it took 5.3 minutes of wall time and 14.5 minutes of CPU, layout and extraction included.
 
@@ -53,20 +60,26 @@ cores it took 5.3 minutes of wall time and 14.5 minutes of CPU, layout and extra
    * - ``make unit``
      - ``python3 -m pytest -q tests crossings`` in ``build/venv``
      - none
-   * - ``make layout``, ``make extract``
-     - The core's GDS, and Magic's extraction with its fingers merged, under ``build/``
+   * - ``make layout``, ``make mixer-layout``, ``make extract``
+     - The GDS of the core and the mixer (the mixer's alone), and Magic's extractions with
+       their fingers merged, under ``build/``
      - none
    * - ``make placement``
-     - The centroids of halves A and B of the drawn array at each width code, as
-       ``tests/test_placement.py`` checks them in CI
+     - The centroids of halves A and B of the drawn array at each width code, and the centroid
+       of each mixer switch, as ``tests/test_placement.py`` and
+       ``tests/test_mixer_placement.py`` check them in CI
      - none
    * - ``make layout-png``
-     - The picture of the layout
-     - ``doc/lnta_core_layout.png``
+     - The pictures of both layouts
+     - ``doc/lnta_core_layout.png``, ``doc/mixer_4ph_layout.png``
    * - ``make battery-wiring``
      - RC extractions of the core as drawn and at d0f9c34, and of the core as drawn under
        copies of the technology file with poly contacts, mcon and li cut in turn, outside CI
      - ``doc/records/battery_wiring.csv``
+   * - ``make mixer-wiring``
+     - One RC extraction of the mixer and the wire resistance from each output to each
+       baseband pin through its switch, outside CI, about 20 s
+     - ``doc/records/mixer_wiring.csv``
    * - ``make matched-nets``
      - Extracted capacitance of the matched nets
      - ``doc/records/matched_nets.csv``
@@ -130,10 +143,15 @@ paragraph that says that it is a deliberate test bug.
    * - Both half-slices of A1 with their PMOS gate on half B's group 1 in the layout script
      - ``tests/faults/lnta_core_gate_half.patch``
      - LVS of ``lnta_core``
-   * - Phase 0 switch of OUTA driven by LO2
+   * - The gates and LO strip of the mixer's column 1 (units 1A and 1B) on LO2 in the layout
+       script
+     - ``tests/faults/mixer_lo_phase_layout.patch``
+     - LVS of ``mixer_4ph``
+   * - Phase 0 switch of OUTA driven by LO2, in the mixer's schematic
      - ``tests/faults/mixer_lo_phase.patch``
-     - Row ``noise`` (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run on the schematic core
-       before it was drawn)
+     - Row ``noise`` until the mixer was drawn (2.09 nV/rtHz at tt and 2.70 at ss_hot, one run
+       on the schematic core before it was drawn). Not caught since the mixer is simulated from
+       its extraction (design notes, "Circuit fault in the drawn mixer").
    * - Every NMOS coupling capacitor of ``lnta_input`` drawn at the size of its gate (5.87 um
        square, 70 fF)
      - ``tests/faults/lnta_input_coupling.patch``

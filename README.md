@@ -118,7 +118,7 @@ in SIGNOFF OPEN.
 | `doc/blocks.rst` | The blocks and their netlists, the ports of `tarpon_lnta` and the battery trim rule |
 | `doc/testbenches.rst` | Every testbench and what it prints, the spectrum measurement, record lengths, settling rules and CI's CPU time |
 | `doc/model.rst` | The real-number model, its coefficients, its agreement with the transistors and its records across the band |
-| `doc/layout.rst` | The drawn core, its wiring records and the finger merge of its extraction |
+| `doc/layout.rst` | The drawn core and mixer, their wiring records and the finger merge of their extractions |
 | `doc/results.rst` | The CI run behind the results table, with its verdicts, mismatch, stretch rows and the runs outside CI |
 | `doc/signoff.rst` | The sign-off configurations, the Python environment, the make targets, the step record and the planted faults |
 | `doc/crossings.rst` | The generated record of the supply and temperature crossings |
