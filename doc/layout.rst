@@ -291,6 +291,11 @@ a thousandth of its resistance, as ``make battery-wiring`` does for the core. Ab
 Magic's model of the diffusion contacts and 0.16 ohm the diffusion, both inside the devices, and
 of the metal the m4 tracks take about 0.70 ohm and the m3 plates and straps about 0.37 ohm.
 
+The benches in CI do not see this resistance. With the RC extraction of ``make mixer-wiring`` in
+place of the capacitance-only one (one run of each bench at tt, commit 9abb887), ``conv`` gave
+11.364 mS against 11.618 mS, with the image at -56.3 dBc against -62.7 dBc, and ``noise``
+1.4128 nV/rtHz against 1.3983 nV/rtHz. The conv run took 915 s of CPU against 153 s.
+
 Extraction
 ----------
 
