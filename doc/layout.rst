@@ -285,9 +285,10 @@ from the port to the terminals of a switch's 50 fingers, joined. The record of c
 
 The outputs are fed from the ends of the array and the pins from the channel, so the output side
 grows from phase 0 to phase 3 while the pin side falls, and every path measures 1.99 to 2.11 ohm.
-Each OUTA path is within 0.08 ohm of its OUTB partner. We split one path (0A) by hand, with
-extractions of this layout under copies of the kit's technology file that each set one layer to
-a thousandth of its resistance, as ``make battery-wiring`` does for the core. About 0.74 ohm is
+Each OUTA path is within 0.08 ohm of its OUTB partner. One path (0A) was split by layer outside
+any make target, with extractions of this layout under copies of the kit's technology file that
+each set one layer to a thousandth of its resistance, as ``make battery-wiring`` does for the
+core. About 0.74 ohm is
 Magic's model of the diffusion contacts and 0.16 ohm the diffusion, both inside the devices, and
 of the metal the m4 tracks take about 0.70 ohm and the m3 plates and straps about 0.37 ohm.
 
