@@ -25,7 +25,7 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
 	touch $@
 
-unit extract placement records-signoff datasheet-table plots battery-wiring: venv
+unit extract placement records-signoff datasheet-table plots battery-wiring mixer-wiring: venv
 
 # whole circuit at the typical corner with nominal devices, one job a bench on every core;
 # the mismatch samples are left to the sign-off run
@@ -84,10 +84,10 @@ test: unit signoff
 unit: layout
 	$(PYTHON) -m pytest -q tests crossings
 
-# every configuration under signoff/, the drawn core first
+# every configuration under signoff/, the drawn blocks first
 signoff: extract
 	@status=0; \
-	for config in signoff/lnta_core.toml $(CONFIG); do \
+	for config in signoff/lnta_core.toml signoff/mixer_4ph.toml $(CONFIG); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
@@ -95,24 +95,31 @@ signoff: extract
 clean:
 	rm -rf build
 
-# drawn core (Magic with the kit's device generators) and its picture
-.PHONY: layout placement layout-png extract tone-spacing
-layout:
+# drawn core and mixer (Magic with the kit's device generators) and their pictures
+.PHONY: layout mixer-layout placement layout-png extract tone-spacing
+layout: mixer-layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lnta_core.tcl </dev/null
 
-# A and B centroids of the half-slice array at every width code, which LVS cannot see
+mixer-layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_4ph.tcl </dev/null
+
+# A and B centroids of the core's half-slice array at every width code, and the centroid of each
+# mixer switch, which LVS cannot see
 placement: layout
 	python3 layout/placement.py build/layout/lnta_core_places.txt
+	python3 layout/mixer_placement.py build/layout/mixer_4ph_places.txt
 
 # the battery at the tone difference, at the worst corner of PIIP3, outside CI
 tone-spacing: extract
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) twotone_close --corner ss_hot --samples 0 --out build/tone-spacing/close
 	$(SIGNOFF) sim $(CROSSINGS_CONFIG) blocker --corner ss_hot --samples 0 --out build/tone-spacing/wide
 
-# Magic's extraction with its fingers merged, which the whole-circuit benches simulate
+# Magic's extractions with their fingers merged, which the whole-circuit benches simulate
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml lnta_core
 	python3 layout/merge_fingers.py build/extracted/lnta_core.spice build/layout/lnta_core.pex.spice
+	$(SIGNOFF) extract layout/extract_mixer.toml mixer_4ph
+	python3 layout/merge_fingers.py build/extracted/mixer_4ph.spice build/layout/mixer_4ph.pex.spice
 
 sim crossings: extract
 
@@ -153,6 +160,19 @@ battery-wiring: layout
 		--layout before $(BASELINE) $(WIRING_DIR)/baseline_rc/lnta_core.spice \
 		--layout after $(COMMIT) $(WIRING_DIR)/rc/lnta_core.spice \
 		--split after $(WIRING_VARIANTS:%=$(WIRING_DIR)/%/lnta_core.spice)
+
+# Wire resistance from each mixer output to each baseband pin through its switch, from one Magic
+# RC extraction of the drawn mixer (about 20 s), as a record in doc/records, outside CI
+.PHONY: mixer-wiring
+MIXER_WIRING_DIR := build/mixer-wiring
+
+mixer-wiring: mixer-layout
+	rm -rf $(MIXER_WIRING_DIR)
+	mkdir -p $(MIXER_WIRING_DIR)
+	sed 's/^schematic = .*/&\nparasitics = "rc"/' layout/extract_mixer.toml > $(MIXER_WIRING_DIR)/extract_rc.toml
+	$(SIGNOFF) extract $(MIXER_WIRING_DIR)/extract_rc.toml mixer_4ph -j 1 --out $(MIXER_WIRING_DIR)/log --to $(MIXER_WIRING_DIR)/rc
+	python3 layout/mixer_wiring.py $(MIXER_WIRING_DIR)/rc/mixer_4ph.spice doc/records/mixer_wiring.csv \
+		--commit $(COMMIT) --command "make mixer-wiring"
 
 matched-nets: extract
 	python3 layout/matched_nets.py build/layout/lnta_core.pex.spice doc/records/matched_nets.csv \
