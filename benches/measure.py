@@ -84,6 +84,10 @@ DCIIP3_SYMMETRY = 0.01
 # Below ten times the fit's residual, the cubic term is numerical noise and its IIP3 is not a figure.
 DCIIP3_RESOLUTION = 10
 
+# The running mixer's noise is folded from the LO's odd harmonics up to the seventh, which carry
+# 95 % of the switching function's power.
+FOLD_HARMONICS = (1, 3, 5, 7)
+
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -958,6 +962,103 @@ def noise(noise_record, gain_record, part, label):
     return {"vn_nv": input_noise * pin_gain * 1e9, f"vn_{label}_nv": input_noise * pin_gain * share * 1e9}
 
 
+# noise folded by the running mixer
+
+def switching_coefficient(harmonic):
+    """|c_k| of the switching function (+1, 0, -1, 0 over the LO's quarters) that takes the RF
+    current to the differential I output of the four-phase 25 % mixer."""
+    if harmonic < 1 or harmonic % 2 == 0:
+        raise MeasureError(f"harmonic {harmonic} is not an odd harmonic of the LO")
+    return 2 * abs(math.sin(math.pi * harmonic / 4)) / (math.pi * harmonic)
+
+
+def fold(densities):
+    """Density of the differential I current at baseband, from the RF current's density at each
+    odd LO harmonic (A^2/Hz), both sidebands of every harmonic."""
+    if not densities:
+        raise MeasureError("no harmonic to fold")
+    for harmonic, density in densities.items():
+        if not (density >= 0 and math.isfinite(density)):
+            raise MeasureError(f"density {density} at {harmonic} x LO is not a noise density")
+    return 2 * sum(switching_coefficient(harmonic) ** 2 * density for harmonic, density in densities.items())
+
+
+def noise_frequency(record):
+    # wrdata writes the noise plot's scale and then its own frequency vector, which the reader
+    # pairs as the two halves of one complex column.
+    frequency = record["frequency"]
+    if np.iscomplexobj(frequency):
+        if not np.array_equal(frequency.real, frequency.imag):
+            raise MeasureError(f"{record.path}: two frequency columns that differ")
+        frequency = frequency.real
+    return frequency
+
+
+def harmonic_rows(record, flo, harmonics):
+    """Row of each harmonic in a noise record whose every frequency is an odd harmonic of the LO."""
+    rows = {}
+    for row, frequency in enumerate(noise_frequency(record)):
+        harmonic = round(frequency / flo)
+        if harmonic % 2 == 0 or abs(frequency - harmonic * flo) > 1e-6 * flo:
+            raise MeasureError(f"{record.path}: {frequency / 1e6:g} MHz is not an odd harmonic of the {flo / 1e6:g} MHz LO")
+        if harmonic in rows:
+            raise MeasureError(f"{record.path}: {harmonic} x LO appears twice")
+        rows[harmonic] = row
+    missing = [harmonic for harmonic in harmonics if harmonic not in rows]
+    if missing:
+        raise MeasureError(f"{record.path}: no noise at {', '.join(f'{harmonic} x LO' for harmonic in missing)}")
+    return {harmonic: rows[harmonic] for harmonic in harmonics}
+
+
+def probe_densities(record, names, rows):
+    """Density of the given devices' noise at each harmonic's row, as the differential current
+    i(vsip) - i(vsin) that gives the same output (A^2/Hz).
+
+    The noise input is a 1 A probe from BBINL into BBIPL, which the sense sources would read
+    as 2 A, so each density referred to the probe counts four times."""
+    densities = {}
+    for harmonic, row in rows.items():
+        output = nonzero(record.real("onoise_spectrum")[row], f"output noise at {harmonic} x LO")
+        referred = nonzero(record.real("inoise_spectrum")[row], f"input noise at {harmonic} x LO")
+        total = sum(record.real(name)[row] ** 2 for name in names)
+        densities[harmonic] = 4 * total * (referred / output) ** 2
+    return densities
+
+
+def noise_fold(record, flo, gc, ip_part, next_part, mixer_part=None, harmonics=FOLD_HARMONICS):
+    """The IP's input-referred noise with the mixer running, folded from .noise at the LO's odd
+    harmonics with phase 0 parked, and the next stage's, whose white noise current meets the
+    running conversion gc (S) directly, in V/rtHz at the pins."""
+    if not (gc > 0 and math.isfinite(gc)):
+        raise MeasureError(f"conversion transconductance {gc} S is not positive")
+    rows = harmonic_rows(record, flo, harmonics)
+    parts = {"ip": ip_part, "next": next_part}
+    devices = {label: device_totals(record, part) for label, part in parts.items()}
+    for label, names in devices.items():
+        if not names:
+            raise MeasureError(f"{record.path}: no noise source matches '{parts[label]}'")
+    shared = set(devices["ip"]) & set(devices["next"])
+    if shared:
+        raise MeasureError(f"{record.path}: {sorted(shared)[0]} is counted in both parts")
+
+    ip = probe_densities(record, devices["ip"], rows)
+    results = {"vn_ip_nv": 1e9 * math.sqrt(fold(ip)) / gc}
+
+    # The next stage's white noise current is read at the fundamental.
+    fundamental = min(rows)
+    next_density = probe_densities(record, devices["next"], {fundamental: rows[fundamental]})[fundamental]
+    results["vn_next_nv"] = 1e9 * math.sqrt(next_density) / gc
+
+    if mixer_part is not None:
+        mixer = [name for name in devices["ip"] if mixer_part in name]
+        if not mixer:
+            raise MeasureError(f"{record.path}: no noise source of the IP matches '{mixer_part}'")
+        results["vn_mixer_nv"] = 1e9 * math.sqrt(fold(probe_densities(record, mixer, rows))) / gc
+    for harmonic, density in ip.items():
+        results[f"in_ip_h{harmonic}_pa"] = 1e12 * math.sqrt(density)
+    return results
+
+
 # command line
 
 def positive(text):
@@ -1027,6 +1128,10 @@ def parser():
     command.add_argument("--frf", type=positive, default=920e6)
     command.add_argument("--flo", type=positive, default=900e6)
     command.add_argument("--pin-dbm", type=finite, required=True, help="the deck's level at the pins in RIN")
+    command.add_argument("--noise", help="the same run's .noise record at the LO's odd harmonics, phase 0 parked")
+    command.add_argument("--ip-part", default="xdut", help="devices of the IP in the noise record")
+    command.add_argument("--next-part", default="xns", help="devices of the next stage in the noise record")
+    command.add_argument("--mixer-part", default="xmixer", help="the mixer's devices among the IP's")
 
     command = commands.add_parser("bias", help="bias figures over the last window, and their drift")
     command.add_argument("file")
@@ -1071,7 +1176,11 @@ def run(arguments):
         if arguments.command == "closein":
             return closein(record, arguments.f1, arguments.f2, arguments.flo, arguments.window, arguments.rin,
                            arguments.pin_dbm, **options)
-        return conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin, arguments.pin_dbm, **options)
+        results = conv(record, arguments.frf, arguments.flo, arguments.window, arguments.rin, arguments.pin_dbm, **options)
+        if arguments.noise:
+            results.update(noise_fold(read_wrdata(arguments.noise), arguments.flo, 1e-3 * results["gc_ms"],
+                                      arguments.ip_part.lower(), arguments.next_part.lower(), arguments.mixer_part.lower()))
+        return results
     if arguments.command == "bias":
         end = stated_record_end(arguments.deck, arguments.record_end)
         return bias_figures(read_wrdata(arguments.file), end)

@@ -1565,6 +1565,126 @@ def test_noise_fails_on_bad_input(tmp_path, capsys):
     fails(capsys, "zero", "noise", noise_file, "--gain", gain_file, "--part", "xns")
 
 
+# noise folded by the running mixer
+
+# sum of |c_k|^2 over the harmonics 1, 3, 5 and 7: (2 / pi^2) (1 + 1/9 + 1/25 + 1/49)
+FOLD_WEIGHT = 2 / math.pi**2 * (1 + 1 / 9 + 1 / 25 + 1 / 49)
+
+
+def test_switching_coefficients_of_a_25_percent_mixer():
+    assert measure.switching_coefficient(1) == pytest.approx(math.sqrt(2) / math.pi, rel=1e-12)
+    assert measure.switching_coefficient(3) == pytest.approx(math.sqrt(2) / (3 * math.pi), rel=1e-12)
+    assert measure.switching_coefficient(7) == pytest.approx(math.sqrt(2) / (7 * math.pi), rel=1e-12)
+    # the switching function is +1, 0, -1, 0, so its power is a half, both sidebands of every harmonic
+    assert 2 * sum(measure.switching_coefficient(k) ** 2 for k in range(1, 200001, 2)) == pytest.approx(0.5, rel=1e-5)
+    for even in (0, 2, -1):
+        with pytest.raises(measure.MeasureError):
+            measure.switching_coefficient(even)
+
+
+def test_flat_noise_folds_with_the_coefficients_power():
+    assert measure.fold({k: 1e-22 for k in (1, 3, 5, 7)}) == pytest.approx(2 * FOLD_WEIGHT * 1e-22, rel=1e-12)
+    assert 2 * FOLD_WEIGHT == pytest.approx(0.4748, abs=1e-4)
+
+
+@pytest.mark.parametrize("harmonic", [1, 3, 5, 7])
+def test_each_harmonic_folds_with_its_own_coefficient(harmonic):
+    densities = {k: 0.0 for k in (1, 3, 5, 7)}
+    densities[harmonic] = 4e-22
+    assert measure.fold(densities) == pytest.approx(2 * 4e-22 * 2 / (math.pi * harmonic) ** 2, rel=1e-12)
+
+
+def test_fold_refuses_a_bad_density():
+    for densities in ({}, {1: -1e-22}, {1: float("nan")}, {2: 1e-22}):
+        with pytest.raises(measure.MeasureError):
+            measure.fold(densities)
+
+
+def fold_record(path, ip, next_stage, gain=0.8, harmonics=(1, 3, 5, 7), flo=FLO, extra=None):
+    """A noise record as conv's deck writes it: the scale and the frequency vector, the densities
+    referred to the 1 A probe, and each device's total with a piece under a longer name. ip and
+    next_stage give each device's density in i(vsip) - i(vsin) at each harmonic, A^2/Hz."""
+    devices = {}
+    for name, densities in {**ip, **next_stage, **(extra or {})}.items():
+        devices[name] = [math.sqrt(densities[k]) / 2 * gain for k in harmonics]
+    output = [math.sqrt(sum(values[row] ** 2 for values in devices.values())) for row in range(len(harmonics))]
+    columns = {"frequency": [k * flo for k in harmonics], "frequency ": [k * flo for k in harmonics],
+               "inoise_spectrum": [value / gain for value in output]}
+    for name, values in devices.items():
+        columns[name] = values
+        columns[name + ".id"] = values
+    columns["onoise_spectrum"] = output
+    header = " ".join(name.strip() for name in columns)
+    rows = ["  ".join(f"{column[row]:.12e}" for column in columns.values()) for row in range(len(harmonics))]
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+IP_DENSITIES = {
+    "onoise.m.xdut.xloops.xcore.xm1.msky130_fd_pr__nfet_01v8": {1: 9e-22, 3: 16e-22, 5: 25e-22, 7: 36e-22},
+    "onoise_r.xdut.xloops.xcore.xsa0a.xrp.rbody": {1: 4e-22, 3: 1e-22, 5: 1e-22, 7: 1e-22},
+    "onoise.m.xdut.xloops.xmixer.xsw0a.msky130_fd_pr__nfet_01v8_lvt": {1: 1e-24, 3: 4e-24, 5: 9e-24, 7: 16e-24},
+}
+NEXT_DENSITIES = {"onoise_r.xnsip.xr.rbody": {k: 0.8e-22 for k in (1, 3, 5, 7)},
+                  "onoise_r.xnsin.xr.rbody": {k: 0.8e-22 for k in (1, 3, 5, 7)}}
+BENCH_DENSITIES = {"onoise_rsp": {1: 6e-22, 3: 5e-22, 5: 4e-22, 7: 3e-22}}
+
+
+def conv_with_noise(tmp_path, capsys, noise_path, gc_ms=13.0):
+    amp = peak_for(-30.0)
+    path = phasor_file(tmp_path / "conv.dat", {920e6: amp}, {-20e6: gc_ms * 1e-3 * amp})
+    return ["conv", *records(path), "--frf", 920e6, "--flo", FLO, "--pin-dbm", -30, "--noise", noise_path]
+
+
+@pytest.mark.parametrize("gain", [0.9, 0.05])
+def test_conv_folds_the_ip_and_refers_the_next_stage(tmp_path, capsys, gain):
+    noise_path = fold_record(tmp_path / "noise_fold.dat", IP_DENSITIES, NEXT_DENSITIES, gain=gain, extra=BENCH_DENSITIES)
+    results = run(capsys, *conv_with_noise(tmp_path, capsys, noise_path))
+    ip = {k: sum(densities[k] for densities in IP_DENSITIES.values()) for k in (1, 3, 5, 7)}
+    folded = 2 * sum(2 / (math.pi * k) ** 2 * ip[k] for k in (1, 3, 5, 7))
+    assert results["gc_ms"] == pytest.approx(13.0, rel=0.002)
+    assert results["vn_ip_nv"] == pytest.approx(1e9 * math.sqrt(folded) / 13e-3, rel=0.003)
+    assert results["vn_next_nv"] == pytest.approx(1e9 * math.sqrt(1.6e-22) / 13e-3, rel=0.003)
+    assert results["in_ip_h3_pa"] == pytest.approx(1e12 * math.sqrt(ip[3]), rel=1e-6)
+    mixer = IP_DENSITIES["onoise.m.xdut.xloops.xmixer.xsw0a.msky130_fd_pr__nfet_01v8_lvt"]
+    folded_mixer = 2 * sum(2 / (math.pi * k) ** 2 * mixer[k] for k in (1, 3, 5, 7))
+    assert results["vn_mixer_nv"] == pytest.approx(1e9 * math.sqrt(folded_mixer) / 13e-3, rel=0.003)
+
+
+def test_the_next_stage_follows_the_running_conversion(tmp_path, capsys):
+    noise_path = fold_record(tmp_path / "noise_fold.dat", IP_DENSITIES, NEXT_DENSITIES)
+    fast = run(capsys, *conv_with_noise(tmp_path, capsys, noise_path, gc_ms=12.0))
+    slow = run(capsys, *conv_with_noise(tmp_path, capsys, noise_path, gc_ms=6.0))
+    assert slow["vn_next_nv"] == pytest.approx(2 * fast["vn_next_nv"], rel=0.005)
+    assert slow["vn_ip_nv"] == pytest.approx(2 * fast["vn_ip_nv"], rel=0.005)
+
+
+def test_fold_fails_on_missing_or_garbled_noise(tmp_path, capsys):
+    missing = fold_record(tmp_path / "missing.dat", IP_DENSITIES, NEXT_DENSITIES, harmonics=(1, 3, 5))
+    fails(capsys, "no noise at 7 x LO", *conv_with_noise(tmp_path, capsys, missing))
+    off = fold_record(tmp_path / "off.dat", IP_DENSITIES, NEXT_DENSITIES, flo=920e6)
+    fails(capsys, "not an odd harmonic", *conv_with_noise(tmp_path, capsys, off))
+    no_next = fold_record(tmp_path / "no_next.dat", IP_DENSITIES, {})
+    fails(capsys, "no noise source matches 'xns'", *conv_with_noise(tmp_path, capsys, no_next))
+    garbled = fold_record(tmp_path / "garbled.dat", IP_DENSITIES, NEXT_DENSITIES)
+    garbled.write_text(garbled.read_text().replace("e-", "x-", 1))
+    fails(capsys, "unparsable", *conv_with_noise(tmp_path, capsys, garbled))
+    fails(capsys, "cannot read", *conv_with_noise(tmp_path, capsys, tmp_path / "absent.dat"))
+
+
+def test_fold_refuses_a_conversion_that_is_not_positive(tmp_path):
+    record = measure.read_wrdata(fold_record(tmp_path / "noise_fold.dat", IP_DENSITIES, NEXT_DENSITIES))
+    for gc in (0.0, -11.7e-3, float("nan")):
+        with pytest.raises(measure.MeasureError, match="not positive"):
+            measure.noise_fold(record, FLO, gc, "xdut", "xns")
+
+
+def test_fold_refuses_a_device_in_both_parts(tmp_path):
+    record = measure.read_wrdata(fold_record(tmp_path / "noise_fold.dat", IP_DENSITIES, NEXT_DENSITIES))
+    with pytest.raises(measure.MeasureError, match="both parts"):
+        measure.noise_fold(record, FLO, 11.7e-3, "xdut", "xcore")
+
+
 # window coefficients
 
 @pytest.mark.parametrize("frequency", [-60e6, 20e6, 900e6])
