@@ -25,7 +25,7 @@ $(VENV)/ready:
 	$(PYTHON) -m pip install --quiet $(PYTHON_PACKAGES)
 	touch $@
 
-unit extract placement records-signoff datasheet-table plots battery-wiring: venv
+unit extract placement records-signoff datasheet-table plots battery-wiring noise-fold-check: venv
 
 # whole circuit at the typical corner with nominal devices, one job a bench on every core;
 # the mismatch samples are left to the sign-off run
@@ -257,3 +257,23 @@ $(KLU_DIR)/sparse/%.log:
 	@mkdir -p $(@D)
 	cd $(KLU_DIR)/tree && /usr/bin/time -f "%U %S" -o ../sparse/$*.time \
 		$(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out ../sparse/$* > ../sparse/$*.log 2>&1
+
+# the running mixer's fold checked once at tt on the schematic views, outside CI: a 4 us
+# running-LO transient with seeded noise sources in series with Rn and Rp (about an hour of
+# CPU) beside conv's Gc, recorded in doc/records/noise_fold_check.csv
+.PHONY: noise-fold-check
+NOISE_FOLD_DIR := build/noise-fold
+
+noise-fold-check:
+	@rm -rf $(NOISE_FOLD_DIR)
+	@mkdir -p $(NOISE_FOLD_DIR)
+	@$(MAKE) --no-print-directory -k -j 2 $(NOISE_FOLD_DIR)/conv.log $(NOISE_FOLD_DIR)/check.log
+	python3 benches/noise_fold_check.py record $(NOISE_FOLD_DIR)/check/spec/noise_fold/tt/command.log \
+		$(NOISE_FOLD_DIR)/conv/spec/conv/tt/post.log doc/records/noise_fold_check.csv \
+		--command "make noise-fold-check" --source "commit $(COMMIT)"
+
+$(NOISE_FOLD_DIR)/conv.log:
+	$(SIGNOFF) sim $(CONFIG) conv --corner tt --schematic --samples 0 -j 1 --out $(NOISE_FOLD_DIR)/conv > $@ 2>&1
+
+$(NOISE_FOLD_DIR)/check.log:
+	$(SIGNOFF) sim benches/noise_fold.toml noise_fold --corner tt --schematic --samples 0 -j 1 --out $(NOISE_FOLD_DIR)/check > $@ 2>&1
