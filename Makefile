@@ -235,6 +235,7 @@ KLU_DIR := build/klu
 KLU_CONFIG := benches/step.toml
 KLU_CORNERS := tt ss_hot ss_cold ff_cold fs_hot
 KLU_RUNS := blocker/ss_cold $(foreach bench,twotone_deck conv startup,$(KLU_CORNERS:%=$(bench)/%)) power/tt
+KLU_RECORD := doc/records/klu_check.csv
 
 klu-check: extract
 	@rm -rf $(KLU_DIR)
@@ -245,7 +246,7 @@ klu-check: extract
 	cp -r build/layout $(KLU_DIR)/tree/build/
 	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) $(foreach run,$(KLU_RUNS),$(KLU_DIR)/klu/$(run).log $(KLU_DIR)/sparse/$(run).log) \
 		|| touch $(KLU_DIR)/failed
-	python3 doc/klu_check.py $(KLU_DIR) $(KLU_RUNS) --output doc/records/klu_check.csv --source "commit $(COMMIT)"
+	python3 doc/klu_check.py $(KLU_DIR) $(KLU_RUNS) --output $(KLU_RECORD) --source "commit $(COMMIT)"
 	@[ ! -f $(KLU_DIR)/failed ]
 
 $(KLU_DIR)/klu/%.log:
@@ -257,6 +258,12 @@ $(KLU_DIR)/sparse/%.log:
 	@mkdir -p $(@D)
 	cd $(KLU_DIR)/tree && /usr/bin/time -f "%U %S" -o ../sparse/$*.time \
 		$(SIGNOFF) sim $(KLU_CONFIG) $(*D) --corner $(*F) --samples 0 -j 1 --out ../sparse/$* > ../sparse/$*.log 2>&1
+
+# conv alone with and without KLU at every corner, for its noise analysis that follows the KLU
+# transient, outside CI, recorded in doc/records/noise_klu_check.csv
+.PHONY: noise-klu-check
+noise-klu-check:
+	@$(MAKE) --no-print-directory klu-check KLU_RUNS="$(KLU_CORNERS:%=conv/%)" KLU_RECORD=doc/records/noise_klu_check.csv
 
 # the running mixer's fold checked once at tt on the schematic views, outside CI: a 4 us
 # running-LO transient with seeded noise sources in series with Rn and Rp (about an hour of

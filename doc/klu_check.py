@@ -19,7 +19,7 @@ PRINTED_DIGITS = 5
 
 # figures that rows of signoff/tarpon.toml judge, by bench of the comparison
 JUDGED = {
-    "conv": {"gc_ms"},
+    "conv": {"gc_ms", "vn_ip_nv"},
     "twotone_deck": {"piip3_dbm"},
     "blocker": {"piip3_dbm", "mp_low_ma"},
     "power": {"p_mw"},

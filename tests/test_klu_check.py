@@ -64,9 +64,10 @@ def test_a_judged_figure_that_differs_is_named(tmp_path):
     for solver, value in (("klu", "11.8464"), ("sparse", "11.8512")):
         folder = tmp_path / solver / "conv" / "tt" / "spec" / "conv" / "tt"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"gc_ms = {value}\nimage_dbc = -105.2\n")
+        (folder / "run.log").write_text(f"gc_ms = {value}\nimage_dbc = -105.2\nvn_ip_nv = 2.3439\n")
         (tmp_path / solver / "conv" / "tt.time").write_text("100.0 1.0\n")
     lines, misses = klu_check.compare(tmp_path, ["conv/tt"], {"conv": None})
     assert misses == ["conv.gc_ms at tt"]
     assert any(line.startswith("conv,tt,101.0,101.0,gc_ms,yes,11.8464,11.8512,no") for line in lines)
     assert any(",image_dbc,no," in line and line.endswith(",yes") for line in lines)
+    assert any(",vn_ip_nv,yes," in line and line.endswith(",yes") for line in lines)
