@@ -377,3 +377,72 @@ two tones see different current dividers. The model holds both, and it gives the
 split falls to 12.81 and 12.48 mS (0.23 dB). These are one model run each, with the coefficients
 of the ``twotone`` run at tt of ``make step-check`` at commit 78934e8. ``conv`` uses the 920 MHz
 tone, so it reads the lower of the two (11.74 mS at tt).
+
+Noise with the mixer running
+----------------------------
+The running-mixer estimate of the IP's noise (``conv.vn_ip_nv``, see "Noise with the mixer
+running" on the testbench page) misses its 1.8 nV/rtHz at every corner. These are ``conv`` runs
+of commit a917a18 on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gc, mS
+     - IP, nV/rtHz
+     - Next stage, nV/rtHz
+     - Switches, nV/rtHz
+     - Core transistors, core resistors, switches (% of the IP's folded power)
+   * - tt
+     - 11.74
+     - 2.34
+     - 1.10
+     - 0.50
+     - 65, 29, 4.6
+   * - ss_hot
+     - 10.08
+     - 2.99
+     - 1.36
+     - 0.86
+     - 66, 25, 8.2
+   * - ss_cold
+     - 12.09
+     - 1.97
+     - 0.90
+     - 0.47
+     - 60, 33, 5.6
+   * - ff_cold
+     - 13.24
+     - 1.93
+     - 0.94
+     - 0.30
+     - 63, 32, 2.5
+   * - fs_hot
+     - 10.26
+     - 3.01
+     - 1.42
+     - 0.86
+     - 66, 25, 8.1
+
+At tt the held estimate of the IP's part is 1.32 nV/rtHz (``noise``'s 1.40 less the next
+stage's share). Three factors take it to 2.34. The running mixer converts at 11.74 mS, 9 % below
+the held transfer of 28.7 mS times |c_1| = 0.450, which gives 1.46. The two sidebands of the
+harmonics 1 to 7 fold 2 x 0.237 of flat noise onto the I output against the signal's 0.203, a
+factor of 1.53 in noise, which gives 2.23. The IP's held noise then rises from 38 to 57 pA/rtHz
+between the fundamental and the 7th harmonic, which adds 5 %. Of the folded noise power at tt the
+core's transistors give 65 %, its resistors 29 %, the switches 4.6 % and the input network
+1.4 %, and the fundamental carries 77 %, the 3rd harmonic 13 %, the 5th 6 % and the 7th 4 %.
+
+The fold itself is not the cause. ``make noise-fold-check`` drove Rp and Rn of every half-slice
+with seeded noise in a transient with the LO running, and the differential I current's noise came
+out 0.34 dB below the fold of the same resistors' .noise contributions, within the 0.5 dB stated
+for the check (``doc/records/noise_fold_check.csv``).
+
+Three choices of the estimate move the figure, and none of them was taken here. The figure is
+that of the I output alone; with I and Q combined, each frequency of I + jQ takes one sideband of
+each harmonic, and the figure falls by a factor of 1.41, to 1.66 nV/rtHz at tt but still 2.11 at
+ss_hot and 2.13 at fs_hot. gc is the 920 MHz tone's, the lower of the two sidebands (see
+"Sidebands convert differently"), and through the 880 MHz tone's 13.27 mS the figure at tt would
+be 2.07. The harmonics above the 7th, which the fold leaves out, add 0.51 dB at tt on the
+schematic views. The circuit was not changed and PIIP3 was not traded, and the row stands in
+``signoff/pending``.

@@ -256,7 +256,7 @@ Review of the signed-off design
 
 The signed-off design was read again, layout, benches, model and documents, by a reviewer with
 no part in it, who also reran the two-tone with a spectrum code of its own (17.84 dBm at tt, as
-``measure.py`` gives). G5 and G7 come with the drawn mixer and are open. The model's findings
+``measure.py`` gives). G7 comes with the drawn mixer and is open, and G5's row is not met. The model's findings
 M1 to M6 are taken up with the model's next revision and are not in this table yet.
 
 .. list-table::
@@ -312,8 +312,14 @@ M1 to M6 are taken up with the model's next revision and are not in this table y
        running mixer converts at 11.8 mS, and the core's noise folds from the LO's odd
        harmonics. A first estimate gives about 2.0 nV/rtHz at ss_hot against 1.75 printed.
      - serious
-     - Open. It comes with the drawn mixer.
-     - Open.
+     - ``conv`` runs .noise at 1, 3, 5 and 7 x LO with phase 0 parked after its transient,
+       folds the IP's contributions and refers them through its own gc, and prints the next
+       stage's part apart. The IP's part misses its 1.8 nV/rtHz at every corner (1.93 to
+       3.01), so the row is listed as not met and the design is not changed yet (see the
+       design notes, "Noise with the mixer running").
+     - Row ``noise_running`` at every corner, ``make noise-fold-check``
+       (``doc/records/noise_fold_check.csv``) and ``make noise-klu-check``
+       (``doc/records/noise_klu_check.csv``).
    * - G6
      - A 910 MHz record read as 920 MHz gave 1.35 mS with no error. A record cut at 250 ns,
        not yet settled, passed at 17.09 against 17.84 dBm, and a record with a 0 dBm blocker

@@ -70,8 +70,9 @@ Benches
      - Prints
      - Circuit
    * - ``conv``
-     - ``gc_ms``
-     - Whole circuit, 900 MHz LO, one tone at 920 MHz, -30 dBm, a 200 ns record
+     - ``gc_ms``, ``vn_ip_nv``, ``vn_next_nv``, ``vn_mixer_nv``
+     - Whole circuit, 900 MHz LO, one tone at 920 MHz, -30 dBm, a 200 ns record, then .noise at
+       1, 3, 5 and 7 x 900 MHz with phase 0 parked (see "Noise with the mixer running")
    * - ``twotone``
      - ``piip3_dbm``, ``gc_ms``, ``gc_lower_ms``, ``gc_upper_ms``, ``piip3_error_db``, the
        model's figures, the bias figures
@@ -136,6 +137,105 @@ Start-up counts as settled when VBN, VBP, SP - SN of each half and both Mp curre
 5 mV, 5 mV, 10 mV and 60 uA of their values at the operating point of the same corner. The
 operating point itself must have both Mp currents above 0.3 mA, so a bias that never starts
 cannot pass as settled.
+
+Noise with the mixer running
+----------------------------
+
+``noise`` holds phase 0, so it refers the output through the held transfer, about 28.5 mS from
+the pins at tt. The running mixer converts at ``conv``'s gc (11.74 mS at tt), and it folds the
+noise at the LO's odd harmonics onto the baseband as well. ``conv`` therefore follows its
+transient with a noise analysis of the same circuit and prints the running-mixer estimate beside
+gc, since benches share no results. The specification's ``noise`` row keeps the held estimate.
+
+The differential I output is the RF current times a switching function that is +1, 0, -1 and 0
+over the LO's quarters. Its odd harmonics k carry |c_k| = 2 |sin(pi k/4)| / (pi k), and noise at
+k fLO + f and at k fLO - f both lands on f, so a current density S_k at k fLO gives
+2 |c_k|^2 S_k at the baseband. For noise that is flat over the harmonics, the harmonics 1 to 7
+give 0.475 S, against 0.5 S for all of them. ``benches/measure.py`` folds the IP's contributions at
+1, 3, 5 and 7 x 900 MHz and refers them through gc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Contents
+   * - ``vn_ip_nv``
+     - Every device under ``xdut`` (the LNTA, the mixer's switches, bias and wiring), folded,
+       over gc, in nV/rtHz at the pins. Row ``noise_running``, at most 1.8 nV/rtHz.
+   * - ``vn_next_nv``
+     - The next stage's 200 ohm resistors. Their noise current is white and reaches the
+       baseband without passing the mixer, so it is read at the fundamental and divided by gc
+       without folding. No row judges it.
+   * - ``vn_mixer_nv``
+     - The switches' part of ``vn_ip_nv``.
+   * - ``in_ip_h1_pa`` to ``in_ip_h7_pa``
+     - The IP's held current density at each harmonic, in pA/rtHz of i(vsip) - i(vsin).
+
+The switches are folded with the sources ahead of them, because the held analysis sees them in
+series with the RF current. They carry 4.6 % of the IP's folded noise power at tt and 8.2 % at
+ss_hot. The bench's source resistors, the LO's 50 ohm and the fixture's pin resistors count in
+neither part.
+
+The noise analysis runs in a ``.control`` section of ``conv.sp`` that follows the one of
+``rf_run.inc``. Four things make it work in the same run:
+
+- KLU refuses ``.noise`` ("not (yet) supported with 'option KLU'"), so the section starts with
+  ``option sparse``. ngspice chooses the solver again for each analysis and reports it in the
+  log. In a run of the deck at tt with a 10 ns transient, all 4,909 vectors of the noise record
+  were identical, bit for bit, to those of the same deck without ``.options klu``, and
+  ``make noise-klu-check`` compares the whole bench with and without KLU at every corner
+  (``doc/records/noise_klu_check.csv``). At commit a917a18 every noise figure agreed there to
+  all six printed digits. While ``noise_running`` is not met every run of that target misses the
+  row, so its last step fails after the record is written.
+- The PULSE LO gives every phase low at the operating point. ``alter vlo0 dc`` puts phase 0 at
+  VDD for the noise analysis, whose operating point then takes the DC value, and the other
+  phases keep their PULSE value at time zero, which is low. This is the parking of
+  ``lo_park.inc``, behind the same 50 ohm.
+- The transient's ``save`` list would keep the contributions out of the noise plot, so it is
+  dropped (``delete all``). The spectrum is then the plot ``noise1``, the run's first noise
+  analysis, and a record without the four harmonics is refused.
+- The noise input is a current source from BBINL into BBIPL, 0 A in the transient. Each
+  contribution referred to it is the current that the held switch passes into the next stage's
+  nodes, in the quantity gc is measured in, counted twice since the probe's 1 A leaves one node
+  and enters the other. The transient is untouched: ``rf.dat`` and ``bias.dat`` at tt were
+  identical byte for byte with and without the noise section, and gc read 11.7399 mS with both.
+
+The noise analysis adds about 4 s of CPU a corner to ``conv``'s 113 s at tt (one run of the deck
+with and without it, side by side), and the fold about 1 s to its post script.
+
+The fold leaves out the harmonics above the 7th. The IP's held noise rises with frequency, at tt
+from 38 pA/rtHz at 900 MHz to 57 pA/rtHz at 6.3 GHz, mostly in the core's transistors while the
+resistors' part falls. The higher harmonics therefore matter more than their 5 % share of the
+switching function's power suggests. Folded up to the 39th harmonic, the IP's noise on the schematic
+views at tt is 0.51 dB above the bench's fold. Note also that the figure is that of the I output
+alone, into which the image sideband's noise folds as well.
+
+Fold check
+~~~~~~~~~~
+
+``make noise-fold-check`` checks the fold once, at tt on the schematic views, outside CI. A copy of
+the schematic netlist gives each half-slice a ``filesource`` of its own in series with Rp and Rn,
+32 seeded sources of 4kTR at the corner's temperature and the resistors' value at the operating
+point (223.99 ohm, 1.93 nV/rtHz at tt). The whole circuit runs with the breakpoint-free LO of
+``lo_smooth.inc`` and no RF signal, 0.5 us to settle and then a 4 us record at 4 ps, and every
+other device is silent, as in any ngspice transient. The density of i(vsip) - i(vsin) over the
+401 bins from 5 to 105 MHz is compared with the fold of the same resistors' ``.noise``
+contributions at 1, 3, 5 and 7 x LO. The two must agree within 0.5 dB, and the mean of 401 bins
+has a spread of 0.22 dB.
+
+The ``filesource`` interpolates linearly between samples 20 ps apart and sets no breakpoints,
+unlike PULSE and PWL sources. Each source holds noise only up to 7.2 GHz, between the 7th
+harmonic's sidebands and the 9th's, so the transient folds the harmonics that the bench folds
+and none above them. The interpolation's roll-off (0.45 dB at 6.3 GHz) is divided out of each
+source's spectrum. With every source at zero, a pilot run with a 1 us record
+(``noise_fold_check.py run --record 1e-6 --silent``) read a floor 176 dB below the noise, so
+the transient's own numerical error plays no part.
+
+The check's run at commit 0254897 agreed (``doc/records/noise_fold_check.csv``). The differential
+I current carried 14.79 pA/rtHz over the band against 15.38 pA/rtHz from the fold, -0.34 dB, and
+the Q current 14.95 pA/rtHz. Over the gc of ``conv`` on the same views (12.27 mS) they are 1.21
+and 1.25 nV/rtHz at the pins. The check took 3,148 s of CPU, ``conv``'s run beside it included.
 
 CPU time of CI
 --------------
