@@ -1056,6 +1056,8 @@ def phases(records, frf, fgate):
     results["baseband_ms"] = reference * 1e3
     results["nmos_gate"] = worst_gate["n"]
     results["pmos_gate"] = worst_gate["p"]
+    return results
+
 
 # noise folded by the running mixer
 
