@@ -198,9 +198,18 @@ $(RECORDS_DIR)/%.log:
 		|| { echo "records at $* failed, see $@"; exit 1; }
 
 # datasheet records from the last whole sign-off run, its table and its plots (plots need matplotlib)
-.PHONY: records-signoff datasheet-table plots
+.PHONY: records-signoff datasheet-table plots mixer-drawn
 records-signoff:
 	python3 doc/records.py signoff build/signoff --source "commit $(COMMIT)"
+
+# rows of the last CI run before the mixer was drawn against the values record made by
+# records-signoff now
+MIXER_SCHEMATIC_RUN ?= dac2117
+mixer-drawn: venv
+	mkdir -p build
+	git show $(MIXER_SCHEMATIC_RUN):doc/records/signoff_values.csv > build/signoff_values_$(MIXER_SCHEMATIC_RUN).csv
+	python3 doc/records.py drawn build/signoff_values_$(MIXER_SCHEMATIC_RUN).csv doc/records/signoff_values.csv \
+		--source "commits $(MIXER_SCHEMATIC_RUN) and $(COMMIT)"
 
 datasheet-table:
 	python3 doc/datasheet_table.py

@@ -28,6 +28,7 @@ FORMATS = {
     "signoff_values": ["row", "where", "value", "unit", "netlist"],
     "lnta_core_values": ["row", "where", "value", "unit", "netlist"],
     "step_check": ["corner", "piip3_4ps_dbm", "piip3_2ps_dbm", "piip3_move_db", "gc_4ps_ms", "gc_2ps_ms", "gc_move_pct"],
+    "mixer_drawn": ["row", "corner", "before", "after", "change", "unit"],
 }
 TEXT_COLUMNS = {"corner", "row", "where", "unit", "netlist"}
 
@@ -319,6 +320,67 @@ def signoff_records(rundir, root, records, source):
         print(f"{records / name}.csv: {len(text.splitlines()) - 2} rows")
 
 
+# what drawing a block cost
+
+# rows compared before and after the mixer was drawn, each as a change in dB or in percent
+DRAWN_ROWS = {"conversion_gm": "pct", "piip3": "db", "noise": "pct"}
+
+
+def corner_values(record, row):
+    values = {}
+    for entry in record.rows:
+        if entry["row"] != row:
+            continue
+        if entry["where"] in values:
+            raise RecordError(f"{record.path}: row {row} is given twice at {entry['where']}")
+        values[entry["where"]] = (entry["value"], entry["unit"])
+    if not values:
+        raise RecordError(f"{record.path}: no row {row}")
+    return values
+
+
+def drawn_lines(before, after, corners):
+    lines = [",".join(FORMATS["mixer_drawn"])]
+    for row, kind in DRAWN_ROWS.items():
+        old, new = corner_values(before, row), corner_values(after, row)
+        for corner in corners:
+            if corner not in old or corner not in new:
+                raise RecordError(f"row {row} at {corner} is missing {'before' if corner not in old else 'after'}")
+            (value_before, unit), (value_after, unit_after) = old[corner], new[corner]
+            if unit != unit_after:
+                raise RecordError(f"row {row} at {corner} is in {unit} before and {unit_after} after")
+            if kind == "db":
+                change, change_unit = value_after - value_before, "dB"
+            else:
+                if value_before == 0:
+                    raise RecordError(f"row {row} at {corner} is zero before, so it has no relative change")
+                change, change_unit = 100 * (value_after / value_before - 1), "%"
+            lines.append(f"{row},{corner},{value_before:.6g},{value_after:.6g},{change:.3f},{unit} ({change_unit})")
+    return lines
+
+
+def drawn_record(before_path, after_path, root, records, source):
+    before = Record("signoff_values", Path(before_path), "",
+                    parse_rows(before_path, FORMATS["signoff_values"], commentless(before_path), 2))
+    after = Record("signoff_values", Path(after_path), "",
+                   parse_rows(after_path, FORMATS["signoff_values"], commentless(after_path), 2))
+    lines = drawn_lines(before, after, tarpon_corners(root))
+    comment = (f"# {SCRIPT} drawn, made at {source}: rows of {before_path} (before the mixer was drawn) and of "
+               f"{after_path} (mixer drawn and extracted), change in % of the value before or in dB")
+    records = Path(records)
+    records.mkdir(parents=True, exist_ok=True)
+    (records / "mixer_drawn.csv").write_text("\n".join([comment] + lines) + "\n")
+    print(f"{records / 'mixer_drawn'}.csv: {len(lines) - 1} rows")
+
+
+def commentless(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    return [line for line in lines if not line.startswith("#")]
+
+
 # time step of the two-tone
 
 @dataclass
@@ -486,6 +548,11 @@ def parser():
     command.add_argument("rundir", type=Path, help="folder holding 4ps/CORNER and 2ps/CORNER runs")
     command.add_argument("--source", default="an unnamed commit", help="the commit the runs were made at")
 
+    command = commands.add_parser("drawn", help="rows before and after the mixer was drawn, from two signoff_values records")
+    command.add_argument("before", type=Path, help="signoff_values.csv of a run with the mixer's schematic")
+    command.add_argument("after", type=Path, help="signoff_values.csv of a run with the mixer extracted")
+    command.add_argument("--source", default="an unnamed commit", help="the commits the runs were made at")
+
     commands.add_parser("check", help="read every record and check its format")
     return top
 
@@ -499,6 +566,9 @@ def main(argv=None):
             return 0
         if arguments.command == "step":
             step_record(arguments.rundir, arguments.root, records, arguments.source)
+            return 0
+        if arguments.command == "drawn":
+            drawn_record(arguments.before, arguments.after, arguments.root, records, arguments.source)
             return 0
         return 1 if check_records(records, arguments.root) else 0
     except RecordError as error:
