@@ -71,6 +71,7 @@ def sources():
     return [
         Source("signoff/tarpon.toml", "signoff_values", "", "schematic"),
         Source("signoff/lnta_core.toml", "lnta_core_values", "", "layout"),
+        Source("signoff/mixer_4ph.toml", "mixer_4ph_values", "", "layout"),
     ]
 
 

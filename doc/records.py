@@ -27,6 +27,7 @@ FORMATS = {
     "loop_gain": ["corner", "frequency_hz", "gain_db", "phase_deg"],
     "signoff_values": ["row", "where", "value", "unit", "netlist"],
     "lnta_core_values": ["row", "where", "value", "unit", "netlist"],
+    "mixer_4ph_values": ["row", "where", "value", "unit", "netlist"],
     "step_check": ["corner", "piip3_4ps_dbm", "piip3_2ps_dbm", "piip3_move_db", "gc_4ps_ms", "gc_2ps_ms", "gc_move_pct"],
     "mixer_drawn": ["row", "corner", "before", "after", "change", "unit"],
 }
@@ -38,7 +39,7 @@ CLOSEIN_MHZ = (300, 600, 900)
 INTERCEPT_POINTS = 4
 
 # sign-off run folders
-CONFIGS = {"signoff_values": "tarpon", "lnta_core_values": "lnta_core"}
+CONFIGS = {"signoff_values": "tarpon", "lnta_core_values": "lnta_core", "mixer_4ph_values": "mixer_4ph"}
 LOOP_BENCH = "loop"
 LOOP_FILE = "loop_bypass.dat"
 

@@ -115,6 +115,18 @@ unit = "dB"
 about = "Error amplifier gain"
 """
 
+MIXER = 'kind = "analog"\n' + TT + """
+[library]
+cells = ["mixer_4ph"]
+
+[[spec]]
+name = "switch_ron"
+figure = "ron.ron_ohm"
+max = 15
+unit = "ohm"
+about = "Switch on-resistance"
+"""
+
 TARPON_VALUES = [
     "conversion_gm,tt,11.8,mS,schematic",
     "conversion_gm,ss_hot,10.0,mS,schematic",
@@ -133,6 +145,7 @@ TARPON_VALUES = [
     "pm_width,tt wcode=2,78.0,deg,schematic",
 ]
 CORE_VALUES = ["ea_gain,tt,48.97,dB,layout"]
+MIXER_VALUES = ["switch_ron,tt,3.54,ohm,layout"]
 
 VALUE_HEADER = "row,where,value,unit,netlist"
 
@@ -144,10 +157,12 @@ def root(tmp_path):
     (folder / "signoff" / "tarpon.limits.toml").write_text(LIMITS)
     (folder / "signoff" / "tarpon.toml").write_text(TARPON)
     (folder / "signoff" / "lnta_core.toml").write_text(CORE)
+    (folder / "signoff" / "mixer_4ph.toml").write_text(MIXER)
     return folder
 
 
-RUN_VIEWS = {"signoff_values": "schematic, lnta_core extracted", "lnta_core_values": "lnta_core extracted"}
+RUN_VIEWS = {"signoff_values": "schematic, lnta_core extracted", "lnta_core_values": "lnta_core extracted",
+             "mixer_4ph_values": "mixer_4ph extracted"}
 
 
 def write_record(folder, name, lines, header=None, views=None):
@@ -161,6 +176,7 @@ def write_record(folder, name, lines, header=None, views=None):
 def value_records(folder, tarpon=TARPON_VALUES, core=CORE_VALUES, views=None):
     write_record(folder, "signoff_values", tarpon, views=views)
     write_record(folder, "lnta_core_values", core)
+    write_record(folder, "mixer_4ph_values", MIXER_VALUES)
     return folder
 
 
@@ -183,7 +199,7 @@ def write_loop(path, gain):
 @pytest.fixture
 def rundir(tmp_path):
     folder = tmp_path / "run"
-    for config, lines in (("tarpon", TARPON_VALUES), ("lnta_core", CORE_VALUES)):
+    for config, lines in (("tarpon", TARPON_VALUES), ("lnta_core", CORE_VALUES), ("mixer_4ph", MIXER_VALUES)):
         (folder / config / "spec").mkdir(parents=True)
         (folder / config / "spec" / "values.csv").write_text("\n".join([VALUE_HEADER] + lines) + "\n")
         (folder / config / "report.json").write_text(f'{{"name": "{config}", "verdict": "OPEN"}}')
@@ -296,6 +312,7 @@ def test_table_marks_each_source(root, tmp_path):
     assert row_of(text, "conversion_gm")[3] == "schematic, lnta_core extracted"
     assert row_of(text, "trim_room")[3] == "schematic, lnta_core extracted"
     assert row_of(text, "ea_gain")[3] == "lnta_core extracted"
+    assert row_of(text, "switch_ron")[3] == "mixer_4ph extracted"
     assert row_of(text, "model_agreement")[3] == "model and schematic, lnta_core extracted"
     assert row_of(text, "piip3")[3] == "schematic, lnta_core extracted"
     assert row_of(text, "band_piip3")[3] == "model"
