@@ -202,14 +202,14 @@ $(RECORDS_DIR)/%.log:
 records-signoff:
 	python3 doc/records.py signoff build/signoff --source "commit $(COMMIT)"
 
-# rows of the last CI run before the mixer was drawn against the values record made by
-# records-signoff now
-MIXER_SCHEMATIC_RUN ?= dac2117
+# rows of the last CI run before the mixer was drawn (dac2117, its values record as committed at
+# 7d111ef) against the values record made by records-signoff now
+MIXER_SCHEMATIC_RECORDS ?= 7d111ef
 mixer-drawn: venv
 	mkdir -p build
-	git show $(MIXER_SCHEMATIC_RUN):doc/records/signoff_values.csv > build/signoff_values_$(MIXER_SCHEMATIC_RUN).csv
-	python3 doc/records.py drawn build/signoff_values_$(MIXER_SCHEMATIC_RUN).csv doc/records/signoff_values.csv \
-		--source "commits $(MIXER_SCHEMATIC_RUN) and $(COMMIT)"
+	git show $(MIXER_SCHEMATIC_RECORDS):doc/records/signoff_values.csv > build/signoff_values_$(MIXER_SCHEMATIC_RECORDS).csv
+	python3 doc/records.py drawn build/signoff_values_$(MIXER_SCHEMATIC_RECORDS).csv doc/records/signoff_values.csv \
+		--source "$(COMMIT), the values as committed at $(MIXER_SCHEMATIC_RECORDS) and now"
 
 datasheet-table:
 	python3 doc/datasheet_table.py
