@@ -496,3 +496,148 @@ ss_hot and 2.13 at fs_hot. gc is the 920 MHz tone's, the lower of the two sideba
 be 2.07. The harmonics above the 7th, which the fold leaves out, add 0.51 dB at tt on the
 schematic views. The circuit was not changed and PIIP3 was not traded, and the row stands in
 ``signoff/pending``.
+
+Running-mixer noise: three attempts
+-----------------------------------
+The IP's running-mixer noise was split by device group, and three mends were then tried on
+patched copies of the schematic. None of them is in the product, and none met 1.8 nV/rtHz at
+fs_hot.
+
+``benches/noise_groups.py`` folds each device's contribution from a ``conv`` run's
+``noise_fold.dat`` exactly as the bench folds the whole IP, and sorts the devices by block. In the
+core it sorts them by the net on the gate or at the resistor's ends, seen from ``lnta_core``,
+because the extracted core's devices are renumbered. The groups add up to the bench's
+``vn_ip_nv`` to the printed digit. The runs below are ``signoff sim signoff/tarpon.toml conv``
+at commit ea73a3a, with the core and the mixer from their extractions, and the same bench at
+fs_hot on the schematic views (``--schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - fs_hot, extracted (% and nV/rtHz)
+     - ss_hot, extracted
+     - fs_hot, schematic
+   * - Input NMOS
+     - 38.5, 1.88
+     - 38.7, 1.87
+     - 36.9, 1.63
+   * - Input PMOS
+     - 24.6, 1.50
+     - 23.8, 1.47
+     - 23.3, 1.30
+   * - Rn and Rp
+     - 24.4, 1.50
+     - 24.8, 1.50
+     - 29.7, 1.47
+   * - Mixer switches
+     - 7.8, 0.84
+     - 8.0, 0.85
+     - 4.3, 0.55
+   * - Triode tails
+     - 3.3, 0.55
+     - 3.3, 0.55
+     - 4.0, 0.54
+   * - Gate-bias resistors of the input network
+     - 1.0, 0.31
+     - 0.9, 0.28
+     - 1.3, 0.31
+   * - Error amplifier, averaging resistors, Mp
+     - 0.36, 0.18
+     - 0.36, 0.18
+     - 0.43, 0.18
+   * - Bias, divider, input switches, low-noise switches, wiring
+     - under 0.1
+     - under 0.1
+     - under 0.1
+   * - The IP (``vn_ip_nv``), gc
+     - 3.03 nV/rtHz, 10.17 mS
+     - 3.01 nV/rtHz, 10.00 mS
+     - 2.69 nV/rtHz, 10.89 mS
+
+At fs_hot a half-slice's input NMOS carries 0.43 mA with a gm of 3.96 mS and its PMOS 3.49 mS
+(one operating point of the schematic in a copy, with phase 0 parked), so a half has about 32
+and 28 mS. Reaching 1.8 nV/rtHz from 3.03 means keeping 35 % of the noise power. Everything but
+the input pair holds 37 %, which is 1.84 nV/rtHz, so no gm in the input pair gets there while
+the resistors stay as they are. A core scaled by N (input pair and tails N times wider, N times
+the current, Rn and Rp divided by N) keeps its linearity in volts to first order and divides its
+91 % by N. With the switches and the input network as they are, 1.8 nV/rtHz needs N of at least
+3.4, a half's gm near 110 and 95 mS, and about 12 mA a half instead of 3.5 mA. Each unit of N
+costs 15.4 mW at tt (attempt 2 below added 9.3 mW for 0.6 times more tail current), so that
+core would take about 55 mW against the specification's 28 mW. By the same reckoning the power
+row allows N of 1.7, which would leave about 2.4 nV/rtHz at fs_hot on the extracted blocks.
+
+Every attempt below is one patched copy of commit ea73a3a, run with ``--schematic`` beside an
+unpatched copy of the same commit. ``conv`` ran at fs_hot, ``power`` at tt and ``twotone`` at
+ss_cold, the corner of the lowest PIIP3 in the sign-off record of commit dac2117 (16.98 dBm,
+with ss_hot at 17.09).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change in the copy
+     - ``conv`` gc at fs_hot, mS
+     - ``conv`` IP at fs_hot, nV/rtHz
+     - ``power`` at tt, mW
+     - ``twotone`` PIIP3 at ss_cold, dBm
+   * - None
+     - Unpatched
+     - 10.89
+     - 2.69
+     - 17.19
+     - 17.31
+   * - 1, no linearity cost
+     - Each mixer switch 900 um in 100 fingers, each gate-bias resistor 40 kohm (l = 82.6 um)
+     - 10.25
+     - 2.93
+     - not run
+     - not run
+   * - 2, more current
+     - Replica tail reference 33.3 uA instead of 20.8 uA (``xmref`` and ``xmrefc`` 32/2 um), so a
+       half-slice's input pair carries 0.74 mA instead of 0.43 mA
+     - 12.10
+     - 2.50
+     - 26.46
+     - 15.92
+   * - 3, linearity traded
+     - Rn and Rp halved, a second unit in parallel with each, and the same in the replica and in
+       the 24 units of its reference leg so the current stays put
+     - 13.89
+     - 2.38
+     - not run
+     - 14.75
+   * - 2 and 3
+     - Both changes
+     - 16.12
+     - 2.16
+     - 26.64
+     - 14.05
+
+Attempt 1 made the noise worse. The wider switches lowered the input network's part from 0.31 to
+0.24 nV/rtHz as intended, but the switches' own part rose from 0.55 to 0.83 nV/rtHz and gc fell
+by 6 %. We expect the cause is the 50 ohm LO source driving twice the gate, with slower edges,
+and twice the switch junctions on the core's outputs, but the two were not run apart. The groups
+that cost no linearity hold 9.6 % of the schematic's noise power at fs_hot, so even removing
+them entirely would leave 2.55 nV/rtHz there.
+
+In attempt 2 the input pair's current rose by 1.72 times (the Mp reference, 75 uA of the 500 uA,
+stays), but its gm only by 1.23 times for the NMOS and 1.42 times for the PMOS, and the
+resistors' part did not move (1.47 and 1.50 nV/rtHz). PIIP3 fell by 1.4 dB. Attempt 3 cut the
+resistors' part by the expected square root of two, from 1.47 to 1.04 nV/rtHz, for 2.6 dB of
+PIIP3.
+
+The two together gave the lowest figure, 2.16 nV/rtHz on the schematic, at 26.6 mW. That copy
+also ran ``twotone`` at ss_hot (14.73 dBm) and ``blocker`` at ss_cold (14.92 dBm, the lowest
+Mp current 0.41 mA), so ss_cold stays the worst corner at 14.05 dBm and both blocker rows are met. If the
+extraction adds what it adds unpatched (3.03 against 2.69), the copy would read about 2.4
+nV/rtHz on the extracted blocks. PIIP3 at the other corners was not run for any copy. Note that
+the real-number model missed its 1.5 dB row in the copies with more current (4.4 dB for attempt
+2, 3.2 dB and 2.7 dB at ss_cold and ss_hot for both), against 0.85 dB unpatched and 0.11 dB for
+attempt 3. This was not looked into.
+
+None of the three attempts, and no combination of them, meets 1.8 nV/rtHz at fs_hot. The best
+one keeps the power under 28 mW at tt and PIIP3 above 12 dBm, and still reads 2.16 nV/rtHz.
+Closing the gap needs about 3.4 times the core's current and conductance, near twice the power
+row, and no change that costs no linearity is large enough to matter. The row stays in
+``signoff/pending``.
