@@ -212,8 +212,7 @@ Two blocks of the IP are drawn, each signed off on its own (DRC, LVS and extract
 ``lnta_core``, the two inverter halves with the battery, its error amplifier and the
 compensation, and ``mixer_4ph``, the eight switches. ``lnta_input``, ``battery_div`` and
 ``replica_bias`` are schematics, simulated with junction areas and estimated wire loads. The
-records behind the table were made before the mixer was drawn, with its schematic, as their
-views say.
+model's records were made before the mixer was drawn, with its schematic, as their views say.
 
 The table is generated from the records in ``doc/records`` by ``doc/datasheet_table.py``.
 Each figure is marked with the views of the run that made it, as its record names them, or as
@@ -224,12 +223,16 @@ coming from the model.
 
    * - Source
      - Netlist
+   * - schematic, lnta_core, mixer_4ph extracted
+     - The whole circuit on transistors, with ``lnta_core`` and ``mixer_4ph`` simulated from
+       their extracted layouts (capacitance only, fingers merged) and the other three blocks
+       from their schematics. signoff's own tables call this mixed netlist the schematic.
    * - schematic, lnta_core extracted
-     - The whole circuit on transistors, with ``lnta_core`` simulated from its extracted layout
-       (capacitance only, fingers merged) and the other four blocks from their schematics.
-       signoff's own tables call this mixed netlist the schematic.
+     - As above with the mixer from its schematic, in records made before it was drawn
    * - lnta_core extracted
      - ``lnta_core`` alone, from its extracted layout
+   * - mixer_4ph extracted
+     - ``mixer_4ph`` alone, from its extracted layout
    * - model
      - The real-number model of the whole IP, with its coefficients from block simulations at
        the same corner

@@ -314,9 +314,12 @@ are taken up with the model's next revision and are not in this table yet.
      - serious
      - ``conv`` runs .noise at 1, 3, 5 and 7 x LO with phase 0 parked after its transient,
        folds the IP's contributions and refers them through its own gc, and prints the next
-       stage's part apart. The IP's part misses its 1.8 nV/rtHz at every corner (1.93 to
-       3.01), so the row is listed as not met and the design is not changed yet (see the
-       design notes, "Noise with the mixer running").
+       stage's part apart. A seeded-noise transient at tt agrees with the fold within
+       -0.34 dB. The IP's part misses its 1.8 nV/rtHz at every corner (1.93 to 3.01). Three
+       recorded attempts on patched copies (wider switches, more tail current, Rn and Rp
+       halved) reached 2.16 at fs_hot at best, and the input pair alone would need about 3.4
+       times the core's current, beyond the 28 mW row. The row stays listed as not met (design
+       notes, "Noise with the mixer running" and "Running-mixer noise: three attempts").
      - Row ``noise_running`` at every corner, ``make noise-fold-check``
        (``doc/records/noise_fold_check.csv``) and ``make noise-klu-check``
        (``doc/records/noise_klu_check.csv``).

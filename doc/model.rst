@@ -13,6 +13,16 @@ the source and writes the record that ``benches/measure.py`` reads, as it reads 
 transistors'. A model run lasts as long as the ``twotone`` deck's ``record_end`` and writes its
 last two windows.
 
+The polynomials are evaluated by Horner's rule written out for each device's degrees, because
+vvp runs a loop at about four times the cost of its unrolled form. The switch's rows in its
+baseband level are taken once a step, the 3 x 3 Newton step uses the Jacobian's inverse by
+cofactors, and once a correction is below 1 mV that inverse is kept and only the currents are
+taken again. The convergence test stays at 1 nV. On the coefficients of one tt run, a 300 ns
+record took 6.5 to 8.2 s of CPU against 31.6 to 39.4 s for the loop form of commit 7d111ef
+(three runs each, on a machine shared with other simulations), and the currents agreed to the
+last printed digit (1e-12 A). Both models gave 17.9414 dBm and 12.5553 mS on the 500 ns record
+of that run.
+
 Coefficients
 ------------
 
