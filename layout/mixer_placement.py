@@ -2,19 +2,17 @@
 """Common-centroid check of the drawn mixer: every switch's units centre on the array's centre."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from placement import PlacementError, place_line  # noqa: E402
 
 SWITCHES = [f"{phase}{side}" for phase in "0123" for side in "AB"]
 UNITS_PER_SWITCH = 2
 
 # The draw script snaps to 5 nm, so a true common centroid is exact to rounding.
 TOLERANCE_UM = 0.01
-
-
-class PlacementError(Exception):
-    pass
 
 
 def read_places(path):
@@ -28,17 +26,7 @@ def read_places(path):
 
     units, names, in_regions = {}, set(), False
     for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if len(words) != 6:
-            raise PlacementError(f"{path}:{number}: {len(words)} fields where name, label, x1, y1, x2 and y2 are "
-                                 f"needed: '{line}'")
-        name, label = words[:2]
-        try:
-            x1, y1, x2, y2 = (float(word) for word in words[2:])
-        except ValueError:
-            raise PlacementError(f"{path}:{number}: coordinates are not numbers: '{line}'") from None
-        if not all(math.isfinite(value) for value in (x1, y1, x2, y2)) or not (x2 > x1 and y2 > y1):
-            raise PlacementError(f"{path}:{number}: {name} is not a box with x2 > x1 and y2 > y1: '{line}'")
+        name, label, x1, y1, x2, y2 = place_line(path, number, line)
         if name in names:
             raise PlacementError(f"{path}:{number}: {name} is placed twice")
         names.add(name)

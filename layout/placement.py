@@ -39,6 +39,22 @@ class Place:
         return (self.x1 + self.x2) / 2.0, (self.y1 + self.y2) / 2.0
 
 
+def place_line(path, number, line):
+    """Name, label and box of one line of a places listing."""
+    words = line.split()
+    if len(words) != 6:
+        raise PlacementError(f"{path}:{number}: {len(words)} fields where name, label, x1, y1, x2 and y2 are "
+                             f"needed: '{line}'")
+    name, label = words[:2]
+    try:
+        x1, y1, x2, y2 = (float(word) for word in words[2:])
+    except ValueError:
+        raise PlacementError(f"{path}:{number}: coordinates are not numbers: '{line}'") from None
+    if not all(math.isfinite(value) for value in (x1, y1, x2, y2)) or not (x2 > x1 and y2 > y1):
+        raise PlacementError(f"{path}:{number}: {name} is not a box with x2 > x1 and y2 > y1: '{line}'")
+    return name, label, x1, y1, x2, y2
+
+
 def read_places(path):
     """Half-slices of a places file. Dummies and the named regions after the cells are read and
     checked for form, then left out."""
@@ -53,17 +69,7 @@ def read_places(path):
     names = set()
     in_regions = False
     for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if len(words) != 6:
-            raise PlacementError(f"{path}:{number}: {len(words)} fields where name, label, x1, y1, x2 and y2 are "
-                                 f"needed: '{line}'")
-        name, label = words[:2]
-        try:
-            x1, y1, x2, y2 = (float(word) for word in words[2:])
-        except ValueError:
-            raise PlacementError(f"{path}:{number}: coordinates are not numbers: '{line}'") from None
-        if not all(math.isfinite(value) for value in (x1, y1, x2, y2)) or not (x2 > x1 and y2 > y1):
-            raise PlacementError(f"{path}:{number}: {name} is not a box with x2 > x1 and y2 > y1: '{line}'")
+        name, label, x1, y1, x2, y2 = place_line(path, number, line)
         if name in names:
             raise PlacementError(f"{path}:{number}: {name} is placed twice")
         names.add(name)
