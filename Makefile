@@ -209,7 +209,7 @@ mixer-drawn: venv
 	mkdir -p build
 	git show $(MIXER_SCHEMATIC_RECORDS):doc/records/signoff_values.csv > build/signoff_values_$(MIXER_SCHEMATIC_RECORDS).csv
 	python3 doc/records.py drawn build/signoff_values_$(MIXER_SCHEMATIC_RECORDS).csv doc/records/signoff_values.csv \
-		--source "$(COMMIT), the values as committed at $(MIXER_SCHEMATIC_RECORDS) and now"
+		--source "commit $(COMMIT)"
 
 datasheet-table:
 	python3 doc/datasheet_table.py
