@@ -2,25 +2,30 @@ Results of the CI run
 =====================
 
 The results table of the README comes from one ``bash .ci/run`` on a clean clone of commit
-dac2117, with the core drawn from half-slices, its feed-forward capacitors below the battery
-column and VSS shields beside its links. Every figure of ``signoff/tarpon.toml`` there is
-from the whole circuit with ``lnta_core`` simulated from its extracted layout and the other four
-blocks from their schematics. The run passed 377 unit tests.
+ae58809, with two blocks drawn: the core from half-slices, and the mixer as sixteen switch units
+in two rows. Every figure of ``signoff/tarpon.toml`` there is from the whole circuit with
+``lnta_core`` and ``mixer_4ph`` simulated from their extracted layouts and the other three blocks
+from their schematics. The run passed 465 unit tests.
 
 Verdicts
 --------
 
-Both configurations ended in SIGNOFF PASS. In ``signoff/tarpon.toml`` every one of the 19 rows
-was met, and both planted circuit faults were caught. The model's agreement with the
-transistors (``twotone.piip3_error_db``, at most 1.5 dB) was 0.34 (tt), 1.29 (ss_hot), 0.98
-(ss_cold), 0.68 (ff_cold) and 0.26 dB (fs_hot), from the same transistor two-tone that gives
-PIIP3. In the CI run of commit b847f31 before it, the model's bench had stopped at ss_cold on
-its fit of the bypass loop, which the fit of up to fifth order over 0.1 MHz to 1.5 GHz mended.
+``signoff/lnta_core.toml`` and ``signoff/mixer_4ph.toml`` ended in SIGNOFF PASS, each with zero
+DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match and its planted
+layout fault caught by LVS. The core's error amplifier gain (``core_ea.ea_gain_db``, at least
+44 dB) is 48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at ff_cold on the extraction. The
+mixer's worst switch on-resistance in its phase (``ron.ron_ohm``, at most 15 ohm) is 3.53 ohm at
+tt, 3.91 ohm at ss_cold and 2.12 ohm at ff_cold on its extraction, which carries capacitance
+only. The wiring from each output to each baseband pin adds 1.99 to 2.11 ohm
+(``doc/records/mixer_wiring.csv``, one RC extraction outside CI).
 
-``signoff/lnta_core.toml`` ends in SIGNOFF PASS with zero DRC errors in the kit's KLayout deck
-and in Magic's full rules, and an LVS match. The error amplifier's gain of the core alone
-(``core_ea.ea_gain_db``, at least 44 dB) is 48.97 dB at tt, 49.25 dB at ss_cold and 47.52 dB at
-ff_cold on the extraction.
+``signoff/tarpon.toml`` ended in SIGNOFF OPEN. Of its 23 rows, 22 were met at every corner where
+they are judged, and both planted circuit faults were caught. The open row is
+``noise_running``, the IP's part of the running-mixer noise, 1.96 to 3.03 nV/rtHz against at
+most 1.8, which ``signoff/pending`` lists with the three attempts of the design notes
+("Running-mixer noise: three attempts"). The model's agreement with the transistors
+(``twotone.piip3_error_db``, at most 1.5 dB) was 0.45 (tt), 0.18 (ss_hot), 0.85 (ss_cold), 0.95
+(ff_cold) and 0.04 dB (fs_hot), from the same transistor two-tone that gives PIIP3.
 
 Mismatch and trim
 -----------------
@@ -33,8 +38,48 @@ least 4 mV, one trim step).
 Stretch rows
 ------------
 
-Both stretch rows are met. PIIP3 at the worst corner is 17.0 dBm at ss_cold against +6 dBm, and
-the spread across the corners is 1.6 dB against 3 dB.
+Both stretch rows are met. PIIP3 at the worst corner is 17.1 dBm at ss_cold against +6 dBm, and
+the spread across the corners is 1.2 dB against 3 dB.
+
+The mixer drawn
+---------------
+
+``make mixer-drawn`` compares the values of this run with those of the CI run of dac2117, the
+last with the mixer's schematic (``doc/records/mixer_drawn.csv``). Drawing the mixer cost 0.8 to
+1.3 % of conversion transconductance at every corner, most of it the 400 fF from each output to
+the baseband pins that the switches' own contact columns and bands carry. The held-phase noise
+moved by less than 0.1 %. PIIP3 moved by -0.31 (fs_hot) to +1.14 dB (ss_hot). At ss_hot the
+figure is the one most sensitive to the transient's step (0.9 dB between 4 and 2 ps, in the tool
+notes' run), and no 2 ps run was made with the mixer drawn, so that rise is not put down to the
+layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gc, mS
+     - PIIP3, dBm
+     - Noise (held), nV/rtHz
+   * - tt
+     - 11.74 to 11.62
+     - 17.61 to 17.51
+     - 1.399 to 1.398
+   * - ss_hot
+     - 10.08 to 10.00
+     - 17.09 to 18.23
+     - 1.773 to 1.773
+   * - ss_cold
+     - 12.09 to 11.99
+     - 16.98 to 17.13
+     - 1.172 to 1.171
+   * - ff_cold
+     - 13.24 to 13.06
+     - 18.00 to 18.28
+     - 1.159 to 1.159
+   * - fs_hot
+     - 10.26 to 10.17
+     - 18.57 to 18.26
+     - 1.767 to 1.765
 
 Half-slice against whole-slice core
 -----------------------------------

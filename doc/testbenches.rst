@@ -342,35 +342,30 @@ CPU time of CI
 
 CI's CPU time is counted in yardsticks. A yardstick is the CPU time (user and system) of one
 ``conv`` run at tt of commit d0f9c34, and CI's figure is the CPU time of a clean-clone
-``.ci/run`` over it, on the same quiet machine. The latest clean-clone run, of commit dac2117,
-took 15.2 minutes of wall time and 3,996 s of user CPU (4,043 s with system time) on 8 cores.
-The ``conv`` run of d0f9c34, timed right after it, took 267.8 s of user CPU (269.3 s with system
-time), so CI takes 14.9 yardsticks by user time (15.0 by both) against the ceiling of 16. Its
-table by bench is below. Two more clean-clone runs, of commit c0c4671 with only documents
-changed, took 4,240 s of user CPU against a yardstick of 249.8 s timed right after it, which is
-17.0 yardsticks, and 4,123 s against yardsticks of 276.3 s timed before it and 281.5 s after it,
-which is 14.8. A fourth run, of commit d1d2a1a, took 4,153 s against a yardstick of 246.7 s timed
-right after it, which is 16.8. The yardstick alone moved by 14 % within those two hours, so one
-pair of runs can read over the ceiling, and two of the four did. Their mean, 4,128 s over
-264.4 s, is 15.6 yardsticks. The budget is listed in ``signoff/pending`` as not held. The machine was about 22 % slower a core than during the run of commit
-dd1a78c, which is why each run and its yardstick are timed side by side. That run took 12.9
-minutes of wall time and 3,403 s of CPU (3,365 s user), with the ``conv`` run of d0f9c34 at
-219.7 s (218.7 s user), so 15.5 yardsticks. A second clean-clone run, of commit df0a877 with
-only documents changed, took 14.8 minutes and 3,815 s of CPU, with the yardstick at 256.5 s, so
-14.9 yardsticks. The run of commit 00c7ffc before the changes below took 29.8 yardsticks on
-another machine. At 15 yardsticks, a 2-core machine on which the yardstick takes 2.5 times
-219.7 s would take about 70 minutes.
+``.ci/run`` over it, on the same quiet machine. The latest clean-clone run, of commit ae58809
+with both the core and the mixer drawn, took 12.6 minutes of wall time and 3,195 s of user CPU
+(3,236 s with system time) on 8 cores. The ``conv`` run of d0f9c34, timed right after it, took
+258.8 s of user CPU (260.3 s with system time), so CI takes 12.3 yardsticks by user time (12.4
+by both) against the ceiling of 16. Four runs of commits dac2117 to d1d2a1a, before the changes
+below, had taken 14.8 to 17.0 yardsticks, and the yardstick itself moved by 14 % within two
+hours, which is why each run and its yardstick are timed side by side. At 12.3 yardsticks, a
+2-core machine on which the yardstick takes 2.5 times 259 s would take about 53 minutes of
+wall time.
 
-Four changes brought it down. The transistor two-tone runs once a corner and serves PIIP3 and
-the model's row. KLU takes about a fifth of every transient (``doc/records/klu_check.csv``). The
-model's DC sweeps hold the unbiased error amplifier and take 877 points instead of 4044, 18 s
-instead of 144 s at tt. The trim search of ``dciip3`` takes four operating points instead of
-eight, with ``noopiter``, 13.7 s a run instead of 16.9 s.
+Earlier changes brought the whole from 29.8 yardsticks down. The transistor two-tone runs once a
+corner and serves PIIP3 and the model's row. KLU takes about a fifth of every transient
+(``doc/records/klu_check.csv``). The model's DC sweeps hold the unbiased error amplifier and take
+877 points instead of 4044. The trim search of ``dciip3`` takes four operating points instead of
+eight. Since the run of d1d2a1a, the model runs 4.7 to 4.9 times faster in Icarus (13.6 s
+against 64.1 s for one 500 ns record at tt, see the model's document), and ``measure.py`` reads a clean
+record in one numpy call, which with the test records written a row at a time took the unit
+tests from 115 s to 73 s. The drawn mixer's extraction, the ``phases`` bench, the running
+mixer's noise in ``conv`` and ``signoff/mixer_4ph.toml`` were added in the same run.
 
-The table gives each bench's runs in the CI run of commit dac2117, with the time from the first
+The table gives each bench's runs in the CI run of commit ae58809, with the time from the first
 to the last file that each run wrote, summed. With at most eight runs at once on eight cores that
-is close to their CPU time. The rest of the run is the unit tests (115 s), the layout, its extraction,
-``signoff/lnta_core.toml`` and the planted faults.
+is close to their CPU time. The rest of the run is the unit tests (73 s), the layouts and their
+extraction, ``signoff/lnta_core.toml``, ``signoff/mixer_4ph.toml`` and the planted faults.
 
 .. list-table::
    :header-rows: 1
@@ -382,32 +377,32 @@ is close to their CPU time. The rest of the run is the unit tests (115 s), the l
    * - ``twotone``
      - 5
      - 500 ns at 4 ps, then the model's block runs and a 500 ns Icarus run
-     - 1986
+     - 1440
    * - ``conv``
      - 5
-     - 200 ns at 4 ps
-     - 605
+     - 200 ns at 4 ps, then .noise at 1, 3, 5 and 7 x LO
+     - 538
    * - ``dciip3``
      - 30 samples and 5 corners
      - 4 operating points and a 21-point DC sweep
-     - 462
+     - 424
    * - ``blocker``
      - 1
      - 500 ns at 4 ps
-     - 332
+     - 263
    * - ``startup``
      - 5
      - 16 us at 1 ns
-     - 154
+     - 128
    * - ``power``
      - 1
      - 150 ns at 4 ps
-     - 106
+     - 75
    * - ``loopw``
      - 15
      - AC
-     - 55
-   * - ``biasloop``, ``loop``, ``noise``, ``lnmode``
-     - 18
+     - 41
+   * - ``biasloop``, ``loop``, ``phases``, ``noise``, ``lnmode``
+     - 23
      - AC and operating points
-     - 53
+     - 57

@@ -45,35 +45,48 @@ and ss_cold (design notes, "Baseband common-mode tolerance").
 
 ## Results
 
-The figures below come from one `bash .ci/run` on a clean clone of commit dac2117, in which both
-configurations ended in SIGNOFF PASS (see `doc/results.rst`). Every figure of
-`signoff/tarpon.toml` is from the whole circuit with `lnta_core` simulated from its extracted
-layout (capacitance only, fingers merged) and the other four blocks from their schematics, with
-junction areas and estimated wire loads. signoff's own tables call such a mixed netlist the
-schematic. `make records-signoff` copied this run's values into `doc/records`. The run took
-15.2 minutes of wall time and 3,996 s of user CPU on 8 cores, 14.9 times one `conv` run of commit
-d0f9c34 timed right after it on the same machine (267.8 s, the yardstick; the ceiling is 16). By bench, as the
-time from the first to the last file of each run, summed:
+Two blocks are drawn: `lnta_core` (the inverter halves, the battery, its error amplifier and the
+compensation) and `mixer_4ph` (the eight switches). Each is signed off on its own by
+`signoff/lnta_core.toml` and `signoff/mixer_4ph.toml` (DRC, LVS, extraction and one row on the
+block alone). `lnta_input`, `battery_div` and `replica_bias` are schematics, simulated with
+junction areas and estimated wire loads.
+
+The figures below come from one `bash .ci/run` on a clean clone of commit ae58809 (see
+`doc/results.rst`). Both drawn blocks ended in SIGNOFF PASS, and `signoff/tarpon.toml` in SIGNOFF
+OPEN, with 22 of its 23 rows met and the one open row, `noise_running`, listed in
+`signoff/pending`. Every figure of `signoff/tarpon.toml` is from the whole circuit with
+`lnta_core` and `mixer_4ph` simulated from their extracted layouts (capacitance only, fingers
+merged) and the other three blocks from their schematics. signoff's own tables call such a mixed
+netlist the schematic. `make records-signoff` copied this run's values into `doc/records`.
+
+The run took 12.6 minutes of wall time and 3,195 s of user CPU on 8 cores, 12.3 times one `conv`
+run of commit d0f9c34 timed right after it on the same machine (258.8 s, the yardstick; the
+ceiling is 16). By bench, as the time from the first to the last file of each run, summed:
 
 | Bench | Runs | Seconds |
 |---|---|---|
-| `twotone` (transistors, then the model) | 5 | 1986 |
-| `conv` | 5 | 605 |
-| `dciip3` | 35 | 462 |
-| `blocker` | 1 | 332 |
-| `startup` | 5 | 154 |
-| `power` | 1 | 106 |
-| `loopw`, `biasloop`, `loop`, `noise`, `lnmode` | 33 | 108 |
+| `twotone` (transistors, then the model) | 5 | 1440 |
+| `conv` (with the running mixer's noise) | 5 | 538 |
+| `dciip3` | 35 | 424 |
+| `blocker` | 1 | 263 |
+| `startup` | 5 | 128 |
+| `power` | 1 | 75 |
+| `loopw`, `biasloop`, `loop`, `phases`, `noise`, `lnmode` | 38 | 98 |
 
-The rest is the unit tests (115 s), the layout and its extraction, `signoff/lnta_core.toml` and
-the planted faults (see `doc/testbenches.rst`).
+The rest is the unit tests (73 s), the layouts and their extraction, the two drawn blocks' own
+configurations and the planted faults (see `doc/testbenches.rst`).
 
 | Row (bench.figure) | Limit | tt | ss_hot | ss_cold | ff_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.7 | 10.1 | 12.1 | 13.2 | 10.3 |
-| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.6 | 17.1 | 17.0 | 18.0 | 18.6 |
+| Conversion transconductance, mS (`conv.gc_ms`) | at least 8 | 11.6 | 10.0 | 12.0 | 13.1 | 10.2 |
+| PIIP3, dBm (`twotone.piip3_dbm`) | at least 0 | 17.5 | 18.2 | 17.1 | 18.3 | 18.3 |
 | Core DC-derived PIIP3 at the trimmed code, dBm (`dciip3.piip3_dbm`) | at least 0 | 18.3 | 17.3 | 17.0 | 18.4 | 17.2 |
-| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise | at most 2.0 | 1.40 | 1.77 | 1.17 | 1.16 | 1.77 |
+| Noise at 900 MHz, nV/rtHz (`noise.vn_nv`), an estimate from .noise with phase 0 held | at most 2.0 | 1.40 | 1.77 | 1.17 | 1.16 | 1.77 |
+| Running-mixer noise, the IP's part, nV/rtHz (`conv.vn_ip_nv`), an estimate folded from .noise, not met | at most 1.8 | 2.37 | 3.01 | 1.99 | 1.96 | 3.03 |
+| Running-mixer noise, the next stage's part, nV/rtHz (`conv.vn_next_nv`), no limit | | 1.12 | 1.37 | 0.90 | 0.95 | 1.44 |
+| Worst LO phase's share at its own pins (`phases.pin_share`) | at least 0.9 | 0.999 | 1.000 | 0.998 | 0.999 | 1.000 |
+| Pins to the NMOS gates at 960 MHz, V/V (`phases.nmos_gate`) | at least 0.8 | 0.86 | 0.87 | 0.87 | 0.84 | 0.86 |
+| Pins to the PMOS gates at 960 MHz, V/V (`phases.pmos_gate`) | at least 0.8 | 0.94 | 0.95 | 0.95 | 0.94 | 0.94 |
 | Bypass loop phase margin, deg (`loop.pm_deg`) | at least 50 | 79 | 78 | 72 | 82 | 86 |
 | Bypass loop crossover, MHz (`loop.ugf_mhz`), no limit | | 61 | 49 | 77 | 73 | 42 |
 | Battery impedance at 40 MHz, ohm (`loop.zbatt_40m_ohm`), no limit | | 18.3 | 24.0 | 16.4 | 14.7 | 23.7 |
@@ -85,9 +98,10 @@ the planted faults (see `doc/testbenches.rst`).
 | Bypass loop at width codes 00, 01, 10, worst, deg (`loopw.pm_deg`) | at least 50 | 75 | 75 | 70 | 76 | 79 |
 | Mp at width codes 00, 01, 10, weakest, mA (`loopw.mp_min_ma`) | at least 0.3 | 0.65 | 0.63 | 0.63 | 0.68 | 0.65 |
 | Lowest Mp current with two -10 dBm tones, mA (`blocker.mp_low_ma`) | at least 0.1 | | | 0.36 | | |
-| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 17.0 | | |
+| PIIP3 with two -10 dBm tones, dBm (`blocker.piip3_dbm`) | at least 0 | | | 16.9 | | |
 | Mp in low-noise mode, mA (`lnmode.mp_min_ma`) | at least 0.3 | 0.90 | 0.78 | | 1.09 | |
-| Model PIIP3 against the transistors, dB (`twotone.piip3_error_db`) | at most 1.5 | 0.34 | 1.29 | 0.98 | 0.68 | 0.26 |
+| Model PIIP3 against the transistors, dB (`twotone.piip3_error_db`) | at most 1.5 | 0.45 | 0.18 | 0.85 | 0.95 | 0.04 |
+| Mixer switch on-resistance, mixer alone, ohm (`ron.ron_ohm`, `signoff/mixer_4ph.toml`) | at most 15 | 3.5 | | 3.9 | 2.1 | |
 
 ## Running it
 
