@@ -244,9 +244,10 @@ analysis. The specification's row holds the mixer in phase 0 and refers the outp
 held transfer. The running-mixer figure folds the IP's noise at 1, 3, 5 and 7 times the LO onto
 the baseband and refers it through the conversion transconductance of the same run. A transient
 with seeded noise sources on Rn and Rp agreed with the fold within -0.34 dB at tt
-(``doc/records/noise_fold_check.csv``, schematic). The running-mixer figure is 1.4 to 1.7 times
-the held one, and its row of the project's own (at most 1.8 nV/rtHz for the IP's part) is not
-met at any corner. The next stage's 200 ohm adds 0.90 to 1.44 nV/rtHz beside it.
+(``doc/records/noise_fold_check.csv``, schematic). The IP's part with the mixer running is about
+1.7 times the held figure at every corner, and its row of the project's own (at most
+1.8 nV/rtHz) is not met at any corner. The next stage's 200 ohm adds 0.90 to 1.44 nV/rtHz
+beside it.
 
 Model results
 -------------
