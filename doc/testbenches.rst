@@ -346,7 +346,10 @@ CI's CPU time is counted in yardsticks. A yardstick is the CPU time (user and sy
 with both the core and the mixer drawn, took 12.6 minutes of wall time and 3,195 s of user CPU
 (3,236 s with system time) on 8 cores. The ``conv`` run of d0f9c34, timed right after it, took
 258.8 s of user CPU (260.3 s with system time), so CI takes 12.3 yardsticks by user time (12.4
-by both) against the ceiling of 16. Four runs of commits dac2117 to d1d2a1a, before the changes
+by both) against the ceiling of 16. A second clean-clone run, of commit 1b66724 with only
+documents and the layout scripts' shared primitives changed (the same GDS), took 14.6 minutes
+and 3,697 s of user CPU against a yardstick of 237.8 s timed right after it, which is 15.5
+yardsticks, so the two runs differ by a quarter. Four runs of commits dac2117 to d1d2a1a, before the changes
 below, had taken 14.8 to 17.0 yardsticks, and the yardstick itself moved by 14 % within two
 hours, which is why each run and its yardstick are timed side by side. At 12.3 yardsticks, a
 2-core machine on which the yardstick takes 2.5 times 259 s would take about 53 minutes of

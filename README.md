@@ -61,7 +61,9 @@ netlist the schematic. `make records-signoff` copied this run's values into `doc
 
 The run took 12.6 minutes of wall time and 3,195 s of user CPU on 8 cores, 12.3 times one `conv`
 run of commit d0f9c34 timed right after it on the same machine (258.8 s, the yardstick; the
-ceiling is 16). By bench, as the time from the first to the last file of each run, summed:
+ceiling is 16). A second clean-clone run, of commit 1b66724, took 3,697 s against a yardstick of
+237.8 s, which is 15.5. By bench, as the time from the first to the last file of each run of
+ae58809, summed:
 
 | Bench | Runs | Seconds |
 |---|---|---|
