@@ -305,56 +305,41 @@ Model and transistors
 The model's PIIP3 is compared with the transistors' at each corner, with tones at 880 and 920
 MHz and a 900 MHz LO (row ``model_agreement``).
 
-The table below is from the ``twotone`` bench of one whole ``signoff run`` of the sources (the
-CI run that the README names), which runs the transistors' two-tone and the model at each
-corner, with the core from its extraction in both the block runs and the transistors' run.
+The table below is from the ``twotone`` bench of the CI run that the README names (a clean clone
+of commit ae58809), with the core and the mixer from their extractions. That run's records keep
+the transistors' PIIP3 and the error, but not the model's PIIP3 or either gc. Those figures are
+given for the CI run of commit dac2117, in which the mixer was simulated from its schematic
+(real-number model, "Agreement with the transistors").
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model PIIP3, dBm
      - Transistors PIIP3, dBm
      - Error, dB
-     - Model gc, mS
-     - Transistors gc, mS
    * - tt
-     - 17.94
-     - 17.61
-     - 0.34
-     - 12.56
-     - 12.51
+     - 17.51
+     - 0.45
    * - ss_hot
-     - 18.39
-     - 17.09
-     - 1.29
-     - 10.68
-     - 10.75
+     - 18.23
+     - 0.18
    * - ss_cold
-     - 17.96
-     - 16.98
-     - 0.98
-     - 12.88
-     - 12.86
+     - 17.13
+     - 0.85
    * - ff_cold
-     - 17.32
-     - 18.00
-     - 0.68
-     - 14.25
-     - 14.08
+     - 18.28
+     - 0.95
    * - fs_hot
-     - 18.30
-     - 18.57
-     - 0.26
-     - 11.10
-     - 11.03
+     - 18.26
+     - 0.04
 
-The agreement meets its limit of 1.5 dB at every corner and misses its goal of 0.5 dB at three
-of them. The model's switches change phase at once, while the transistors' LO reaches each switch
-gate through 50 ohm and about 1.3 pF, and the LO edges alone move the transistors' PIIP3 by more
-than the model's error. The share of a phase that an edge takes grows with the LO frequency, so
-the model's records across the band are likely closer to the transistors at the bottom of the
-band than at 900 MHz, where it was compared. That was not run.
+The agreement meets its limit of 1.5 dB at every corner and its goal of 0.5 dB at tt, ss_hot and
+fs_hot. It misses the goal at ss_cold and ff_cold. The model's switches change phase at once,
+while the transistors' LO reaches each switch gate through 50 ohm and about 1.3 pF, and the LO
+edges alone can move the transistors' PIIP3 by more than the model's largest error (design
+notes, "Model PIIP3 and the LO edges"). The share of a phase that an edge takes grows with the
+LO frequency, so the model's records across the band are likely closer to the transistors at the
+bottom of the band than at 900 MHz, where it was compared. That was not run.
 
 Curves
 ------

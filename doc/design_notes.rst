@@ -118,9 +118,13 @@ of the tap at every corner.
 Baseband common-mode tolerance
 ------------------------------
 A next stage whose common-mode loop misses 0.4 VDD shifts the core's NMOS and PMOS currents
-apart. One ``twotone`` run each, outside CI, with the next stage's common mode 30 mV above and
-below 0.4 VDD gave 18.0 and 18.4 dBm at tt (18.2 at 0.4 VDD) and 17.5 and 17.7 dBm at ss_cold
-(17.9 at 0.4 VDD), with the conversion transconductance within 1%.
+apart. One ``twotone`` run each, outside CI and on the first-cut schematic core, before the core
+was drawn, with the next stage's common mode 30 mV above and below 0.4 VDD gave 18.0 and
+18.4 dBm at tt (18.2 at 0.4 VDD) and 17.5 and 17.7 dBm at ss_cold (17.9 at 0.4 VDD), with the
+conversion transconductance within 1%. They were not repeated on the drawn core, and no bench
+runs this case. A later run of the present schematics, outside CI and with no record kept,
+showed a common mode 30 mV above 0.4 VDD lowering PIIP3 by more than 0.4 dB at ss_cold, so the
+next stage should hold 0.4 VDD closely.
 
 Extracted transients several times slower
 -----------------------------------------

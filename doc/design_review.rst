@@ -249,7 +249,8 @@ reviewer with no part in it, by hand and without simulation.
      - The README states the LO and baseband interface. A run with the next stage's common
        mode 30 mV off 0.4 VDD is recorded in the design notes. A reference pin for the next
        stage's common-mode loop was not added.
-     - One ``twotone`` run each at tt and ss_cold with VCM at 0.4 VDD +- 30 mV, outside CI.
+     - One ``twotone`` run each at tt and ss_cold with VCM at 0.4 VDD +- 30 mV, outside CI,
+       on the first-cut schematic core.
 
 Review of the signed-off design
 -------------------------------

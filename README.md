@@ -40,8 +40,9 @@ The baseband common mode sits at 0.4 VDD rather than VDD/2 because each mixer sw
 0.6 VDD of gate drive. At VDD/2 the switch on-resistance followed the signal at slow and cold,
 and PIIP3 fell to 0.9 dBm at ss_cold. Loop P of the replica servos the replica's output to a 2/5
 tap of VDD, so the core is biased for the same output level and no DC current flows into the next
-stage. A next stage whose common mode is 30 mV off 0.4 VDD moved PIIP3 by less than 0.4 dB at tt
-and ss_cold (design notes, "Baseband common-mode tolerance").
+stage. A next stage whose common mode sits 30 mV above 0.4 VDD lowers PIIP3 by more than 0.4 dB
+at ss_cold, so its common-mode loop should hold 0.4 VDD closely (design notes, "Baseband
+common-mode tolerance").
 
 ## Results
 
